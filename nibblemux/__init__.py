@@ -1,0 +1,1 @@
+# nibblemux layout and view tools

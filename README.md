@@ -1,0 +1,36 @@
+# nibblemux
+
+nibblemux is a library of slices for IHP SG13G2 that serialise detector column data onto a shared bus. The data path is low-swing differential current logic (DCL), and the bus is driven by CMOS three-state drivers. Every slice is 7.56 um high and a whole number of 0.48 um sites wide, so a row of abutted slices shares its supplies (VDD, VSS on Metal1) and its bias rails (VLOW, VBN, VBP on Metal3) without routing.
+
+## Cells
+
+| Cell | Function | Sites |
+| --- | --- | --- |
+| dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 16 |
+| tap_end | row end with well and substrate taps and a Metal4 strap for each bias rail | 4 |
+| dcl_fill_1, dcl_fill_2, dcl_fill_4 | fill with rails, taps and bias rails | 1, 2, 4 |
+
+The other cells of release 1 (dcl_mux2, dcl_bias, dcl2cmos, ebuf_x2) and those of later releases are not built yet. `signoff/pending` lists them.
+
+## Building
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python module for Python 3.11, Magic, netgen, ngspice, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Install the Python packages with `python3 -m pip install -r requirements.txt`.
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds every view from source into `build/`: layouts (`build/gds`), netlists exported from the schematics, and LEF |
+| `make views` | copies the built netlists and LEF over the committed ones in `views/` |
+| `make check-slices` | checks every built slice against the template rules in `rules/slice.toml` |
+| `make test` | builds, runs the tests with pytest, then runs `signoff run signoff/nibblemux.toml` |
+
+`make test` is the test command, and CI runs it through `.ci/run`. A run is signed off only when the last line that `signoff` prints is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, each with its reason. That file holds every figure not yet met and every cell, view and fault of the requirements not built yet, so no release is cut while it has a row.
+
+## Layout
+
+Each cell has a folder under `cells/` with its xschem schematic and symbol, which are the source of every netlist, and a KLayout Python script `layout.py` that draws the layout with the kit's SG13_dev PCells. The template (rails, tap strips, wells, bias rails and boundary) is drawn by `nibblemux/layout.py` from `rules/slice.toml`, the one table of the template's numbers. The LEF writer `nibblemux/lef.py` reads the built layout, the symbol and the same table. Metal3 tracks 3, 5, 14 and 16, beside VBN and VBP, are blocked in every LEF so that the router cannot run a full-swing net next to a bias line.
+
+No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl` and the LEF in `views/lef` are committed, and `signoff` checks that they equal the ones just built.
+
+## Tests
+
+`tests/` holds the project's own tests, `tests/cases/` the inputs that the tests write, and `tests/faults/` the deliberate test bugs that `signoff` plants in a copy of the project.
