@@ -19,6 +19,20 @@ def tap_end(name="tap_end", sites=4):
         x = float(rules.straps[net])
         slice_.pin(rules.straps["layer"], net, x - half, 0, x + half, slice_.height)
         slice_.via3(x, rules.bias_y(net))
+
+    # tie the shields to their supplies on one Metal2 drop each
+    x = float(rules.straps["VLOW"])
+    for net in ("VSS", "VDD"):
+        rail_y = float(rules.rails[net]["y"])
+        inward = 1 if rail_y == 0 else -1
+        via_y = rail_y + inward * 0.10
+        slice_.box("Via1", x - 0.095, via_y - 0.095, x + 0.095, via_y + 0.095)
+        slice_.box("Metal2", x - 0.145, rail_y, x + 0.145, via_y + inward * 0.10)
+        tracks = [rules.track_y(track) for track, supply in rules.shields.items() if supply == net]
+        far = max(tracks, key=lambda y: abs(y - rail_y))
+        slice_.box("Metal2", x - 0.10, rail_y, x + 0.10, far + inward * 0.145)
+        for y in tracks:
+            slice_.via2(x, y)
     return slice_
 
 

@@ -133,6 +133,11 @@ class Slice:
             y = rules.bias_y(name)
             self.pin("Metal3", name, 0, y - half, width, y + half)
 
+        # draw shields beside the bias rails
+        for track in rules.shields:
+            y = rules.track_y(track)
+            self.box("Metal3", 0, y - half, width, y + half)
+
         self.box("prBoundary", 0, 0, width, height)
 
     # Devices

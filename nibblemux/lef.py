@@ -122,18 +122,11 @@ def macro(gds, symbol, rules):
                 lines += ["        " + line for line in shapes(pins[port][metal], dbu)]
         lines += ["    END", f"  END {port}"]
 
-    # write obstructions: metal outside pins, and the blocked Metal3 tracks
+    # write obstructions, the shields among them
     obstruction = []
     for metal in METALS:
         metal_region = db.Region(cell.begin_shapes_rec(layer(metal))).merged()
-        pin_region = db.Region(cell.shapes(layer(metal + "_pin")))
-        blocked = db.Region()
-        if metal == "Metal3":
-            half = round(float(rules.metal3["width"]) / 2 / dbu)
-            for track in rules.metal3["blocked_tracks"]:
-                y = round(rules.track_y(track) / dbu)
-                blocked.insert(db.Box(0, y - half, box.right, y + half))
-        region = (metal_region - pin_region) + blocked
+        region = metal_region - db.Region(cell.shapes(layer(metal + "_pin")))
         if not region.is_empty():
             obstruction.append(f"    LAYER {metal} ;")
             obstruction += ["      " + line for line in shapes(region, dbu)]

@@ -37,9 +37,18 @@ class Rules:
         for name in ("VLOW", "VBN", "VBP"):
             if name not in self.bias:
                 raise RuleError(f"bias rail {name} missing")
+        try:
+            self.shields
+        except ValueError as error:
+            raise RuleError(f"shield tracks garbled: {error}") from error
 
     def track_y(self, track):
         return track * float(self.metal3["pitch"])
+
+    @property
+    def shields(self):
+        """{track: supply net} of the Metal3 shields."""
+        return {int(track): net for track, net in self.metal3.get("shields", {}).items()}
 
     def bias_y(self, name):
         return self.track_y(int(self.bias[name]["track"]))
