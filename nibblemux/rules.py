@@ -26,7 +26,7 @@ class Rules:
             self.wells = table["wells"]
             self.straps = table["straps"]
             self.grid = float(table["grid"]["manufacturing"])
-        except (KeyError, TypeError, ValueError) as error:
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise RuleError(f"rule table lacks or garbles {error}") from error
         for name, pair in self.layers.items():
             if len(pair) != 2 or not all(isinstance(n, int) for n in pair):
@@ -35,8 +35,9 @@ class Rules:
             if name not in self.rails:
                 raise RuleError(f"rail {name} missing")
         for name in ("VLOW", "VBN", "VBP"):
-            if name not in self.bias:
-                raise RuleError(f"bias rail {name} missing")
+            entry = self.bias.get(name)
+            if not isinstance(entry, dict) or not isinstance(entry.get("track"), int):
+                raise RuleError(f"bias rail {name} missing or not on a whole track")
         try:
             self.shields
         except ValueError as error:
@@ -48,7 +49,12 @@ class Rules:
     @property
     def shields(self):
         """{track: supply net} of the Metal3 shields."""
-        return {int(track): net for track, net in self.metal3.get("shields", {}).items()}
+        shields = {}
+        for track, net in self.metal3.get("shields", {}).items():
+            if not track.isdigit() or net not in self.rails:
+                raise ValueError(f"shield {track} = {net}")
+            shields[int(track)] = net
+        return shields
 
     def bias_y(self, name):
         return self.track_y(int(self.bias[name]["track"]))
@@ -68,6 +74,6 @@ def load(path=DEFAULT):
         raise RuleError(f"rule table {path} not found")
     try:
         table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise RuleError(f"rule table {path} unreadable: {error}") from error
     return Rules(table)
