@@ -12,6 +12,7 @@ LIBRARY := nibblemux/__init__.py nibblemux/rules.py nibblemux/layout.py nibblemu
 
 .PHONY: all gds cdl lef views check-slices test clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: gds cdl lef
 
@@ -23,10 +24,10 @@ build/gds/%.gds: cells/%/layout.py $(LIBRARY)
 	$(PYTHON) cells/$*/layout.py
 
 # xschem is run one cell at a time, because runs started together can exit with no netlist
-build/views/cdl/%.cdl: cells/%/%.sch cells/%/%.sym scripts/export_cdl.sh
+build/views/cdl/%.cdl: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/export_cdl.sh
 	bash scripts/export_cdl.sh $* build/views/cdl
 
-build/views/lef/%.lef: build/gds/%.gds cells/%/%.sym nibblemux/lef.py rules/slice.toml
+build/views/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym nibblemux/lef.py rules/slice.toml
 	$(PYTHON) -m nibblemux.lef --out build/views/lef $*
 
 build/views/lef/$(SITE).lef: $(GDS) nibblemux/lef.py rules/slice.toml
