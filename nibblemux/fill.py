@@ -21,16 +21,17 @@ def tap_end(name="tap_end", sites=4):
         slice_.via3(x, rules.bias_y(net))
 
     # tie the shields to their supplies on one Metal2 drop each
+    # The Via1 sits on a Metal1 stub clear of the rail, because a flipped row puts its own copy beside it.
     x = float(rules.straps["VLOW"])
     for net in ("VSS", "VDD"):
         rail_y = float(rules.rails[net]["y"])
         inward = 1 if rail_y == 0 else -1
-        via_y = rail_y + inward * 0.10
-        slice_.box("Via1", x - 0.095, via_y - 0.095, x + 0.095, via_y + 0.095)
-        slice_.box("Metal2", x - 0.145, rail_y, x + 0.145, via_y + inward * 0.10)
+        via_y = rail_y + inward * 0.45
+        slice_.box("Metal1", x - 0.145, rail_y, x + 0.145, via_y + inward * 0.105)
+        slice_.via1(x, via_y)
         tracks = [rules.track_y(track) for track, supply in rules.shields.items() if supply == net]
         far = max(tracks, key=lambda y: abs(y - rail_y))
-        slice_.box("Metal2", x - 0.10, rail_y, x + 0.10, far + inward * 0.145)
+        slice_.wire("Metal2", x, via_y, x, far, 0.20)
         for y in tracks:
             slice_.via2(x, y)
     return slice_
