@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any layout was drawn, and a second set of cases was raised against the plan later. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test does not exist yet names the row of ``signoff/pending`` that holds it.
+The findings below come from the design review of the architecture, held before any layout was drawn, and from a second set of cases raised against the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test does not exist yet names the row of ``signoff/pending`` that holds it.
 
 Findings of the first review
 ----------------------------
