@@ -3,7 +3,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 export PDK := ihp-sg13g2
 
-CELLS := dcl_buf tap_end dcl_fill_1 dcl_fill_2 dcl_fill_4
+CELLS := dcl_buf dcl_bias tap_end dcl_fill_1 dcl_fill_2 dcl_fill_4
 SITE := nibble_site
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/views/cdl/%.cdl)

@@ -76,7 +76,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 0 0 0 {name=diode_p
-l=2u
+l=3u
 w=0.15u
 ng=1
 m=1
@@ -84,7 +84,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 1 {name=diode_n
-l=2u
+l=3u
 w=0.15u
 ng=1
 m=1
@@ -92,16 +92,16 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 0 0 0 {name=load_p
-l=1u
-w=0.5u
+l=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 1 {name=load_n
-l=1u
-w=0.5u
+l=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos

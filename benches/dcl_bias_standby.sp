@@ -1,0 +1,22 @@
+dcl_bias standby current
+.option method=gear abstol=1e-15
+
+* supplies and the DAC sink, which stays on in power-down
+vdd vdd 0 {vdd}
+vss vss 0 0
+vlow vlow 0 0
+vpd pd 0 pwl(0 0 100n 0 101n {vdd})
+idac iref 0 2u
+xbias iref pd vbp vbn vlow vdd vss dcl_bias
+
+* rated load of 32 gate slices with their shields
+cvbp vbp vdd 0.5p
+cvbn vbn vss 0.4p
+
+.control
+tran 1n 1.2u
+meas tran idd find i(vdd) at=1.101u
+let idd_pa = -1e12 * idd
+print idd_pa
+.endc
+.end

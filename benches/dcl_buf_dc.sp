@@ -1,0 +1,43 @@
+dcl_buf swing and tail current
+.param iref=2u
+.option method=gear
+
+* supplies, bias and the DAC sink
+vdd vdd 0 {vdd}
+vdd_buf vdd_buf 0 {vdd}
+vss vss 0 0
+vlow vlow 0 0
+vpd pd 0 0
+idac iref 0 {iref}
+xbias iref pd vbp vbn vlow vdd vss dcl_bias
+
+* rated load of 32 gate slices with their shields
+cvbp vbp vdd 0.5p
+cvbn vbn vss 0.4p
+
+* gate under test on a supply of its own
+xbuf a a_n out out_n vbp vbn vlow vdd_buf vss dcl_buf
+va a 0 0.45
+va_n a_n 0 0
+
+.control
+op
+let out_one = v(out)
+let out_n_one = v(out_n)
+let itail_ua = -1e6 * i(vdd_buf)
+print itail_ua
+alter va dc=0
+alter va_n dc=0.45
+op
+let itail_ua = -1e6 * i(vdd_buf)
+print itail_ua
+let swing_out = op1.out_one - v(out)
+let swing_out_n = v(out_n) - op1.out_n_one
+let swing_v = swing_out
+if swing_out_n < swing_out
+  let swing_v = swing_out_n
+end
+print swing_out swing_out_n
+print swing_v
+.endc
+.end
