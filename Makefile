@@ -10,7 +10,7 @@ CDL := $(CELLS:%=build/views/cdl/%.cdl)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/$(SITE).lef
 LIBRARY := nibblemux/__init__.py nibblemux/rules.py nibblemux/layout.py nibblemux/fill.py rules/slice.toml
 
-.PHONY: all gds cdl lef views check-slices test clean
+.PHONY: all gds cdl lef views check-slices check-mirror test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -42,7 +42,10 @@ views: cdl lef
 check-slices: gds
 	$(PYTHON) -m nibblemux.check_slices $(GDS)
 
-test: all check-slices
+check-mirror: cdl
+	$(PYTHON) -m nibblemux.mirror_check --cdl build/views/cdl
+
+test: all check-slices check-mirror
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/nibblemux.toml
 

@@ -18,28 +18,28 @@ Findings of the first review
    * - R1
      - At tt, I0 = 1 uA and VLOW = 0.2 V, a 100 mV plateau would need a diode that passes under 50 nA at 0.36 V, and such a diode reaches 1 uA only near 0.8 V, above the 0.60 V cap of the swing.
      - serious
-     - The 100 mV width binds at VLOW = 0 only and is a stretch row at 0.2 V. The plateau level binds at both.
-     - Rows load_plateau, load_plateau_vlow and load_level of the bench load_iv. Pending: ``nibblemux:spec:load_plateau``, ``nibblemux:spec:load_level``.
+     - The 100 mV width binds at VLOW = 0 only and is a stretch row at 0.2 V. The plateau level binds at both. The first-cut load missed the level at VLOW = 0.2 V by up to 25%, so the load source became 1u/0.6u, which saturates closer to VLOW, and the diode 0.15u/3u, which turns on later. That leaves the swing at ss 25 mV under its 0.60 V cap.
+     - Rows load_plateau, load_plateau_vlow and load_level of the bench load_iv, and ``tests/test_load_iv.py``. The whole ``signoff run`` gave a plateau of at least 108 mV and a level error of at most 8.4% (both at ss, I0 = 1 uA). The stretch row reached 38 mV and is listed in ``signoff/pending``.
    * - R2
      - The kit's sg13g2_ebufn_2 leaks 115 pA (tt) and 709 pA (ss) disabled, against a standby row of 100 pA and 450 pA. Half of the sg13g2_mux2_1 leakage at ss is 489 pA, not 450 pA.
      - serious
      - The limit is the sg13g2_mux2_1 leakage at each corner (205 pA, 979 pA) and half of it is a stretch target. ebuf_x2 is measured disabled with A low.
-     - The CELL_standby rows. Pending: ``nibblemux:spec:dcl_buf_standby_tt`` and the other standby rows.
+     - The CELL_standby rows. dcl_bias drew 52 pA (tt) and 457 pA (ss), dcl_buf 47 pA and 528 pA, so dcl_buf misses the ss target. The rows of the cells not built yet are pending.
    * - R3
      - At I0 = 1 uA VBP is pulled from VDD by IREF alone and VBN is charged by I0/2, so a block of 30 slices misses 500 ns while the four-slice chain bench hides it.
      - serious
      - dcl_bias is rated for 32 gate slices, every bench with dcl_bias carries that load, the wake-up limit is 1 us and 300 ns is a stretch row.
-     - Rows chain_wake and chain_wake_target. Pending: ``nibblemux:spec:chain_wake``.
+     - Rows chain_wake and chain_wake_target, pending until dcl2cmos exists. Every bench with dcl_bias carries 0.5 pF on VBP and 0.4 pF on VBN, the rated load with the shields of C1.
    * - R4
      - With the DAC kept on as an ideal 2 uA sink and only a series switch, the IREF pin falls below VSS and the DAC current flows from VDD through the VBP pull-up.
      - serious
      - PD also turns on an NMOS from the IREF pin to VSS.
-     - The dcl_bias standby rows with the DAC sink on. Pending: ``nibblemux:spec:dcl_bias_standby_tt``.
+     - The dcl_bias standby rows with the DAC sink on, met at both corners. With the VBP pull-up removed (the fault of ``tests/faults/dcl_bias_pd_unconnected.patch``) the row at tt fails at 10.8 nA, and ``tests/test_hand_calculations.py`` compares that with the decay of the reference diode.
    * - R5
      - A reference of 1u/0.5u and a tail of 1u/1u put I0/2 in each tail, so the diode of the conducting branch carries nothing and the swing falls to about 60 mV.
      - serious
      - The reference is the tail's own device, the half mirror has the same L and half the W, and the replica is the load source's device.
-     - A test of the sizes in the exported netlists, with dcl_bias. Pending: ``library:cell:dcl_bias``.
+     - ``make check-mirror`` on the exported netlists, with its tests in ``tests/test_mirror_check.py``, and the row dcl_buf_tail (1.99 to 2.01 uA).
    * - R6
      - OpenROAD alternates rows, so the VDD rails of rows 0 and 2 are separate shapes, and a grid that follows only the Metal1 rails leaves rows without VDD.
      - serious
