@@ -81,7 +81,7 @@ Cases of the second review
    * - C1
      - A full-swing net on the Metal3 track beside VBN couples into it. Magic's extraction of 250 um of Metal3 gives 52 fF to the next track and 16 fF to the track after it. With a 1.2 V edge through 25 fF onto 0.3 pF, VBN rises by 89 mV and the high level of OUT falls from 0.47 V to 0.13 V (schematic dcl_buf at tt). A blocked but empty track still leaves 16 fF, a 58 mV rise and a high level of 0.31 V.
      - serious
-     - Tracks 3 and 5 carry Metal3 shields tied to VSS and tracks 14 and 16 shields tied to VDD, drawn in every slice and joined to the supplies in tap_end. The shields add about 3 fF to each bias line per dcl_buf, which the rated load of dcl_bias must include.
+     - Tracks 3 and 5 carry Metal3 shields tied to VSS and tracks 14 and 16 shields tied to VDD, drawn in every slice and joined to the supplies in tap_end. The shields add about 0.42 fF per um of row to each bias line, which the rated load of dcl_bias includes.
      - ``make check-slices`` (shields on their tracks), the LEF obstructions, and the study ``studies/bias_coupling``. Pending: ``library:bench:bias_coupling`` for the bench on the routed block.
    * - C2
      - In the column macro the most significant select bit alone enables one of the two ebufs, so one drives the bus in power-down and fights any other macro on the bus.

@@ -6,11 +6,12 @@ nibblemux is a library of slices for IHP SG13G2 that serialise detector column d
 
 | Cell | Function | Sites |
 | --- | --- | --- |
-| dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 16 |
+| dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 20 |
+| dcl_bias | bias generator: turns the reference current sunk from IREF into VBP and VBN, and turns every tail and load source off while PD is high | 21 |
 | tap_end | row end with well and substrate taps and a Metal4 strap for each bias rail | 4 |
 | dcl_fill_1, dcl_fill_2, dcl_fill_4 | fill with rails, taps and bias rails | 1, 2, 4 |
 
-The other cells of release 1 (dcl_mux2, dcl_bias, dcl2cmos, ebuf_x2) and those of later releases are not built yet. `signoff/pending` lists them.
+The other cells of release 1 (dcl_mux2, dcl2cmos, ebuf_x2) and those of later releases are not built yet. `signoff/pending` lists them.
 
 ## Building
 
@@ -30,6 +31,18 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python m
 Each cell has a folder under `cells/` with its xschem schematic and symbol, which are the source of every netlist, and a KLayout Python script `layout.py` that draws the layout with the kit's SG13_dev PCells. The template (rails, tap strips, wells, bias rails and boundary) is drawn by `nibblemux/layout.py` from `rules/slice.toml`, the one table of the template's numbers. The LEF writer `nibblemux/lef.py` reads the built layout, the symbol and the same table. Metal3 tracks 3, 5, 14 and 16, beside VBN and VBP, are blocked in every LEF so that the router cannot run a full-swing net next to a bias line.
 
 No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl` and the LEF in `views/lef` are committed, and `signoff` checks that they equal the ones just built.
+
+## Benches
+
+The benches in `benches/` are ngspice decks that `signoff` runs on the extracted netlists at tt and ss. Each one that contains dcl_bias models the read-out chip's bias DAC as an ideal sink on IREF that stays on in power-down, and loads the bias lines with 0.5 pF on VBP and 0.4 pF on VBN, the rated load of 32 gate slices with their shields.
+
+| Bench | Figures |
+| --- | --- |
+| load_iv | plateau_mv and level_err_pct of one load of dcl_buf, from `nibblemux/load_iv.py` |
+| dcl_buf_dc | swing_v, the least single-ended swing, and itail_ua |
+| dcl_bias_standby, dcl_buf_standby | idd_pa, the cell's own supply current 1 us after PD is asserted |
+
+You can run one bench while designing with `signoff sim signoff/nibblemux.toml BENCH --corner tt`.
 
 ## Tests
 
