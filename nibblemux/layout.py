@@ -1,6 +1,8 @@
 # Slice drawing
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -28,7 +30,16 @@ def load_pcells():
     for folder in (kit, kit / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit writes its preprocessed PCell modules under fixed names in the temporary folder,
+    # so parallel builds remove each other's files. Each process gets a folder of its own.
+    private, saved = tempfile.mkdtemp(prefix="nibblemux-pcells-"), tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
 
 def snap(value, grid=0.005):
