@@ -9,12 +9,16 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/views/cdl/%.cdl)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/$(SITE).lef
 LIBRARY := nibblemux/__init__.py nibblemux/rules.py nibblemux/layout.py nibblemux/fill.py rules/slice.toml
+CORNERS := tt_1p20V_25C ss_1p08V_125C
+LIB := $(CORNERS:%=build/views/lib/nibblemux_%.lib)
+DCL_CELLS := dcl_buf
+CHARACTERISER := nibblemux/characterise.py signoff/nibblemux.toml build/extracted/stamp
 
-.PHONY: all gds cdl lef views check-slices check-mirror test clean
+.PHONY: all gds cdl lef lib verilog views check-slices check-mirror test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds cdl lef
+all: gds cdl lef lib verilog
 
 gds: $(GDS)
 cdl: $(CDL)
@@ -33,11 +37,37 @@ build/views/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym nibblemux/lef.py rules/
 build/views/lef/$(SITE).lef: $(GDS) nibblemux/lef.py rules/slice.toml
 	$(PYTHON) -m nibblemux.lef --out build/views/lef $(CELLS)
 
+# extract the netlists that the characteriser and signoff simulate
+build/extracted/stamp: $(GDS) $(CDL)
+	signoff extract signoff/nibblemux.toml $(CELLS)
+	touch $@
+
+# characterise each input edge of each DCL cell at each corner, one ngspice run each
+define edge_rule
+build/char/$(1)/$(2)_$(3).json: $$(CHARACTERISER)
+	@mkdir -p $$(dir $$@)
+	$$(PYTHON) -m nibblemux.characterise $(2) $(1) $(3) --out $$@
+endef
+$(foreach corner,tt ss,$(foreach cell,$(DCL_CELLS),$(foreach edge,rise fall,$(eval $(call edge_rule,$(corner),$(cell),$(edge))))))
+
+lib: $(LIB)
+build/views/lib/nibblemux_%.lib: nibblemux/liberty.py $(LEF)
+	$(PYTHON) -m nibblemux.liberty $(firstword $(subst _, ,$*)) --out $@
+build/views/lib/nibblemux_tt_1p20V_25C.lib: $(foreach cell,$(DCL_CELLS),build/char/tt/$(cell)_rise.json build/char/tt/$(cell)_fall.json)
+build/views/lib/nibblemux_ss_1p08V_125C.lib: $(foreach cell,$(DCL_CELLS),build/char/ss/$(cell)_rise.json build/char/ss/$(cell)_fall.json)
+
+verilog: build/views/verilog/stamp
+build/views/verilog/stamp: build/views/lib/nibblemux_tt_1p20V_25C.lib nibblemux/verilog.py
+	$(PYTHON) -m nibblemux.verilog $< --out build/views/verilog
+	touch $@
+
 # copy the built views over the committed ones
-views: cdl lef
-	mkdir -p views/cdl views/lef
+views: cdl lef lib verilog
+	mkdir -p views/cdl views/lef views/lib views/verilog
 	cp build/views/cdl/*.cdl views/cdl/
 	cp build/views/lef/*.lef views/lef/
+	cp build/views/lib/*.lib views/lib/
+	cp build/views/verilog/*.v views/verilog/
 
 check-slices: gds
 	$(PYTHON) -m nibblemux.check_slices $(GDS)
