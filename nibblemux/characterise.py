@@ -169,7 +169,13 @@ def measure(cell, corner, rising, folder):
         capacitance = {spec["pair"][0]: abs(charge(time, wave[f"i(v{true})"])) / swing,
                        spec["pair"][1]: abs(charge(time, wave[f"i(v{complement})"])) / swing}
         standing = -vdd * wave["i(vvdd)"][0]
-        points.append({"slew": slew, "load": load, "outputs": outputs, "energy": energy,
+
+        # find where the pair of outputs cross, for the datasheet and the delay study
+        difference = wave[f"v({spec['follows'].lower()})"] - wave[f"v({spec['opposes'].lower()})"]
+        crossed = crossing(time, difference, 0.0, rising)
+        if crossed is None:
+            raise CharacteriseError(f"{cell} at {corner}: the outputs do not cross at point {index}")
+        points.append({"slew": slew, "load": load, "outputs": outputs, "energy": energy, "crossing": crossed - start,
                        "capacitance": capacitance, "standing": float(standing)})
     return points
 
