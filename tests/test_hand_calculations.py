@@ -27,7 +27,7 @@ def simulate(bench, out, root=ROOT, at=(), rows_met=True):
     assert result.returncode == 0 or not rows_met, result.stdout + result.stderr
     assert "gave no value" not in result.stdout, result.stdout
     figures = {}
-    for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", result.stdout):
+    for name, value in re.findall(r"(\w+)=([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)", result.stdout):
         figures.setdefault(name, float(value))
     return figures
 

@@ -19,7 +19,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python m
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds every view from source into `build/`: layouts (`build/gds`), netlists exported from the schematics, and LEF |
+| `make` | builds every view from source into `build/`: layouts (`build/gds`), netlists exported from the schematics, LEF, Liberty for tt and ss, and Verilog |
 | `make views` | copies the built netlists and LEF over the committed ones in `views/` |
 | `make check-slices` | checks every built slice against the template rules in `rules/slice.toml` |
 | `make test` | builds, runs the tests with pytest, then runs `signoff run signoff/nibblemux.toml` |
@@ -30,7 +30,20 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python m
 
 Each cell has a folder under `cells/` with its xschem schematic and symbol, which are the source of every netlist, and a KLayout Python script `layout.py` that draws the layout with the kit's SG13_dev PCells. The template (rails, tap strips, wells, bias rails and boundary) is drawn by `nibblemux/layout.py` from `rules/slice.toml`, the one table of the template's numbers. The LEF writer `nibblemux/lef.py` reads the built layout, the symbol and the same table. Metal3 tracks 3, 5, 14 and 16, beside VBN and VBP, are blocked in every LEF so that the router cannot run a full-swing net next to a bias line.
 
-No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl` and the LEF in `views/lef` are committed, and `signoff` checks that they equal the ones just built.
+No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl`, the LEF in `views/lef`, the Liberty files in `views/lib` and the Verilog models in `views/verilog` are committed, and `signoff` checks that they equal the ones just built.
+
+## Timing views
+
+`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. One ngspice run covers one input edge over 5 slews and 5 loads, and `make -j` runs them side by side. The input pair A, A_N switches together between 0 and 0.45 V. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. `nibblemux/liberty.py` writes the Liberty files from these runs, and `nibblemux/verilog.py` writes a Verilog model of every cell, whose specify delays are the middle entries of the typical tables.
+
+| Table point | Values |
+| --- | --- |
+| input slew (20% to 80%) | 0.02, 0.1, 0.25, 0.5, 1 ns |
+| load on each output | 0.5, 1, 2, 4, 8 fF |
+
+The leakage of dcl_buf in Liberty is its static power with the bias on, about 2.4 uW at tt, because a DCL gate draws I0 whenever it is biased. Its internal energy is negative: the supply current stays at I0 through an edge, so the supplies deliver nothing beyond the static current, and the table holds that less the C VDD^2 / 2 of the two loads, as `signoff` counts it.
+
+`doc/study/swing_delay.md` compares the swing and the delay with the seminar's formulas. It is written by `python3 doc/study/swing_delay.py`, which runs the benches and reads the characterisation.
 
 ## Benches
 
