@@ -28,7 +28,10 @@ def area(cell, lef_folder):
         raise LibertyError(f"cannot read {path}: {error.strerror}")
     if not match:
         raise LibertyError(f"{path} has no SIZE")
-    return float(match.group(1)) * float(match.group(2))
+    try:
+        return float(match.group(1)) * float(match.group(2))
+    except ValueError:
+        raise LibertyError(f"{path} has a SIZE that is not a number")
 
 
 def load_results(folder, cell):
