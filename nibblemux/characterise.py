@@ -1,14 +1,14 @@
 # DCL cell characteriser
 import argparse
 import json
-import os
-import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
+
+from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {
@@ -190,13 +190,12 @@ def run(cell, corner, rising, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("point*.txt"):
         stale.unlink()
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.is_file():
-        raise CharacteriseError(f"the kit's .spiceinit is not at {kit}; set PDK_ROOT")
-    shutil.copy(kit, folder / ".spiceinit")
+    try:
+        spice.prepare(folder)
+    except FileNotFoundError as error:
+        raise CharacteriseError(str(error))
     (folder / "deck.sp").write_text(deck(cell, corner, rising, netlists))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=spice.environment())
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
     if result.returncode != 0 or errors:

@@ -1,6 +1,5 @@
 # Characteriser, Liberty and Verilog writers
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nibblemux import characterise, liberty, verilog
+from nibblemux import characterise, liberty, spice, verilog
 from nibblemux.characterise import LOADS, SLEWS, CharacteriseError
 from nibblemux.liberty import LibertyError
 
@@ -29,10 +28,10 @@ HEADER = " time v(out)"
 def spice(deck, folder):
     """Run one deck in a folder of its own on one thread and return its output."""
     folder.mkdir(parents=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    spice.prepare(folder)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+                            env=spice.environment())
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
     assert result.returncode == 0 and "error" not in output.lower(), output

@@ -1,15 +1,13 @@
 # Bench figures against hand calculations
 import math
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from nibblemux import load_iv, mirror_check
+from nibblemux import load_iv, mirror_check, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/nibblemux.toml"
@@ -32,12 +30,12 @@ def simulate(bench, out, root=ROOT, at=(), rows_met=True):
     return figures
 
 
-def spice(deck, folder):
+def run_spice(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    spice.prepare(folder)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
+                            env=spice.environment())
     assert result.returncode == 0 and "rror" not in result.stdout, result.stdout + result.stderr
     return dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, re.M))
 
@@ -85,7 +83,7 @@ print vgs
 .endc
 .end
 """
-    return float(spice(deck, folder)["vgs"])
+    return float(run_spice(deck, folder)["vgs"])
 
 
 # Listed miss: the load source carries more than I0/2 at the high level, so the diode runs under I0/2.
@@ -127,7 +125,7 @@ print load
 .endc
 .end
 """
-    load = float(spice(deck, tmp_path / "load")["load"])
+    load = float(run_spice(deck, tmp_path / "load")["load"])
     vgs = diode_vgs(tmp_path / "diode", 2e-6 - load)
     print(f"load source {load * 1e9:.0f} nA at {swing:.3f} V, diode VGS at the rest {vgs:.3f} V")
     assert abs(swing - vgs) <= 0.02 * vgs
@@ -142,7 +140,7 @@ def test_faulty_standby_against_diode_decay(tmp_path):
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
     subprocess.run(["patch", "-p1", "-i", "tests/faults/dcl_bias_pd_unconnected.patch"], cwd=copy, check=True)
-    subprocess.run(["make", "all"], cwd=copy, check=True, capture_output=True)
+    subprocess.run(["make", "gds", "cdl"], cwd=copy, check=True, capture_output=True)
 
     # measure the slope factor of the reference device in weak inversion
     _, bias = devices()
@@ -164,7 +162,7 @@ print high
 .endc
 .end
 """
-    currents = spice(deck, tmp_path / "slope")
+    currents = run_spice(deck, tmp_path / "slope")
     thermal = BOLTZMANN_OVER_Q * 298.15
     slope = 0.05 / (thermal * math.log(float(currents["high"]) / float(currents["low"])))
     ratio = bias("Mhalf", "w") / width

@@ -17,6 +17,7 @@ done
 
 # simulate the rise of VBN and the fall of the high level
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/"
+echo "set num_threads=1" >> "$work/.spiceinit"
 cp probe.sp "$work/"
 (cd "$work" && PDK=ihp-sg13g2 ngspice -b probe.sp > probe.log 2>&1) || { echo "ngspice failed" >&2; exit 1; }
 grep -E '^(coupling|rise_mv|out_before|out_least) = ' "$work/probe.log"
