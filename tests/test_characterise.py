@@ -25,7 +25,7 @@ AGREEMENT = 0.02
 HEADER = " time v(out)"
 
 
-def spice(deck, folder):
+def run_spice(deck, folder):
     """Run one deck in a folder of its own on one thread and return its output."""
     folder.mkdir(parents=True)
     spice.prepare(folder)
@@ -38,20 +38,21 @@ def spice(deck, folder):
     return output
 
 
-def surroundings(title, drive, load):
+def surroundings(title, drive, load, corner):
     """The cell as the characteriser sees it, with its pins read from the extracted netlist."""
     header = next(line for line in (EXTRACTED / "dcl_buf.spice").read_text().splitlines()
                   if line.lower().startswith(".subckt dcl_buf "))
     nodes = " ".join(pin.lower() for pin in header.split()[2:])
+    settings = characterise.CORNERS[corner]
     return [
         f"* {title}",
-        ".lib cornerMOSlv.lib mos_tt",
-        ".temp 25",
-        ".param vdd=1.2",
+        f".lib cornerMOSlv.lib mos_{settings['process']}",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
         f'.include "{EXTRACTED / "dcl_buf.spice"}"',
         f'.include "{EXTRACTED / "dcl_bias.spice"}"',
         f"xdut {nodes} dcl_buf",
-        "vvdd vdd 0 1.2",
+        f"vvdd vdd 0 {settings['vdd']}",
         "vvss vss 0 0",
         "vvlow vlow 0 0",
         characterise.fixture("dcl_buf"),
@@ -61,26 +62,26 @@ def surroundings(title, drive, load):
     ]
 
 
-def output_levels(folder):
+def output_levels(folder, corner):
     """OUT and OUT_N at the two operating points, A low then A high."""
-    lines = surroundings("dcl_buf operating points", [f"va a 0 dc {INPUT_LOW}", f"va_n a_n 0 dc {INPUT_HIGH}"], LOAD)
+    lines = surroundings("dcl_buf operating points", [f"va a 0 dc {INPUT_LOW}", f"va_n a_n 0 dc {INPUT_HIGH}"], LOAD, corner)
     lines += [".control", "op", "print v(out) v(out_n)", f"alter va dc={INPUT_HIGH}", f"alter va_n dc={INPUT_LOW}",
               "op", "print v(out) v(out_n)", ".endc", ".end", ""]
-    output = spice("\n".join(lines), folder)
+    output = run_spice("\n".join(lines), folder)
     out = [float(value) for value in re.findall(r"^v\(out\) = (\S+)$", output, re.M)]
     out_n = [float(value) for value in re.findall(r"^v\(out_n\) = (\S+)$", output, re.M)]
     assert len(out) == 2 and len(out_n) == 2, output
     return out, out_n
 
 
-def measured_delays(folder, out_threshold, out_n_threshold):
+def measured_delays(folder, out_threshold, out_n_threshold, corner):
     """Delays from the midpoint of A rising to OUT and OUT_N crossing their thresholds, by ngspice's own measure."""
     length = SLEW / 0.6
     end = RAMP_START + length + SETTLE
     rising = f"pwl(0 {INPUT_LOW} {RAMP_START:g} {INPUT_LOW} {RAMP_START + length:g} {INPUT_HIGH} {end:g} {INPUT_HIGH})"
     falling = f"pwl(0 {INPUT_HIGH} {RAMP_START:g} {INPUT_HIGH} {RAMP_START + length:g} {INPUT_LOW} {end:g} {INPUT_LOW})"
     middle = (INPUT_LOW + INPUT_HIGH) / 2
-    lines = surroundings("dcl_buf A rise", [f"va a 0 {rising}", f"va_n a_n 0 {falling}"], LOAD)
+    lines = surroundings("dcl_buf A rise", [f"va a 0 {rising}", f"va_n a_n 0 {falling}"], LOAD, corner)
     lines += [
         ".option reltol=1e-4",
         f".tran 1p {end:g} 0 5p",
@@ -89,18 +90,20 @@ def measured_delays(folder, out_threshold, out_n_threshold):
         ".end",
         "",
     ]
-    output = spice("\n".join(lines), folder)
+    output = run_spice("\n".join(lines), folder)
     found = dict(re.findall(r"^(delay_out(?:_n)?)\s*=\s*([-+0-9.eE]+)", output, re.M))
     assert set(found) == {"delay_out", "delay_out_n"}, output
     return float(found["delay_out"]), float(found["delay_out_n"])
 
 
-def test_arc_against_independent_simulation(tmp_path):
-    point = json.loads((RESULTS / "tt" / "dcl_buf_rise.json").read_text())["points"][POINT]
+# The ss corner is here as well because the arcs check of signoff accepts any table between two measures there.
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_arc_against_independent_simulation(tmp_path, corner):
+    point = json.loads((RESULTS / corner / "dcl_buf_rise.json").read_text())["points"][POINT]
     assert (point["slew"], point["load"]) == (SLEW, LOAD)
-    out, out_n = output_levels(tmp_path / "op")
+    out, out_n = output_levels(tmp_path / "op", corner)
     print(f"OUT {out[0]:.4f} V -> {out[1]:.4f} V, OUT_N {out_n[0]:.4f} V -> {out_n[1]:.4f} V")
-    delay_out, delay_out_n = measured_delays(tmp_path / "tran", sum(out) / 2, sum(out_n) / 2)
+    delay_out, delay_out_n = measured_delays(tmp_path / "tran", sum(out) / 2, sum(out_n) / 2, corner)
     for pin, independent in (("OUT", delay_out), ("OUT_N", delay_out_n)):
         characterised = point["outputs"][pin]["delay"]
         print(f"{pin} delay: characteriser {characterised * 1e12:.1f} ps, ngspice .meas {independent * 1e12:.1f} ps")
