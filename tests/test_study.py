@@ -31,7 +31,7 @@ def test_resistance_at_tt_against_two_points(results):
     voltage, current = row["curve"]
     low, high = row["point"] - 0.01, row["point"] + 0.01
     by_hand = (high - low) / (np.interp(high, voltage, current) - np.interp(low, voltage, current))
-    print(f"tt: r {row['resistance'] / 1e3:.1f} kohm in the study, {by_hand / 1e3:.1f} kohm over 20 mV by hand")
+    print(f"tt: r {row['resistance'] / 1e3:.1f} kohm in the study, {by_hand / 1e3:.1f} kohm from the hand calculation over 20 mV")
     assert row["resistance"] == pytest.approx(by_hand, rel=0.05)
 
 
@@ -39,7 +39,7 @@ def test_delay_slope_against_formula(results):
     rows, delays = results
     swing, itail = rows["tt"]["swing"], rows["tt"]["itail"]
     by_hand = 2e-15 * swing / itail
-    print(f"C_L dV / I0 at 2 fF: {by_hand * 1e9:.4f} ns by hand, {delays[0]['formula'] * 1e9:.4f} ns in the study")
+    print(f"C_L dV / I0 at 2 fF: {by_hand * 1e9:.4f} ns from the hand calculation, {delays[0]['formula'] * 1e9:.4f} ns in the study")
     assert delays[0]["formula"] == pytest.approx(by_hand, rel=1e-9)
     measured = swing_delay.slope(delays, "crossing")
     print(f"crossing delay grows by {measured * 1e-3:.0f} ps per fF against dV / I0 = {swing / itail * 1e-3:.0f} ps per fF")
