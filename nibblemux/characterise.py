@@ -22,13 +22,9 @@ SETTLE = 20e-9
 START = 0.3e-9
 STEP = 10e-12
 
-# DCL cells, their input pair and its levels, and the outputs that follow and oppose it
+# DCL cells, their input pair, and the outputs that follow and oppose it
 CELLS = {
-    "dcl_buf": {
-        "ports": "A A_N OUT OUT_N VBP VBN VLOW VDD VSS",
-        "pair": ("A", "A_N"), "levels": (0.0, 0.45),
-        "follows": "OUT", "opposes": "OUT_N",
-    },
+    "dcl_buf": {"pair": ("A", "A_N"), "follows": "OUT", "opposes": "OUT_N"},
 }
 
 CONFIG = ROOT / "signoff" / "nibblemux.toml"
@@ -38,16 +34,40 @@ class CharacteriseError(Exception):
     pass
 
 
-def fixture(cell):
-    """The cell's fixture lines from the sign-off configuration, so that both simulate the same surroundings."""
+def configured(cell):
+    """The cell's entry in the sign-off configuration, which sets its ports, input levels and fixture."""
     try:
         config = tomllib.loads(CONFIG.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharacteriseError(f"cannot read {CONFIG.relative_to(ROOT)}: {error}")
     found = [entry for entry in config.get("cell", []) if entry.get("name") == cell]
-    if len(found) != 1 or not found[0].get("fixture", "").strip():
+    if len(found) != 1:
+        raise CharacteriseError(f"{CONFIG.relative_to(ROOT)} has no single entry for {cell}")
+    return found[0]
+
+
+def fixture(cell):
+    """The cell's fixture lines, so that the characteriser and signoff simulate the same surroundings."""
+    lines = configured(cell).get("fixture", "").strip()
+    if not lines:
         raise CharacteriseError(f"{CONFIG.relative_to(ROOT)} has no fixture for {cell}")
-    return found[0]["fixture"].strip()
+    return lines
+
+
+def input_levels(cell):
+    """Low and high level of the true input of the pair."""
+    levels = configured(cell).get("levels", {}).get(CELLS[cell]["pair"][0])
+    if not (isinstance(levels, list) and len(levels) == 2 and all(isinstance(value, (int, float)) for value in levels)
+            and levels[0] < levels[1]):
+        raise CharacteriseError(f"{CONFIG.relative_to(ROOT)} gives {cell} no numeric levels for its inputs")
+    return float(levels[0]), float(levels[1])
+
+
+def ports(cell):
+    found = configured(cell).get("ports", "").split()
+    if not found:
+        raise CharacteriseError(f"{CONFIG.relative_to(ROOT)} gives {cell} no ports")
+    return " ".join(found)
 
 
 def ramp(low, high, slew, rising):
@@ -61,7 +81,7 @@ def ramp(low, high, slew, rising):
 def deck(cell, corner, rising, netlists):
     """One ngspice deck that runs every slew and load point of one input edge."""
     spec, settings = CELLS[cell], CORNERS[corner]
-    low, high = spec["levels"]
+    low, high = input_levels(cell)
     true, complement = spec["pair"]
     lines = [
         f"* {cell} {true} {'rise' if rising else 'fall'} at {corner}",
@@ -70,7 +90,7 @@ def deck(cell, corner, rising, netlists):
         f".param vdd={settings['vdd']}",
         ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17",
         *(f'.include "{path}"' for path in netlists),
-        f"xdut {spec['ports'].lower()} {cell}",
+        f"xdut {ports(cell).lower()} {cell}",
         f"vvdd vdd 0 {settings['vdd']}",
         "vvss vss 0 0",
         "vvlow vlow 0 0",
@@ -150,7 +170,7 @@ def charge(time, amperes):
 def measure(cell, corner, rising, folder):
     """Every point of one input edge, from the waveforms of its run."""
     spec, settings = CELLS[cell], CORNERS[corner]
-    low, high = spec["levels"]
+    low, high = input_levels(cell)
     true, complement = (name.lower() for name in spec["pair"])
     vdd = settings["vdd"]
     points = []

@@ -369,3 +369,24 @@ def test_area_missing_lef_fails(tmp_path):
     print("area with no LEF")
     with pytest.raises(LibertyError, match="cannot read"):
         liberty.area("probe", tmp_path)
+
+
+# Configuration read by the characteriser
+def test_garbled_or_incomplete_configuration_fails(tmp_path, monkeypatch):
+    config = tmp_path / "nibblemux.toml"
+    monkeypatch.setattr(characterise, "CONFIG", config)
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    print("characteriser configuration: garbled, then without levels, then with levels upside down")
+    config.write_text("[[cell]\nname = ")
+    with pytest.raises(CharacteriseError):
+        characterise.input_levels("dcl_buf")
+    config.write_text('[[cell]]\nname = "dcl_buf"\nports = "A A_N OUT OUT_N VBP VBN VLOW VDD VSS"\n')
+    with pytest.raises(CharacteriseError):
+        characterise.input_levels("dcl_buf")
+    with pytest.raises(CharacteriseError):
+        characterise.fixture("dcl_buf")
+    config.write_text('[[cell]]\nname = "dcl_buf"\nlevels = {A = [0.45, 0]}\n')
+    with pytest.raises(CharacteriseError):
+        characterise.input_levels("dcl_buf")
+    config.write_text('[[cell]]\nname = "dcl_buf"\nlevels = {A = [0, 0.45]}\n')
+    assert characterise.input_levels("dcl_buf") == (0.0, 0.45)
