@@ -205,6 +205,14 @@ class Slice:
         self.box("Metal3", x - half - ENDCAP, y - half - VIA_ENCLOSURE, x + half + ENDCAP, y + half + VIA_ENCLOSURE)
         self.box("Metal4", x - half - VIA_ENCLOSURE, y - half - ENDCAP, x + half + VIA_ENCLOSURE, y + half + ENDCAP)
 
+    def rail_stack(self, x, y, pad=True):
+        """Join Metal1 at x, y to the Metal3 rail on that line, with pads that meet the area rules."""
+        if pad:
+            self.box("Metal1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+        self.via1(x, y)
+        self.via2(x, y)
+        self.box("Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
     def wire(self, layer, x1, y1, x2, y2, width):
         """A straight wire between two centre points, with square ends at the points."""
         half = width / 2

@@ -1,5 +1,7 @@
 # ngspice run folders
 import os
+import re
+import subprocess
 from pathlib import Path
 
 
@@ -16,3 +18,16 @@ def prepare(folder):
 
 def environment():
     return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+def bench(name, corner, out, root, at=(), config="signoff/nibblemux.toml"):
+    """Run one bench through signoff sim; return its result and the first value printed under each figure."""
+    command = ["signoff", "sim", config, name, "--corner", corner, "--out", str(out)]
+    for setting in at:
+        command += ["--at", setting]
+    print("running", " ".join(command))
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    figures = {}
+    for figure, value in re.findall(r"(\w+)=([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)", result.stdout):
+        figures.setdefault(figure, float(value))
+    return result, figures

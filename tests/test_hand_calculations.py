@@ -10,23 +10,15 @@ import pytest
 from nibblemux import load_iv, mirror_check, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/nibblemux.toml"
 BOLTZMANN_OVER_Q = 8.617333e-5
 RATED_VBP = 0.5e-12
 
 
 def simulate(bench, out, root=ROOT, at=(), rows_met=True):
-    """Run one bench at tt through signoff sim and return its printed figures."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", str(out)]
-    for setting in at:
-        command += ["--at", setting]
-    print("running", " ".join(command))
-    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    """Run one bench at tt and return its printed figures."""
+    result, figures = spice.bench(bench, "tt", out, root, at)
     assert result.returncode == 0 or not rows_met, result.stdout + result.stderr
     assert "gave no value" not in result.stdout, result.stdout
-    figures = {}
-    for name, value in re.findall(r"(\w+)=([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)", result.stdout):
-        figures.setdefault(name, float(value))
     return figures
 
 

@@ -9,15 +9,6 @@ vbp_y, vbn_y, vlow_y = rules.bias_y("VBP"), rules.bias_y("VBN"), rules.bias_y("V
 nmos_top, pmos_bottom, pad_y = 3.30, 4.97, 3.63
 
 
-def rail_stack(x, y, pad=True):
-    """Join Metal1 at x, y to the Metal3 rail on that line."""
-    if pad:
-        slice_.box("Metal1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-    slice_.via1(x, y)
-    slice_.via2(x, y)
-    slice_.box("Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-
-
 def column_to(device, index, y):
     """Stretch a source or drain column of a device to height y."""
     column = device.column(index)
@@ -47,11 +38,11 @@ for device, index in ((inv_n, 0), (iref_off, 1), (vbn_down, 0)):
 
 # join the reference gate and drain to VBP, and the half mirror gate
 gate = slice_.gate_contact(reference, "top")
-rail_stack(gate[0], vbp_y)
+slice_.rail_stack(gate[0], vbp_y)
 column_to(reference, 1, vbp_y + 0.105)
 slice_.wire("Metal1", gate[0], vbp_y, reference.column_x(1), vbp_y, 0.21)
 gate = slice_.gate_contact(half, "top")
-rail_stack(gate[0], vbp_y)
+slice_.rail_stack(gate[0], vbp_y)
 
 # join the replica gate and drain, and both to VBN with the half mirror drain
 gate = slice_.gate_contact(replica, "top", x=1.55)
@@ -91,12 +82,12 @@ for nmos, pmos, index in ((inv_n, inv_p, 1), (iref_off, switch_p, 0), (switch_n,
 for device, index in ((switch_p, 1), (vbp_up, 0)):
     x = device.column_x(index)
     column_to(device, index, vbp_y)
-    rail_stack(x, vbp_y)
+    slice_.rail_stack(x, vbp_y)
 
 # drop the vbn_down drain to VBN
 x = vbn_down.column_x(1)
 column_to(vbn_down, 1, vbn_y)
-rail_stack(x, vbn_y, pad=False)
+slice_.rail_stack(x, vbn_y, pad=False)
 
 # run PD to the pads of the inverter, iref_off and vbn_down
 slice_.wire("Metal2", pads["inverter"][0], pad_y, pads["vbn"][0], pad_y, 0.20)

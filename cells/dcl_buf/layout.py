@@ -47,9 +47,7 @@ gate_p = slice_.gate_contact(load_p, "top", x=load_p.gates[0].right - 0.15)
 gate_n = slice_.gate_contact(load_n, "top", x=load_n.gates[0].left + 0.15)
 slice_.wire("Metal1", gate_p[0] - 0.05, gate_p[1], gate_n[0] + 0.05, gate_n[1], 0.16)
 slice_.wire("Metal1", centre, vbn_y, centre, gate_p[1], 0.16)
-slice_.via1(centre, vbn_y)
-slice_.via2(centre, vbn_y)
-slice_.box("Metal2", centre - 0.19, vbn_y - 0.19, centre + 0.19, vbn_y + 0.19)
+slice_.rail_stack(centre, vbn_y, pad=False)
 
 # drop the load sources to the VLOW rail
 vlow_y = rules.bias_y("VLOW")
@@ -77,10 +75,7 @@ slice_.box("Metal1", column.left, column.top, column.right, slice_.height)
 # join the tail gate to the VBP rail
 vbp_y = rules.bias_y("VBP")
 gate = slice_.gate_contact(tail, "top")
-slice_.box("Metal1", gate[0] - 0.145, vbp_y - 0.16, gate[0] + 0.145, vbp_y + 0.16)
-slice_.via1(gate[0], vbp_y)
-slice_.via2(gate[0], vbp_y)
-slice_.box("Metal2", gate[0] - 0.19, vbp_y - 0.19, gate[0] + 0.19, vbp_y + 0.19)
+slice_.rail_stack(gate[0], vbp_y)
 
 # bring the pair gates to the input pins
 for device, pin_track, name in ((pair_a, A_N_TRACK, "A_N"), (pair_b, SITES - A_N_TRACK, "A")):

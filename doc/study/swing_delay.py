@@ -1,8 +1,6 @@
 # Swing and delay study of dcl_buf
 import argparse
 import json
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,9 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from nibblemux import load_iv  # noqa: E402
+from nibblemux import load_iv, spice  # noqa: E402
 
-CONFIG = "signoff/nibblemux.toml"
 STUDY_SLEW = 0.1e-9
 STUDY_LOADS = [2e-15, 4e-15, 8e-15]
 
@@ -23,14 +20,10 @@ class StudyError(Exception):
 
 
 def signoff_sim(bench, corner, out, at=()):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
-    for setting in at:
-        command += ["--at", setting]
-    print("study: running", " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    result, figures = spice.bench(bench, corner, out, ROOT, at)
     if result.returncode != 0 or "gave no value" in result.stdout:
         raise StudyError(f"{bench} at {corner} failed:\n{result.stdout}{result.stderr}")
-    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)", result.stdout)}
+    return figures
 
 
 def operating_resistance(voltage, current, level):
