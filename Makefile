@@ -3,15 +3,18 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 export PDK := ihp-sg13g2
 
-CELLS := dcl_buf dcl_bias tap_end dcl_fill_1 dcl_fill_2 dcl_fill_4
+CELLS := $(shell $(PYTHON) -m nibblemux.cells names)
+ifeq ($(CELLS),)
+$(error cells/library.toml cannot be read; see python3 -m nibblemux.cells names)
+endif
 SITE := nibble_site
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/views/cdl/%.cdl)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/$(SITE).lef
-LIBRARY := nibblemux/__init__.py nibblemux/rules.py nibblemux/layout.py nibblemux/fill.py rules/slice.toml
+LIBRARY := cells/library.toml nibblemux/cells.py nibblemux/__init__.py nibblemux/rules.py nibblemux/layout.py nibblemux/fill.py rules/slice.toml
 CORNERS := tt_1p20V_25C ss_1p08V_125C
 LIB := $(CORNERS:%=build/views/lib/nibblemux_%.lib)
-DCL_CELLS := dcl_buf
+DCL_CELLS := $(shell $(PYTHON) -m nibblemux.cells gates)
 CHARACTERISER := nibblemux/characterise.py signoff/nibblemux.toml build/extracted/stamp
 
 .PHONY: all gds cdl lef lib verilog views check-slices check-mirror test clean
@@ -31,7 +34,7 @@ build/gds/%.gds: cells/%/layout.py $(LIBRARY)
 build/views/cdl/%.cdl: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/export_cdl.sh
 	bash scripts/export_cdl.sh $* build/views/cdl
 
-build/views/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym nibblemux/lef.py rules/slice.toml
+build/views/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym nibblemux/lef.py rules/slice.toml cells/library.toml
 	$(PYTHON) -m nibblemux.lef --out build/views/lef $*
 
 build/views/lef/$(SITE).lef: $(GDS) nibblemux/lef.py rules/slice.toml

@@ -1,14 +1,15 @@
 dcl_buf swing and tail current
-.param iref=2u
+.param iref=2u vlow=0
 .option method=gear
 
-* supplies, bias and the DAC sink
+* supplies, bias and the DAC sink, which vsense measures
 vdd vdd 0 {vdd}
 vdd_buf vdd_buf 0 {vdd}
 vss vss 0 0
-vlow vlow 0 0
+vlow vlow 0 {vlow}
 vpd pd 0 0
-idac iref 0 {iref}
+vsense iref iref_dac 0
+idac iref_dac 0 {iref}
 xbias iref pd vbp vbn vlow vdd vss dcl_bias
 
 * rated load of 32 gate slices with their shields
@@ -21,16 +22,28 @@ va a 0 0.45
 va_n a_n 0 0
 
 .control
+* state A = 1
 op
 let out_one = v(out)
 let out_n_one = v(out_n)
 let itail_ua = -1e6 * i(vdd_buf)
+let err_one = 100 * abs(i(vdd_buf) + i(vsense)) / i(vsense)
 print itail_ua
+
+* state A = 0
 alter va dc=0
 alter va_n dc=0.45
 op
 let itail_ua = -1e6 * i(vdd_buf)
+let err_zero = 100 * abs(i(vdd_buf) + i(vsense)) / i(vsense)
 print itail_ua
+let itail_err_pct = op1.err_one
+if err_zero > op1.err_one
+  let itail_err_pct = err_zero
+end
+print itail_err_pct
+
+* swing of each output, least of the two
 let swing_out = op1.out_one - v(out)
 let swing_out_n = v(out_n) - op1.out_n_one
 let swing_v = swing_out

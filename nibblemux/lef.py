@@ -6,13 +6,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import cells
 from . import rules as rule_table
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 BIAS = ("VLOW", "VBN", "VBP")
 DIRECTIONS = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
-CLASSES = {"tap_end": "CORE WELLTAP", "dcl_fill_": "CORE SPACER"}
+CLASSES = {"end": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
 class LefError(Exception):
@@ -53,14 +54,14 @@ def shapes(region, dbu):
     return sorted(lines, key=lambda line: (line.startswith("POLYGON"), line))
 
 
-def cell_class(name):
-    for prefix, klass in CLASSES.items():
-        if name.startswith(prefix):
-            return klass
-    return "CORE"
+def cell_class(name, table):
+    try:
+        return CLASSES.get(table[name].kind, "CORE")
+    except cells.CellError as error:
+        raise LefError(str(error)) from error
 
 
-def macro(gds, symbol, rules):
+def macro(gds, symbol, rules, klass="CORE"):
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -101,7 +102,7 @@ def macro(gds, symbol, rules):
 
     lines = [
         f"MACRO {name}",
-        f"  CLASS {cell_class(name)} ;",
+        f"  CLASS {klass} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {number(box.width() * dbu)} BY {number(box.height() * dbu)} ;",
@@ -165,6 +166,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rules = rule_table.load(args.rules)
+        table = cells.load()
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         (out / f"{rules.site_name}.lef").write_text("\n".join(site(rules)) + "\n")
@@ -172,10 +174,11 @@ def main(argv=None):
             gds = Path(args.gds) / f"{cell}.gds"
             if not gds.is_file():
                 raise LefError(f"{gds} not found")
-            lines = header(f"build/gds/{cell}.gds and rules/slice.toml") + macro(gds, Path("cells") / cell / f"{cell}.sym", rules)
+            symbol = Path("cells") / cell / f"{cell}.sym"
+            lines = header(f"build/gds/{cell}.gds and rules/slice.toml") + macro(gds, symbol, rules, cell_class(cell, table))
             (out / f"{cell}.lef").write_text("\n".join(lines + ["END LIBRARY"]) + "\n")
             print(f"wrote {out / cell}.lef")
-    except (LefError, rule_table.RuleError) as error:
+    except (LefError, rule_table.RuleError, cells.CellError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     return 0

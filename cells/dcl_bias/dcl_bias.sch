@@ -72,7 +72,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 80 -360 0 0 {name=half
 l=1u
 w=0.5u
 ng=1
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -80,7 +80,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 80 -100 0 0 {name=replica
 l=0.6u
 w=1u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }

@@ -61,7 +61,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -170 0 0 {name=pair_a
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -69,7 +69,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -170 0 1 {name=pair_b
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -1,0 +1,150 @@
+dcl_mux2 swing and tail current
+.param iref=2u vlow=0
+.option method=gear
+
+* supplies, bias and the DAC sink, which vsense measures
+vdd vdd 0 {vdd}
+vdd_mux vdd_mux 0 {vdd}
+vss vss 0 0
+vlow vlow 0 {vlow}
+vpd pd 0 0
+vsense iref iref_dac 0
+idac iref_dac 0 {iref}
+xbias iref pd vbp vbn vlow vdd vss dcl_bias
+
+* rated load of 32 gate slices with their shields
+cvbp vbp vdd 0.5p
+cvbn vbn vss 0.4p
+
+* gate under test on a supply of its own
+xmux a a_n b b_n s s_n out out_n vbp vbn vlow vdd_mux vss dcl_mux2
+va a 0 0
+va_n a_n 0 0.45
+vb b 0 0
+vb_n b_n 0 0.45
+vs s 0 0
+vs_n s_n 0 0.45
+
+.control
+* state 1: S=0 B=0 A=0
+op
+let itail_ua = -1e6 * i(vdd_mux)
+print itail_ua
+let level_out = v(out)
+let level_out_n = v(out_n)
+let error = 100 * abs(i(vdd_mux) + i(vsense)) / i(vsense)
+
+* state 2: S=0 B=0 A=1
+alter va dc=0.45
+alter va_n dc=0
+op
+let itail_ua = -1e6 * i(vdd_mux)
+print itail_ua
+let level_out = v(out)
+let level_out_n = v(out_n)
+let error = 100 * abs(i(vdd_mux) + i(vsense)) / i(vsense)
+
+* state 3: S=0 B=1 A=1
+alter vb dc=0.45
+alter vb_n dc=0
+op
+let itail_ua = -1e6 * i(vdd_mux)
+print itail_ua
+let level_out = v(out)
+let level_out_n = v(out_n)
+let error = 100 * abs(i(vdd_mux) + i(vsense)) / i(vsense)
+
+* state 4: S=0 B=1 A=0
+alter va dc=0
+alter va_n dc=0.45
+op
+let itail_ua = -1e6 * i(vdd_mux)
+print itail_ua
+let level_out = v(out)
+let level_out_n = v(out_n)
+let error = 100 * abs(i(vdd_mux) + i(vsense)) / i(vsense)
+
+* state 5: S=1 B=1 A=0
+alter vs dc=0.45
+alter vs_n dc=0
+op
+let itail_ua = -1e6 * i(vdd_mux)
+print itail_ua
+let level_out = v(out)
+let level_out_n = v(out_n)
+let error = 100 * abs(i(vdd_mux) + i(vsense)) / i(vsense)
+
+* state 6: S=1 B=1 A=1
+alter va dc=0.45
+alter va_n dc=0
+op
+let itail_ua = -1e6 * i(vdd_mux)
+print itail_ua
+let level_out = v(out)
+let level_out_n = v(out_n)
+let error = 100 * abs(i(vdd_mux) + i(vsense)) / i(vsense)
+
+* state 7: S=1 B=0 A=1
+alter vb dc=0
+alter vb_n dc=0.45
+op
+let itail_ua = -1e6 * i(vdd_mux)
+print itail_ua
+let level_out = v(out)
+let level_out_n = v(out_n)
+let error = 100 * abs(i(vdd_mux) + i(vsense)) / i(vsense)
+
+* state 8: S=1 B=0 A=0
+alter va dc=0
+alter va_n dc=0.45
+op
+let itail_ua = -1e6 * i(vdd_mux)
+print itail_ua
+let level_out = v(out)
+let level_out_n = v(out_n)
+let error = 100 * abs(i(vdd_mux) + i(vsense)) / i(vsense)
+
+* gather the states: OUT is high in states 3, 4, 6 and 7
+let out_high = vector(4)
+let out_low = vector(4)
+let out_n_high = vector(4)
+let out_n_low = vector(4)
+let errors = vector(8)
+let out_high[0] = op3.level_out
+let out_low[0] = op1.level_out
+let out_n_high[0] = op1.level_out_n
+let out_n_low[0] = op3.level_out_n
+let out_high[1] = op4.level_out
+let out_low[1] = op2.level_out
+let out_n_high[1] = op2.level_out_n
+let out_n_low[1] = op4.level_out_n
+let out_high[2] = op6.level_out
+let out_low[2] = op5.level_out
+let out_n_high[2] = op5.level_out_n
+let out_n_low[2] = op6.level_out_n
+let out_high[3] = op7.level_out
+let out_low[3] = op8.level_out
+let out_n_high[3] = op8.level_out_n
+let out_n_low[3] = op7.level_out_n
+let errors[0] = op1.error
+let errors[1] = op2.error
+let errors[2] = op3.error
+let errors[3] = op4.error
+let errors[4] = op5.error
+let errors[5] = op6.error
+let errors[6] = op7.error
+let errors[7] = op8.error
+let itail_err_pct = vecmax(errors)
+print itail_err_pct
+
+* least swing of each output over the states, then of the two
+let swing_out = vecmin(out_high) - vecmax(out_low)
+let swing_out_n = vecmin(out_n_high) - vecmax(out_n_low)
+let swing_v = swing_out
+if swing_out_n < swing_out
+  let swing_v = swing_out_n
+end
+print swing_out swing_out_n
+print swing_v
+.endc
+.end
