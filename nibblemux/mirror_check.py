@@ -4,9 +4,11 @@ import math
 import sys
 from pathlib import Path
 
+from . import cells as library
 from .load_iv import LoadError, spice_number
 
 PARAMETERS = ("model", "w", "l", "ng", "m")
+UNIT = ("model", "w", "l", "ng")
 INSTANCES = "xrcdq"
 
 
@@ -74,27 +76,37 @@ def value(devices, cell, device, parameter):
         raise CheckError(f"{cell} {device} {parameter}={sizes[parameter]} is not a number")
 
 
-def comparisons():
-    for parameter in PARAMETERS:
-        yield "dcl_bias", "Mref", parameter, "dcl_buf", "Mtail", 1
-    for parameter in PARAMETERS:
-        yield "dcl_bias", "Mhalf", parameter, "dcl_bias", "Mref", 0.5 if parameter == "w" else 1
-    for load in ("Mload_p", "Mload_n"):
+def comparisons(gates):
+    """(cell, device, parameter, other cell, other device, ratio) of every size the mirrors rely on."""
+    for gate in gates:
         for parameter in PARAMETERS:
-            yield "dcl_bias", "Mreplica", parameter, "dcl_buf", load, 1
+            yield "dcl_bias", "Mref", parameter, gate, "Mtail", 1
+    for parameter in UNIT:
+        yield "dcl_bias", "Mhalf", parameter, "dcl_bias", "Mref", 0.5 if parameter == "w" else 1
+
+    # The half mirror and the replica may each be several units, but always the same number,
+    # so that the replica runs at I0/2 a unit.
+    yield "dcl_bias", "Mhalf", "m", "dcl_bias", "Mreplica", 1
+    for gate in gates:
+        for load in ("Mload_p", "Mload_n"):
+            for parameter in UNIT:
+                yield "dcl_bias", "Mreplica", parameter, gate, load, 1
+            yield "dcl_bias", "Mref", "m", gate, load, 1
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sizes of the dcl_bias mirrors against dcl_buf")
-    parser.add_argument("--cdl", default="views/cdl", help="folder of dcl_buf.cdl and dcl_bias.cdl")
+    parser = argparse.ArgumentParser(description="sizes of the dcl_bias mirrors against the DCL gates")
+    parser.add_argument("--cdl", default="views/cdl", help="folder of dcl_bias.cdl and the gates' netlists")
+    parser.add_argument("--gates", nargs="+", help="gates to compare (default: every gate of cells/library.toml)")
     args = parser.parse_args(argv)
     try:
-        cells = {cell: read_cdl(Path(args.cdl) / f"{cell}.cdl", cell) for cell in ("dcl_buf", "dcl_bias")}
-    except CheckError as error:
+        gates = args.gates or library.load().names("gate")
+        cells = {cell: read_cdl(Path(args.cdl) / f"{cell}.cdl", cell) for cell in ["dcl_bias", *gates]}
+    except (CheckError, library.CellError) as error:
         print(f"mirror_check: {error}")
         return 1
     failures = 0
-    for cell, device, parameter, other_cell, other, ratio in comparisons():
+    for cell, device, parameter, other_cell, other, ratio in comparisons(gates):
         label = f"{cell} {device} {parameter} against {'half of ' if ratio != 1 else ''}{other_cell} {other}"
         try:
             mine = value(cells[cell], cell, device, parameter)

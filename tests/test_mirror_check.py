@@ -14,8 +14,8 @@ ENV = {**os.environ, "PYTHONPATH": str(ROOT)}
 COMPARISONS = 20
 
 
-def check(folder):
-    result = subprocess.run([sys.executable, "-m", "nibblemux.mirror_check", "--cdl", str(folder)],
+def check(folder, gates=("--gates", "dcl_buf")):
+    result = subprocess.run([sys.executable, "-m", "nibblemux.mirror_check", "--cdl", str(folder), *gates],
                             cwd=ROOT, env=ENV, capture_output=True, text=True)
     print(result.stdout + result.stderr)
     return result
@@ -35,7 +35,7 @@ def failed(result):
     return {line.split(":")[0] for line in lines if not line.endswith(": pass")}
 
 
-@pytest.mark.parametrize("case", ["good", "notation"])
+@pytest.mark.parametrize("case", ["good", "notation", "four_units"])
 def test_matching_sizes_pass(tmp_path, case):
     print(f"case {case}: every size matches")
     result = check(assemble(tmp_path, case))
@@ -57,7 +57,9 @@ SIZE_CASES = {
                       "dcl_bias Mreplica model against dcl_buf Mload_n"},
     "replica_ng": {"dcl_bias Mreplica ng against dcl_buf Mload_p", "dcl_bias Mreplica ng against dcl_buf Mload_n"},
     "missing_device": {f"dcl_bias Mhalf {parameter} against {'half of ' * (parameter == 'w')}dcl_bias Mref"
-                       for parameter in ("model", "w", "l", "ng", "m")},
+                       for parameter in ("model", "w", "l", "ng")} | {"dcl_bias Mhalf m against dcl_bias Mreplica"},
+    "half_m": {"dcl_bias Mhalf m against dcl_bias Mreplica"},
+    "load_m": {"dcl_bias Mref m against dcl_buf Mload_p"},
     "missing_parameter": {"dcl_bias Mref ng against dcl_buf Mtail", "dcl_bias Mhalf ng against dcl_bias Mref"},
     "garbled_value": {"dcl_bias Mhalf w against half of dcl_bias Mref"},
 }
@@ -110,3 +112,22 @@ def test_other_subcircuit_fails(tmp_path):
     result = check(folder)
     assert result.returncode == 1
     assert "no subcircuit dcl_bias" in result.stdout
+
+
+def test_every_gate_of_the_table(tmp_path):
+    print("without --gates every gate of the cell table is compared, and a missing gate netlist fails")
+    folder = assemble(tmp_path, "good")
+    result = check(folder, gates=())
+    assert result.returncode == 1
+    assert "cannot read" in result.stdout and "dcl_mux2.cdl" in result.stdout
+
+
+def test_two_gates_each_compared(tmp_path):
+    print("a second gate with a wider tail fails on its own rows only")
+    folder = assemble(tmp_path, "good")
+    wide = (CASES / "tail_w_above" / "dcl_buf.cdl").read_text().replace("dcl_buf", "dcl_other")
+    (folder / "dcl_other.cdl").write_text(wide)
+    result = check(folder, gates=("--gates", "dcl_buf", "dcl_other"))
+    assert result.returncode == 1
+    assert {line.split(":")[0] for line in result.stdout.splitlines() if "FAIL" in line} == \
+        {"dcl_bias Mref w against dcl_other Mtail"}
