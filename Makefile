@@ -17,11 +17,11 @@ LIB := $(CORNERS:%=build/views/lib/nibblemux_%.lib)
 DCL_CELLS := $(shell $(PYTHON) -m nibblemux.cells gates)
 CHARACTERISER := nibblemux/characterise.py signoff/nibblemux.toml build/extracted/stamp
 
-.PHONY: all gds cdl lef lib verilog views check-slices check-mirror test clean
+.PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds cdl lef lib verilog
+all: gds cdl lef lib verilog rated-load
 
 gds: $(GDS)
 cdl: $(CDL)
@@ -45,6 +45,11 @@ build/extracted/stamp: $(GDS) $(CDL)
 	signoff extract signoff/nibblemux.toml $(CELLS)
 	touch $@
 
+# rated bias load of dcl_bias, from the widest gate slice
+rated-load: build/rated_load.inc
+build/rated_load.inc: build/extracted/stamp nibblemux/rated_load.py $(LEF)
+	$(PYTHON) -m nibblemux.rated_load --out $@
+
 # characterise each input edge of each DCL cell at each corner, one ngspice run each
 define edge_rule
 build/char/$(1)/$(2)_$(3).json: $$(CHARACTERISER)
@@ -65,12 +70,13 @@ build/views/verilog/stamp: build/views/lib/nibblemux_tt_1p20V_25C.lib nibblemux/
 	touch $@
 
 # copy the built views over the committed ones
-views: cdl lef lib verilog
+views: cdl lef lib verilog rated-load
 	mkdir -p views/cdl views/lef views/lib views/verilog
 	cp build/views/cdl/*.cdl views/cdl/
 	cp build/views/lef/*.lef views/lef/
 	cp build/views/lib/*.lib views/lib/
 	cp build/views/verilog/*.v views/verilog/
+	cp build/rated_load.inc benches/rated_load.inc
 
 check-slices: gds
 	$(PYTHON) -m nibblemux.check_slices $(GDS)

@@ -10,8 +10,9 @@ idac iref 0 2u
 xbias iref pd vbp vbn vlow vdd vss dcl_bias
 
 * rated load of 32 gate slices with their shields
-cvbp vbp vdd 0.5p
-cvbn vbn vss 0.4p
+.include $ROOT/benches/rated_load.inc
+cvbp vbp vdd {cvbp_rated}
+cvbn vbn vss {cvbn_rated}
 
 .control
 tran 1n 1.2u

@@ -11,8 +11,9 @@ idac iref 0 2u
 xbias iref pd vbp vbn vlow vdd_bias vss dcl_bias
 
 * rated load of 32 gate slices with their shields
-cvbp vbp vdd_bias 0.5p
-cvbn vbn vss 0.4p
+.include $ROOT/benches/rated_load.inc
+cvbp vbp vdd_bias {cvbp_rated}
+cvbn vbn vss {cvbn_rated}
 
 * gate under test
 xmux a a_n b b_n s s_n out out_n vbp vbn vlow vdd vss dcl_mux2

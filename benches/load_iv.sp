@@ -11,8 +11,9 @@ idac iref 0 {iref}
 xbias iref pd vbp vbn vlow vdd vss dcl_bias
 
 * rated load of 32 gate slices with their shields
-cvbp vbp vdd 0.5p
-cvbn vbn vss 0.4p
+.include $ROOT/benches/rated_load.inc
+cvbp vbp vdd {cvbp_rated}
+cvbn vbn vss {cvbn_rated}
 
 * steer the tail into OUT and sweep the idle load on OUT_N
 xbuf a a_n out out_n vbp vbn vlow vdd vss dcl_buf
