@@ -45,6 +45,17 @@ The leakage of dcl_buf in Liberty is its static power with the bias on, about 2.
 
 `doc/study/swing_delay.md` compares the swing and the delay with the seminar's formulas. It is written by `python3 doc/study/swing_delay.py`, which runs the benches and reads the characterisation.
 
+## Adding a cell
+
+The cell table `cells/library.toml` is the one list of the library's cells. The Makefile, the LEF, Liberty and Verilog writers, the characteriser, the mirror check and the rated bias load read it, so you add a cell in these steps:
+
+1. Create `cells/CELL/` with the xschem schematic `CELL.sch`, its symbol `CELL.sym` (pin order and directions) and the layout script `layout.py` on the slice template.
+2. Add a `[[cell]]` row to `cells/library.toml` with its kind (gate, bias, end or fill). A gate also names the true pin of each input pair, its true output, the function of that output and its arcs, each with an optional `when` condition on the other pairs.
+3. Add the cell to `[library] cells` in `signoff/nibblemux.toml` with a `[[cell]]` entry that states its `ports` in the symbol's order and, for a gate, its `legal` pairs, input and output `levels` and the dcl_bias `fixture`.
+4. Run `make views` and commit the new files in `views/`.
+
+A gate's benches, its rows in `signoff/pending` and its fault patch, if the specification names one, come with it.
+
 ## Benches
 
 The benches in `benches/` are ngspice decks that `signoff` runs on the extracted netlists at tt and ss. Each one that contains dcl_bias models the read-out chip's bias DAC as an ideal sink on IREF that stays on in power-down, and loads the bias lines with 0.5 pF on VBP and 0.4 pF on VBN, the rated load of 32 gate slices with their shields.
