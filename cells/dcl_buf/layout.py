@@ -23,9 +23,9 @@ load_p = slice_.device("nmos", "1u", "0.6u", out_x - 0.15, load_y)
 load_n = slice_.device("nmos", "1u", "0.6u", mirror(out_x - 0.15 + 1.28), load_y)
 
 # place pair and tail in the well
-pair_a = slice_.device("pmos", "1u", "0.13u", out_x - 0.15, 4.97)
+pair_a = slice_.device("pmos", "0.5u", "0.13u", out_x - 0.15, 5.47)
 tail = slice_.device("pmos", "1u", "1u", centre - 0.84, 4.97)
-pair_b = slice_.device("pmos", "1u", "0.13u", mirror(out_x - 0.15 + 0.81), 4.97)
+pair_b = slice_.device("pmos", "0.5u", "0.13u", mirror(out_x - 0.15 + 0.81), 5.47)
 
 # tie diode sources to VSS
 for device, index in ((diode_p, 0), (diode_n, 1)):
