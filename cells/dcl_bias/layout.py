@@ -1,7 +1,7 @@
 # dcl_bias layout
 from nibblemux.layout import Slice, output_path
 
-SITES = 21
+SITES = 23
 slice_ = Slice("dcl_bias", SITES)
 slice_.template()
 rules = slice_.rules
@@ -15,13 +15,14 @@ def column_to(device, index, y):
     slice_.box("Metal1", column.left, min(column.bottom, y), column.right, max(column.top, y))
 
 
-# place the mirror: replica below, half mirror and reference in the well
-replica = slice_.device("nmos", "1u", "0.6u", 0.76, 1.70)
-half = slice_.device("pmos", "0.5u", "1u", 0.36, 5.47)
-reference = slice_.device("pmos", "1u", "1u", 2.40, 4.97)
+# place the mirror: replica below, half mirror in two rows and reference in the well
+replica = slice_.device("nmos", "4u", "0.6u", 0.36, 0.48, ng=4)
+half_low = slice_.device("pmos", "1u", "1u", 0.36, 4.76, ng=2)
+half_high = slice_.device("pmos", "1u", "1u", 0.36, 5.47, ng=2)
+reference = slice_.device("pmos", "1u", "1u", 3.63, 4.97)
 
 # place the power-down columns, each an NMOS under a PMOS on one gate
-columns = {"inverter": 4.56, "iref": 6.00, "vbn": 7.44, "switch": 8.88}
+columns = {"inverter": 5.52, "iref": 6.96, "vbn": 8.40, "switch": 9.84}
 inv_n = slice_.device("nmos", "0.3u", "0.13u", columns["inverter"], nmos_top - 0.3)
 inv_p = slice_.device("pmos", "0.3u", "0.13u", columns["inverter"], pmos_bottom)
 iref_off = slice_.device("nmos", "0.3u", "0.13u", columns["iref"], nmos_top - 0.3)
@@ -31,35 +32,48 @@ switch_n = slice_.device("nmos", "0.5u", "0.13u", columns["switch"], nmos_top - 
 vbp_up = slice_.device("pmos", "0.3u", "0.13u", columns["switch"], pmos_bottom)
 
 # tie sources to the supplies
-for device, index in ((half, 0), (reference, 0), (inv_p, 0), (vbp_up, 1)):
+for device, index in ((half_high, 0), (half_high, 2), (reference, 0), (inv_p, 0), (vbp_up, 1)):
     column_to(device, index, slice_.height)
 for device, index in ((inv_n, 0), (iref_off, 1), (vbn_down, 0)):
     column_to(device, index, 0)
 
-# join the reference gate and drain to VBP, and the half mirror gate
+# join the reference gate and drain to VBP
 gate = slice_.gate_contact(reference, "top")
 slice_.rail_stack(gate[0], vbp_y)
 column_to(reference, 1, vbp_y + 0.105)
 slice_.wire("Metal1", gate[0], vbp_y, reference.column_x(1), vbp_y, 0.21)
-gate = slice_.gate_contact(half, "top")
-slice_.rail_stack(gate[0], vbp_y)
 
-# join the replica gate and drain, and both to VBN with the half mirror drain
-gate = slice_.gate_contact(replica, "top", x=1.55)
-column = replica.column(1)
-slice_.box("Metal1", column.left, column.bottom, column.right, gate[1] + 0.08)
-slice_.box("Metal1", gate[0] - 0.13, gate[1] - 0.08, column.right, gate[1] + 0.08)
-vbn_x = replica.column_x(1)
-slice_.via1(vbn_x, 2.20)
-slice_.via1(vbn_x, 5.72)
-slice_.wire("Metal2", vbn_x, vbn_y, vbn_x, 5.72, 0.20)
+# join the two rows of the half mirror and its gates to VBP
+# The gates of both rows are one poly strip, so only the upper row is contacted.
+for index in range(3):
+    low, high = half_low.column(index), half_high.column(index)
+    slice_.box("Metal1", low.left, low.bottom, high.right, high.top)
+for finger in range(2):
+    gate = slice_.gate_contact(half_high, "top", finger=finger)
+    slice_.rail_stack(gate[0], vbp_y)
+
+# join the replica gates to VBN through a poly bar above its drains
+replica_gates = replica.gates
+bar_y = replica.activ.top + 0.27
+slice_.box("GatPoly", replica_gates[0].left, bar_y - 0.15, replica_gates[-1].right, bar_y + 0.15)
+for gate in replica_gates:
+    x = (gate.left + gate.right) / 2
+    slice_.box("Cont", x - 0.08, bar_y - 0.08, x + 0.08, bar_y + 0.08)
+slice_.box("Metal1", replica.gates[0].left + 0.17, bar_y - 0.08, replica.gates[-1].right - 0.17, bar_y + 0.08)
+for index in (1, 3):
+    column_to(replica, index, bar_y)
+
+# run VBN from the replica up to the half mirror drains
+vbn_x = half_low.column_x(1)
+slice_.via1(vbn_x, bar_y)
+slice_.box("Metal1", replica.column(1).left, bar_y - 0.105, vbn_x, bar_y + 0.08)
 slice_.via2(vbn_x, vbn_y)
+slice_.wire("Metal2", vbn_x, vbn_y, vbn_x, 5.0, 0.20)
+slice_.via1(vbn_x, 5.0)
 
-# drop the replica source to VLOW
-vlow_x = replica.column_x(0)
-slice_.via1(vlow_x, 2.20)
-slice_.wire("Metal2", vlow_x, vlow_y, vlow_x, 2.20, 0.20)
-slice_.via2(vlow_x, vlow_y)
+# drop the replica sources to VLOW
+for index in (0, 2, 4):
+    slice_.rail_stack(replica.column_x(index), vlow_y, pad=False)
 
 # join each column's NMOS and PMOS gates through a contacted pad between them
 pads = {}
@@ -91,7 +105,7 @@ slice_.rail_stack(x, vbn_y, pad=False)
 
 # run PD to the pads of the inverter, iref_off and vbn_down
 slice_.wire("Metal2", pads["inverter"][0], pad_y, pads["vbn"][0], pad_y, 0.20)
-slice_.signal_pin("PD", 12, 2.90, pad_y + 0.10)
+slice_.signal_pin("PD", 14, 2.90, pad_y + 0.10)
 
 # run PD_N from the inverter output to the switch pad
 pd_n_y = 4.60
@@ -107,6 +121,6 @@ for device, index in ((iref_off, 0), (switch_n, 1)):
     column_to(device, index, iref_y - 0.105)
     slice_.via1(x, iref_y)
 slice_.wire("Metal2", iref_off.column_x(0), iref_y, switch_n.column_x(1), iref_y, 0.20)
-slice_.signal_pin("IREF", 18, 1.85, iref_y + 0.10)
+slice_.signal_pin("IREF", 20, 1.85, iref_y + 0.10)
 
 slice_.write(output_path("dcl_bias"))
