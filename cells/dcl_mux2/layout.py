@@ -1,0 +1,137 @@
+# dcl_mux2 layout
+from nibblemux.layout import CONT, POLY_PAD, Slice, output_path
+
+SITES = 11
+slice_ = Slice("dcl_mux2", SITES)
+slice_.template()
+rules = slice_.rules
+track = lambda k: slice_.track_x(k)
+vlow_y, vbn_y, vbp_y = rules.bias_y("VLOW"), rules.bias_y("VBN"), rules.bias_y("VBP")
+
+OUT_N_TRACK, OUT_TRACK, A_N_TRACK, A_TRACK, S_N_TRACK, S_TRACK, B_TRACK, B_N_TRACK = 1, 2, 2, 3, 3, 5, 5, 6
+
+
+def column_to(device, index, y):
+    """Stretch a source or drain column of a device to height y."""
+    column = device.column(index)
+    slice_.box("Metal1", column.left, min(column.bottom, y), column.right, max(column.top, y))
+
+
+def necked_contact(device, finger, x, drop=0.18):
+    """Contact a gate below its end through a neck, clear of the neighbouring gate ends."""
+    gate = device.gates[finger]
+    pad_top = gate.bottom - drop
+    slice_.box("GatPoly", gate.left, pad_top, gate.right, gate.bottom)
+    slice_.box("GatPoly", min(gate.left, x - POLY_PAD / 2), pad_top - POLY_PAD,
+               max(gate.right, x + POLY_PAD / 2), pad_top)
+    y = pad_top - POLY_PAD / 2
+    slice_.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+    return x, y
+
+
+# place the load sources on one shared VLOW diffusion, OUT_N on the left
+loads = slice_.device("nmos", "2u", "0.6u", 0.33, 0.48, ng=2)
+
+# place the diodes above them, drains on the left and sources on the right
+diode_p = slice_.device("nmos", "0.15u", "3u", 0.33, 2.19)
+diode_n = slice_.device("nmos", "0.15u", "3u", 0.33, 3.18)
+
+# place the steering devices in two rows that share CA and CB
+# The lower row holds pair_a, sel_a, sel_b and pair_b on OUT, CA, CS, CB and OUT, and the
+# upper row holds pair_a_n and pair_b_n on CA, OUT_N and CB, so no p+ node is drawn twice
+# except OUT. This keeps the junction leakage to the well low in standby.
+steer = slice_.device("pmos", "2u", "0.13u", 0.75, 5.00, ng=4)
+pairs_n = slice_.device("pmos", "1u", "0.13u", 1.26, 6.06, ng=2)
+tail = slice_.device("pmos", "1u", "1u", 3.30, 4.97)
+
+# drop the shared load source to VLOW
+slice_.rail_stack(loads.column_x(1), vlow_y, pad=False)
+
+# join the load gates to the VBN rail through a poly bar over the VLOW column
+bar_y = loads.activ.top + 0.27
+slice_.box("GatPoly", loads.gates[0].left, bar_y - 0.15, loads.gates[1].right, bar_y + 0.15)
+gate_x = [(gate.left + gate.right) / 2 for gate in loads.gates]
+for x in gate_x:
+    slice_.box("Cont", x - CONT / 2, bar_y - CONT / 2, x + CONT / 2, bar_y + CONT / 2)
+slice_.box("Metal1", gate_x[0] - 0.13, bar_y - 0.08, gate_x[1] + 0.13, bar_y + 0.08)
+slice_.via1(gate_x[1], bar_y)
+slice_.via2(gate_x[1], vbn_y)
+slice_.box("Metal2", gate_x[1] - 0.19, vbn_y - 0.17, gate_x[1] + 0.19, vbn_y + 0.21)
+
+# tie the diode sources to VSS
+column = diode_n.column(1)
+slice_.box("Metal1", column.left, 0, column.right, column.top)
+
+# join diode_p gate and drain, and bring them to the OUT track
+out_x, out_n_x = track(OUT_TRACK), track(OUT_N_TRACK)
+gate = slice_.gate_contact(diode_p, "top", x=out_x)
+column = diode_p.column(0)
+slice_.box("Metal1", column.left, column.bottom, column.right, gate[1] + 0.08)
+slice_.box("Metal1", column.left, gate[1] - 0.08, gate[0] + 0.13, gate[1] + 0.08)
+slice_.via1(*gate)
+
+# join diode_n gate and drain straight above the drain, on the OUT_N track
+gate = slice_.gate_contact(diode_n, "top", x=diode_n.column_x(0))
+column_to(diode_n, 0, gate[1])
+slice_.m1_pad(*gate)
+slice_.via1(out_n_x, diode_n.activ.center().y)
+
+# join the OUT_N load drain to its track, and bring the OUT load drain across under diode_p
+slice_.via1(out_n_x, loads.activ.center().y)
+jumper_y = 2.12
+column_to(loads, 2, jumper_y + 0.08)
+slice_.box("Metal1", out_x - 0.145, jumper_y - 0.08, loads.column(2).right, jumper_y + 0.08)
+slice_.via1(out_x, jumper_y)
+
+# join CA and CB between the rows
+for lower, upper in ((1, 0), (3, 2)):
+    low, high = steer.column(lower), pairs_n.column(upper)
+    slice_.box("Metal1", low.left, low.top, high.right, high.bottom)
+
+# contact the gates on the tracks of their pins
+a_n = slice_.gate_contact(steer, "top", finger=0, x=track(A_N_TRACK))
+b_n = slice_.gate_contact(steer, "top", finger=3, x=track(B_N_TRACK))
+s_n = necked_contact(steer, 1, track(S_N_TRACK))
+s = necked_contact(steer, 2, track(S_TRACK))
+a = slice_.gate_contact(pairs_n, "top", finger=0, x=track(A_TRACK))
+b = slice_.gate_contact(pairs_n, "top", finger=1, x=track(B_TRACK))
+# The pads grow upwards to meet the Metal1 area rule, because the columns beside them leave no room sideways.
+for x, y in (a_n, b_n, s_n, s, a, b):
+    slice_.via1(x, y)
+    slice_.box("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.225)
+
+# join the OUT columns of the lower row under it
+out_bar_y = 4.10
+for index in (0, 4):
+    column_to(steer, index, out_bar_y - 0.105)
+slice_.box("Metal1", steer.column(0).left, out_bar_y - 0.105, steer.column(4).right, out_bar_y + 0.105)
+slice_.via1(out_x, out_bar_y)
+
+# join CS to the tail drain on Metal2
+cs_y = steer.activ.center().y
+cs_x, tail_x = steer.column_x(2), tail.column_x(0)
+slice_.via1(cs_x, cs_y)
+slice_.via1(tail_x, cs_y)
+slice_.wire("Metal2", cs_x, cs_y, tail_x, cs_y, 0.20)
+
+# tie the tail source to VDD and its gate to VBP
+column_to(tail, 1, slice_.height)
+gate = slice_.gate_contact(tail, "top")
+slice_.rail_stack(gate[0], vbp_y)
+
+# run OUT_N from the upper row over to its track
+out_n_y = pairs_n.activ.center().y
+slice_.via1(pairs_n.column_x(1), out_n_y)
+slice_.wire("Metal2", out_n_x, out_n_y, pairs_n.column_x(1), out_n_y, 0.20)
+
+# draw the pins
+slice_.signal_pin("OUT_N", OUT_N_TRACK, loads.activ.center().y - 0.145, out_n_y + 0.10)
+slice_.signal_pin("OUT", OUT_TRACK, jumper_y - 0.145, out_bar_y + 0.145)
+slice_.signal_pin("A_N", A_N_TRACK, a_n[1] + 0.145 - 0.72, a_n[1] + 0.145)
+slice_.signal_pin("B_N", B_N_TRACK, b_n[1] - 0.145, b_n[1] - 0.145 + 0.72)
+slice_.signal_pin("S_N", S_N_TRACK, s_n[1] + 0.145 - 0.84, s_n[1] + 0.145)
+slice_.signal_pin("S", S_TRACK, s[1] + 0.145 - 0.84, s[1] + 0.145)
+slice_.signal_pin("A", A_TRACK, out_n_y + 0.31, out_n_y + 1.03)
+slice_.signal_pin("B", B_TRACK, out_n_y + 0.31, out_n_y + 1.03)
+
+slice_.write(output_path("dcl_mux2"))
