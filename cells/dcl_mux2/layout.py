@@ -38,8 +38,8 @@ diode_n = slice_.device("nmos", "0.15u", "3u", 0.33, 3.18)
 
 # place the steering devices in two rows that share CA and CB
 # The lower row holds pair_a, sel_a, sel_b and pair_b on OUT, CA, CS, CB and OUT, and the
-# upper row holds pair_a_n and pair_b_n on CA, OUT_N and CB, so no p+ node is drawn twice
-# except OUT. This keeps the junction leakage to the well low in standby.
+# upper row holds pair_a_n and pair_b_n on CA, OUT_N and CB. Sharing the diffusions keeps the
+# p+ junction area small, and with it the leakage to the well in standby.
 steer = slice_.device("pmos", "2u", "0.13u", 0.75, 5.00, ng=4)
 pairs_n = slice_.device("pmos", "1u", "0.13u", 1.26, 6.06, ng=2)
 tail = slice_.device("pmos", "1u", "1u", 3.30, 4.97)
