@@ -86,7 +86,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -340 -170 0 0 {name=switch_p
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -94,7 +94,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 -170 0 1 {name=switch_n
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -126,7 +126,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -360 0 0 {name=inv_p
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
