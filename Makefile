@@ -14,8 +14,9 @@ LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/$(SITE).lef
 LIBRARY := cells/library.toml nibblemux/cells.py nibblemux/__init__.py nibblemux/rules.py nibblemux/layout.py nibblemux/fill.py rules/slice.toml
 CORNERS := tt_1p20V_25C ss_1p08V_125C
 LIB := $(CORNERS:%=build/views/lib/nibblemux_%.lib)
-DCL_CELLS := $(shell $(PYTHON) -m nibblemux.cells gates)
-CHARACTERISER := nibblemux/characterise.py signoff/nibblemux.toml build/extracted/stamp
+ARCS := $(shell $(PYTHON) -m nibblemux.cells arcs)
+BIAS_CELLS := $(shell $(PYTHON) -m nibblemux.cells bias)
+CHARACTERISER := nibblemux/characterise.py nibblemux/cells.py cells/library.toml signoff/nibblemux.toml build/extracted/stamp
 
 .PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror test clean
 .DELETE_ON_ERROR:
@@ -50,22 +51,29 @@ rated-load: build/rated_load.inc
 build/rated_load.inc: build/extracted/stamp nibblemux/rated_load.py $(LEF)
 	$(PYTHON) -m nibblemux.rated_load --out $@
 
-# characterise each input edge of each DCL cell at each corner, one ngspice run each
+# characterise each edge of each arc at each corner, one ngspice run each
 define edge_rule
 build/char/$(1)/$(2)_$(3).json: $$(CHARACTERISER)
 	@mkdir -p $$(dir $$@)
 	$$(PYTHON) -m nibblemux.characterise $(2) $(1) $(3) --out $$@
 endef
-$(foreach corner,tt ss,$(foreach cell,$(DCL_CELLS),$(foreach edge,rise fall,$(eval $(call edge_rule,$(corner),$(cell),$(edge))))))
+$(foreach corner,tt ss,$(foreach arc,$(ARCS),$(foreach edge,rise fall,$(eval $(call edge_rule,$(corner),$(arc),$(edge))))))
+
+# measure the pin capacitance of the bias cell at each corner
+build/char/%.pins.json: nibblemux/bias_pins.py $(CHARACTERISER)
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m nibblemux.bias_pins $(basename $(notdir $*)) $(notdir $(patsubst %/,%,$(dir $*))) --out $@
 
 lib: $(LIB)
-build/views/lib/nibblemux_%.lib: nibblemux/liberty.py $(LEF)
+build/views/lib/nibblemux_%.lib: nibblemux/liberty.py nibblemux/cells.py cells/library.toml $(LEF) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sym)
 	$(PYTHON) -m nibblemux.liberty $(firstword $(subst _, ,$*)) --out $@
-build/views/lib/nibblemux_tt_1p20V_25C.lib: $(foreach cell,$(DCL_CELLS),build/char/tt/$(cell)_rise.json build/char/tt/$(cell)_fall.json)
-build/views/lib/nibblemux_ss_1p08V_125C.lib: $(foreach cell,$(DCL_CELLS),build/char/ss/$(cell)_rise.json build/char/ss/$(cell)_fall.json)
+build/views/lib/nibblemux_tt_1p20V_25C.lib: $(foreach arc,$(ARCS),build/char/tt/$(arc)_rise.json build/char/tt/$(arc)_fall.json) \
+	$(BIAS_CELLS:%=build/char/tt/%.pins.json)
+build/views/lib/nibblemux_ss_1p08V_125C.lib: $(foreach arc,$(ARCS),build/char/ss/$(arc)_rise.json build/char/ss/$(arc)_fall.json) \
+	$(BIAS_CELLS:%=build/char/ss/%.pins.json)
 
 verilog: build/views/verilog/stamp
-build/views/verilog/stamp: build/views/lib/nibblemux_tt_1p20V_25C.lib nibblemux/verilog.py
+build/views/verilog/stamp: build/views/lib/nibblemux_tt_1p20V_25C.lib nibblemux/verilog.py cells/library.toml
 	$(PYTHON) -m nibblemux.verilog $< --out build/views/verilog
 	touch $@
 

@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "cells" / "library.toml"
 KINDS = ("gate", "bias", "end", "fill")
 NAME = re.compile(r"[A-Z][A-Z0-9]*")
+DIRECTIONS = ("in", "out", "inout")
+SUPPLIES = ("VDD", "VSS")
 
 
 class CellError(Exception):
@@ -60,6 +62,22 @@ def evaluate(expression, values):
     if at != len(tokens):
         raise CellError(f"{expression!r} is not a function")
     return value
+
+
+def symbol_pins(path):
+    """Pin names and directions (in, out or inout) of an xschem symbol, in its order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"symbol {path} not found")
+    pins = []
+    for match in re.finditer(r"^B 5 [^{]*\{([^}]*)\}", path.read_text(), re.M):
+        fields = dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
+        if "name" not in fields or fields.get("dir") not in DIRECTIONS:
+            raise CellError(f"symbol {path}: pin without name or direction: {match.group(0)}")
+        pins.append((fields["name"], fields["dir"]))
+    if not pins:
+        raise CellError(f"symbol {path} has no pins")
+    return pins
 
 
 def pair_form(expression, pairs):
@@ -147,6 +165,17 @@ class Cell:
         if len(set(keys)) != len(keys):
             raise CellError(f"{self.name}: two arcs have the same name")
 
+    def pins(self, symbols=ROOT / "cells"):
+        """Pins of the symbol besides the supplies, as (name, direction); a gate's must be its pairs and outputs."""
+        found = [(pin, direction) for pin, direction in symbol_pins(Path(symbols) / self.name / f"{self.name}.sym")
+                 if pin not in SUPPLIES]
+        if self.kind == "gate":
+            logic = {pin: "in" for pin in self.inputs} | {pin: "out" for pin in self.outputs}
+            listed = {pin: direction for pin, direction in found if pin in logic}
+            if listed != logic:
+                raise CellError(f"{self.name}: the symbol's logic pins {listed} are not the table's {logic}")
+        return found
+
     @property
     def inputs(self):
         return [pin for pair in self.pairs for pin in (pair, pair + "_N")]
@@ -189,7 +218,7 @@ def load(path=DEFAULT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="list the cells of the table, for make")
-    parser.add_argument("what", choices=("names", "gates", "arcs"))
+    parser.add_argument("what", choices=("names", "gates", "bias", "arcs"))
     parser.add_argument("--table", default=str(DEFAULT))
     args = parser.parse_args(argv)
     try:
@@ -199,8 +228,8 @@ def main(argv=None):
         return 1
     if args.what == "names":
         print(" ".join(library.names()))
-    elif args.what == "gates":
-        print(" ".join(library.names("gate")))
+    elif args.what in ("gates", "bias"):
+        print(" ".join(library.names({"gates": "gate"}.get(args.what, args.what))))
     else:
         print(" ".join(f"{cell.name}.{arc.key}" for cell in library.cells for arc in cell.arcs))
     return 0

@@ -8,24 +8,19 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import cells, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.2, "temp": 25, "library": "nibblemux_tt_1p20V_25C"},
     "ss": {"process": "ss", "vdd": 1.08, "temp": 125, "library": "nibblemux_ss_1p08V_125C"},
 }
-SLEWS = [0.02e-9, 0.1e-9, 0.25e-9, 0.5e-9, 1.0e-9]
+SLEWS = [0.05e-9, 0.5e-9, 2e-9, 5e-9, 9e-9]
 LOADS = [0.5e-15, 1e-15, 2e-15, 4e-15, 8e-15]
 THRESHOLD, SLEW_LOW, SLEW_HIGH = 0.5, 0.2, 0.8
 SETTLE = 20e-9
 START = 0.3e-9
 STEP = 10e-12
-
-# DCL cells, their input pair, and the outputs that follow and oppose it
-CELLS = {
-    "dcl_buf": {"pair": ("A", "A_N"), "follows": "OUT", "opposes": "OUT_N"},
-}
 
 CONFIG = ROOT / "signoff" / "nibblemux.toml"
 
@@ -54,12 +49,12 @@ def fixture(cell):
     return lines
 
 
-def input_levels(cell):
-    """Low and high level of the true input of the pair."""
-    levels = configured(cell).get("levels", {}).get(CELLS[cell]["pair"][0])
+def input_levels(cell, pin):
+    """Low and high level of one input pin."""
+    levels = configured(cell).get("levels", {}).get(pin)
     if not (isinstance(levels, list) and len(levels) == 2 and all(isinstance(value, (int, float)) for value in levels)
             and levels[0] < levels[1]):
-        raise CharacteriseError(f"{CONFIG.relative_to(ROOT)} gives {cell} no numeric levels for its inputs")
+        raise CharacteriseError(f"{CONFIG.relative_to(ROOT)} gives {cell} no numeric levels for {pin}")
     return float(levels[0]), float(levels[1])
 
 
@@ -70,6 +65,19 @@ def ports(cell):
     return " ".join(found)
 
 
+def find_arc(name, table=None):
+    """The arc named CELL.KEY in the cell table."""
+    cell_name, _, key = name.partition(".")
+    try:
+        cell = (table or cells.load())[cell_name]
+    except cells.CellError as error:
+        raise CharacteriseError(str(error))
+    for arc in cell.arcs:
+        if arc.key == key:
+            return arc
+    raise CharacteriseError(f"{cell_name} has no arc {key!r}")
+
+
 def ramp(low, high, slew, rising):
     """PWL points of a straight input edge whose 20-80% time is slew, and the time of its midpoint."""
     length = slew / (SLEW_HIGH - SLEW_LOW)
@@ -78,45 +86,67 @@ def ramp(low, high, slew, rising):
     return points, START + length / 2
 
 
-def deck(cell, corner, rising, netlists):
-    """One ngspice deck that runs every slew and load point of one input edge."""
-    spec, settings = CELLS[cell], CORNERS[corner]
-    low, high = input_levels(cell)
-    true, complement = spec["pair"]
+def pair_edges(arc, rising, slew):
+    """PWL points of both pins of the arc's pair: the true pin takes the edge and its complement the other."""
+    cell = arc.cell.name
+    true, complement = arc.pin, arc.pin + "_N"
+    points, middle = ramp(*input_levels(cell, true), slew, rising)
+    other, _ = ramp(*input_levels(cell, complement), slew, not rising)
+    return {true: points, complement: other}, middle
+
+
+def held(cell, pair, value):
+    """DC levels of both pins of a pair that holds a logic value."""
+    true, complement = input_levels(cell, pair), input_levels(cell, pair + "_N")
+    return {pair: true[value], pair + "_N": complement[1 - value]}
+
+
+def point_name(state_index, index):
+    return f"state{state_index}_point{index}.txt"
+
+
+def deck(arc, corner, rising, netlists):
+    """One ngspice deck that runs every side state, slew and load point of one input edge."""
+    cell, settings = arc.cell, CORNERS[corner]
+    inputs = [pin.lower() for pin in cell.inputs]
+    outputs = [pin.lower() for pin in cell.outputs]
+    states = arc.side_states()
     lines = [
-        f"* {cell} {true} {'rise' if rising else 'fall'} at {corner}",
+        f"* {cell.name} {arc.pin}{' when ' + arc.when if arc.when else ''} {'rise' if rising else 'fall'} at {corner}",
         f".lib cornerMOSlv.lib mos_{settings['process']}",
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
         ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17",
         *(f'.include "{path}"' for path in netlists),
-        f"xdut {ports(cell).lower()} {cell}",
+        f"xdut {ports(cell.name).lower()} {cell.name}",
         f"vvdd vdd 0 {settings['vdd']}",
         "vvss vss 0 0",
         "vvlow vlow 0 0",
-        fixture(cell),
-        f"v{true.lower()} {true.lower()} 0 pwl(0 {low if rising else high} 1 {low if rising else high})",
-        f"v{complement.lower()} {complement.lower()} 0 pwl(0 {high if rising else low} 1 {high if rising else low})",
-        f"cload_{spec['follows'].lower()} {spec['follows'].lower()} 0 1f",
-        f"cload_{spec['opposes'].lower()} {spec['opposes'].lower()} 0 1f",
+        fixture(cell.name),
+        *(f"v{pin} {pin} 0 pwl(0 0 1 0)" for pin in inputs),
+        *(f"cload_{pin} {pin} 0 1f" for pin in outputs),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    saved = f"v({true.lower()}) v({complement.lower()}) v({spec['follows'].lower()}) v({spec['opposes'].lower()}) " \
-            f"i(vvdd) i(vvss) i(vvlow) i(v{true.lower()}) i(v{complement.lower()})"
-    for index, (slew, load) in enumerate((slew, load) for slew in SLEWS for load in LOADS):
-        points, _ = ramp(low, high, slew, rising)
-        other, _ = ramp(low, high, slew, not rising)
-        lines += [
-            f"alter @v{true.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]",
-            f"alter @v{complement.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in other)} ]",
-            f"alter cload_{spec['follows'].lower()} = {load:.6g}",
-            f"alter cload_{spec['opposes'].lower()} = {load:.6g}",
-            f"tran {STEP:.3g} {points[-2]:.6g} 0 {STEP * 10:.3g}",
-            f"wrdata point{index}.txt {saved}",
-            "destroy all",
-        ]
+    saved = " ".join([*(f"v({pin})" for pin in inputs + outputs), "i(vvdd)", "i(vvss)", "i(vvlow)",
+                      *(f"i(v{pin})" for pin in inputs)])
+    for state_index, state in enumerate(states):
+        levels = {}
+        for pair, value in state.items():
+            levels.update(held(cell.name, pair, value))
+        for index, (slew, load) in enumerate((slew, load) for slew in SLEWS for load in LOADS):
+            edges, _ = pair_edges(arc, rising, slew)
+            end = edges[arc.pin][-2]
+            waves = dict(edges, **{pin: [0, volts, end, volts] for pin, volts in levels.items()})
+            lines += [f"alter @v{pin.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in waves[pin])} ]"
+                      for pin in cell.inputs]
+            lines += [f"alter cload_{pin} = {load:.6g}" for pin in outputs]
+            lines += [
+                f"tran {STEP:.3g} {end:.6g} 0 {STEP * 10:.3g}",
+                f"wrdata {point_name(state_index, index)} {saved}",
+                "destroy all",
+            ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -167,74 +197,93 @@ def charge(time, amperes):
     return float(np.sum((standing[1:] + standing[:-1]) / 2 * np.diff(time)))
 
 
-def measure(cell, corner, rising, folder):
-    """Every point of one input edge, from the waveforms of its run."""
-    spec, settings = CELLS[cell], CORNERS[corner]
-    low, high = input_levels(cell)
-    true, complement = (name.lower() for name in spec["pair"])
+def state_key(state):
+    """A whole input state as text, such as A=1 B=0 S=1, in the order of the pairs."""
+    return " ".join(f"{pair}={value}" for pair, value in state.items())
+
+
+def measure(arc, corner, rising, folder):
+    """Every side state at every point of one input edge, from the waveforms of its run."""
+    cell, settings = arc.cell, CORNERS[corner]
+    true, complement = arc.pin, arc.pin + "_N"
     vdd = settings["vdd"]
     points = []
     for index, (slew, load) in enumerate((slew, load) for slew in SLEWS for load in LOADS):
-        wave = read_wave(Path(folder) / f"point{index}.txt")
-        time = wave["time"]
-        _, start = ramp(low, high, slew, rising)
-        outputs = {pin: edge(time, wave[f"v({pin.lower()})"], start) for pin in (spec["follows"], spec["opposes"])}
-        if outputs[spec["follows"]]["rising"] != rising or outputs[spec["opposes"]]["rising"] == rising:
-            raise CharacteriseError(f"{cell} at {corner}: an output moves against its function at point {index}")
+        _, start = pair_edges(arc, rising, slew)
+        found = []
+        for state_index, state in enumerate(arc.side_states()):
+            wave = read_wave(Path(folder) / point_name(state_index, index))
+            time = wave["time"]
+            outputs = {pin: edge(time, wave[f"v({pin.lower()})"], start) for pin in cell.outputs}
+            follows = rising if arc.sense(state) > 0 else not rising
+            if outputs[cell.output]["rising"] != follows or outputs[cell.output + "_N"]["rising"] == follows:
+                raise CharacteriseError(f"{cell.name} at {corner}: an output moves against its function "
+                                        f"in {state_key(state)} at point {index}")
 
-        # Take energy as the supplies deliver it beyond their standing current, less the loads' C VDD^2 / 2.
-        drawn = vdd * -charge(time, wave["i(vvdd)"])
-        energy = drawn - len(outputs) * load * vdd ** 2 / 2
-        swing = high - low
-        capacitance = {spec["pair"][0]: abs(charge(time, wave[f"i(v{true})"])) / swing,
-                       spec["pair"][1]: abs(charge(time, wave[f"i(v{complement})"])) / swing}
-        standing = -vdd * wave["i(vvdd)"][0]
+            # Take energy as the supplies deliver it beyond their standing current, less the loads' C VDD^2 / 2.
+            drawn = vdd * -charge(time, wave["i(vvdd)"])
+            energy = drawn - len(outputs) * load * vdd ** 2 / 2
+            capacitance = {}
+            for pin in (true, complement):
+                low, high = input_levels(cell.name, pin)
+                capacitance[pin] = abs(charge(time, wave[f"i(v{pin.lower()})"])) / (high - low)
 
-        # find where the pair of outputs cross, for the datasheet and the delay study
-        difference = wave[f"v({spec['follows'].lower()})"] - wave[f"v({spec['opposes'].lower()})"]
-        crossed = crossing(time, difference, 0.0, rising)
-        if crossed is None:
-            raise CharacteriseError(f"{cell} at {corner}: the outputs do not cross at point {index}")
-        points.append({"slew": slew, "load": load, "outputs": outputs, "energy": energy, "crossing": crossed - start,
-                       "capacitance": capacitance, "standing": float(standing)})
+            # Record the standing power before and after the edge under the whole input state.
+            before = dict(state, **{arc.pin: 0 if rising else 1})
+            after = dict(state, **{arc.pin: 1 if rising else 0})
+            ordered = lambda values: {pair: values[pair] for pair in cell.pairs}
+            standing = {state_key(ordered(before)): float(-vdd * wave["i(vvdd)"][0]),
+                        state_key(ordered(after)): float(-vdd * wave["i(vvdd)"][-1])}
+
+            # find where the pair of outputs cross, for the datasheet and the delay study
+            difference = wave[f"v({cell.output.lower()})"] - wave[f"v({cell.output.lower()}_n)"]
+            crossed = crossing(time, difference, 0.0, follows)
+            if crossed is None:
+                raise CharacteriseError(f"{cell.name} at {corner}: the outputs do not cross in {state_key(state)} "
+                                        f"at point {index}")
+            found.append({"state": state, "outputs": outputs, "energy": energy, "crossing": crossed - start,
+                          "capacitance": capacitance, "standing": standing})
+        points.append({"slew": slew, "load": load, "states": found})
     return points
 
 
-def run(cell, corner, rising, folder):
+def run(arc, corner, rising, folder):
     """Write and run the deck of one input edge, then measure it; one ngspice thread."""
     folder = Path(folder)
-    netlists = [ROOT / "build" / "extracted" / f"{name}.spice" for name in (cell, "dcl_bias")]
+    netlists = [ROOT / "build" / "extracted" / f"{name}.spice" for name in (arc.cell.name, "dcl_bias")]
     for path in netlists:
         if not path.is_file():
             raise CharacteriseError(f"{path.relative_to(ROOT)} is missing; run signoff extract first")
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("point*.txt"):
+    for stale in folder.glob("*point*.txt"):
         stale.unlink()
     try:
         spice.prepare(folder)
     except FileNotFoundError as error:
         raise CharacteriseError(str(error))
-    (folder / "deck.sp").write_text(deck(cell, corner, rising, netlists))
+    (folder / "deck.sp").write_text(deck(arc, corner, rising, netlists))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=spice.environment())
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
     if result.returncode != 0 or errors:
         raise CharacteriseError(f"ngspice failed in {folder}: {(errors or ['exit ' + str(result.returncode)])[0]}")
-    return measure(cell, corner, rising, folder)
+    return measure(arc, corner, rising, folder)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="characterise one input edge of a DCL cell at one corner")
-    parser.add_argument("cell", choices=sorted(CELLS))
+    parser = argparse.ArgumentParser(description="characterise one input edge of one arc of a DCL cell at one corner")
+    parser.add_argument("arc", help="CELL.ARC, as python3 -m nibblemux.cells arcs lists them")
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("edge", choices=("rise", "fall"))
     parser.add_argument("--out", required=True, help="JSON file of the results; the run folder sits beside it")
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
-        print(f"characterise: {args.cell} {args.edge} at {args.corner}")
-        points = run(args.cell, args.corner, args.edge == "rise", out.with_suffix(""))
-        out.write_text(json.dumps({"cell": args.cell, "corner": args.corner, "edge": args.edge, "points": points}, indent=1))
+        arc = find_arc(args.arc)
+        print(f"characterise: {args.arc} {args.edge} at {args.corner}, {len(arc.side_states())} side states")
+        points = run(arc, args.corner, args.edge == "rise", out.with_suffix(""))
+        out.write_text(json.dumps({"cell": arc.cell.name, "pin": arc.pin, "when": arc.when, "corner": args.corner,
+                                   "edge": args.edge, "points": points}, indent=1))
         print(f"characterise: wrote {out} with {len(points)} points")
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)

@@ -1,6 +1,5 @@
 # LEF writer
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -21,18 +20,11 @@ class LefError(Exception):
 
 
 def symbol_pins(path):
-    """Pin names and directions of an xschem symbol, in its order."""
-    if not path.is_file():
-        raise LefError(f"symbol {path} not found")
-    pins = []
-    for match in re.finditer(r"^B 5 [^{]*\{([^}]*)\}", path.read_text(), re.M):
-        fields = dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
-        if "name" not in fields or fields.get("dir") not in DIRECTIONS:
-            raise LefError(f"symbol {path}: pin without name or direction: {match.group(0)}")
-        pins.append((fields["name"], DIRECTIONS[fields["dir"]]))
-    if not pins:
-        raise LefError(f"symbol {path} has no pins")
-    return pins
+    """Pin names and LEF directions of an xschem symbol, in its order."""
+    try:
+        return [(pin, DIRECTIONS[direction]) for pin, direction in cells.symbol_pins(path)]
+    except cells.CellError as error:
+        raise LefError(str(error)) from error
 
 
 def number(value):

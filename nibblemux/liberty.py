@@ -1,5 +1,6 @@
 # Liberty writer
 import argparse
+import itertools
 import json
 import re
 import sys
@@ -7,13 +8,20 @@ from pathlib import Path
 
 import numpy as np
 
-from .characterise import CELLS, CORNERS, LOADS, SLEWS, SLEW_HIGH, SLEW_LOW, THRESHOLD
+from . import cells
+from .characterise import CORNERS, LOADS, SLEWS, SLEW_HIGH, SLEW_LOW, THRESHOLD, state_key
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY_CELLS = ["dcl_buf", "dcl_bias", "tap_end", "dcl_fill_1", "dcl_fill_2", "dcl_fill_4"]
-OTHER_PINS = {"dcl_bias": [("PD", "input"), ("IREF", "inout")]}
-OTHER_CAPACITANCE = 0.002
 MAX_LOAD = LOADS[-1]
+EDGES = ("rise", "fall")
+RAILS = ("VBP", "VBN", "VLOW")
+DIRECTIONS = {"in": "input", "out": "output", "inout": "inout"}
+
+# the kit's attributes of its fill cells, and of its physical-only cells for the row end
+ATTRIBUTES = {
+    "fill": ["dont_touch : true;", "dont_use : true;", "is_filler_cell : true;"],
+    "end": ["dont_touch : true;", "dont_use : true;"],
+}
 
 
 class LibertyError(Exception):
@@ -34,25 +42,61 @@ def area(cell, lef_folder):
         raise LibertyError(f"{path} has a SIZE that is not a number")
 
 
+def number(value, what):
+    if not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise LibertyError(f"{what} is not a number")
+    return float(value)
+
+
+def check_state(entry, arc, what):
+    """A measured side state must hold every figure that the tables take from it."""
+    cell = arc.cell
+    try:
+        for pin in cell.outputs:
+            for key in ("delay", "slew"):
+                number(entry["outputs"][pin][key], f"{what}: {pin} {key}")
+        number(entry["energy"], f"{what}: energy")
+        for pin in (arc.pin, arc.pin + "_N"):
+            number(entry["capacitance"][pin], f"{what}: capacitance of {pin}")
+        if not entry["standing"]:
+            raise LibertyError(f"{what}: no standing power")
+        for state, watts in entry["standing"].items():
+            number(watts, f"{what}: standing power in {state}")
+    except (KeyError, TypeError) as error:
+        raise LibertyError(f"{what}: {error!r} is missing")
+
+
+def load_arc(folder, arc, edge):
+    """The points of one edge of one arc, checked for a full grid with every side state at each point."""
+    path = Path(folder) / f"{arc.cell.name}.{arc.key}_{edge}.json"
+    try:
+        data = json.loads(path.read_text())
+        points = data["points"]
+        grid = [(point["slew"], point["load"]) for point in points]
+    except (OSError, json.JSONDecodeError) as error:
+        raise LibertyError(f"cannot read {path}: {error}")
+    except (KeyError, TypeError) as error:
+        raise LibertyError(f"{path} lacks {error}")
+    if grid != [(slew, load) for slew in SLEWS for load in LOADS]:
+        raise LibertyError(f"{path} does not hold the {len(SLEWS)} by {len(LOADS)} grid")
+    expected = sorted(state_key(state) for state in arc.side_states())
+    for index, point in enumerate(points):
+        found = sorted(state_key(entry.get("state", {})) for entry in point.get("states", []))
+        if found != expected:
+            raise LibertyError(f"{path} point {index} has side states {found}, not {expected}")
+        for entry in point["states"]:
+            check_state(entry, arc, f"{path} point {index}")
+    return points
+
+
 def load_results(folder, cell):
-    """{edge: points} of one cell at one corner, checked for a full grid."""
-    results = {}
-    for edge in ("rise", "fall"):
-        path = Path(folder) / f"{cell}_{edge}.json"
-        try:
-            data = json.loads(path.read_text())
-        except (OSError, json.JSONDecodeError) as error:
-            raise LibertyError(f"cannot read {path}: {error}")
-        points = data.get("points", [])
-        grid = [(point.get("slew"), point.get("load")) for point in points]
-        if grid != [(slew, load) for slew in SLEWS for load in LOADS]:
-            raise LibertyError(f"{path} does not hold the {len(SLEWS)} by {len(LOADS)} grid")
-        results[edge] = points
-    return results
+    """{(arc key, edge): points} of one gate at one corner."""
+    return {(arc.key, edge): load_arc(folder, arc, edge) for arc in cell.arcs for edge in EDGES}
 
 
-def grid(points, value):
-    table = np.array([value(point) for point in points]).reshape(len(SLEWS), len(LOADS))
+def worst(points, value):
+    """A 5 by 5 table of the largest value over the side states at each point."""
+    table = np.array([max(value(entry) for entry in point["states"]) for point in points]).reshape(len(SLEWS), len(LOADS))
     if not np.all(np.isfinite(table)):
         raise LibertyError("a table holds a value that is not finite")
     return table
@@ -79,52 +123,123 @@ def table_text(name, template, table, scale, indent):
     ]
 
 
-def dcl_cell(cell, results, cell_area):
-    spec = CELLS[cell]
-    true, complement = spec["pair"]
-    lines = [f"  cell ({cell}) {{", f"    area : {cell_area:.6g};"]
+def leakage(cell, results):
+    """Standing power of every input state, the largest of all runs that held it."""
+    found = {}
+    for points in results.values():
+        for point in points:
+            for entry in point["states"]:
+                for state, watts in entry["standing"].items():
+                    found[state] = max(found.get(state, watts), watts)
+    states = [dict(zip(cell.pairs, values)) for values in itertools.product((0, 1), repeat=len(cell.pairs))]
+    missing = [state_key(state) for state in states if state_key(state) not in found]
+    if missing:
+        raise LibertyError(f"{cell.name}: no run held the input states {', '.join(missing)}")
+    return [(state, found[state_key(state)]) for state in states]
+
+
+def capacitance(cell, results, pin):
+    """Charge over swing at the quickest slew and lightest load, averaged over both edges, in the worst side state."""
+    pair = pin.removesuffix("_N")
+    values = []
+    for arc in cell.arcs:
+        if arc.pin == pair:
+            edges = [max(entry["capacitance"][pin] for entry in results[(arc.key, edge)][0]["states"]) for edge in EDGES]
+            values.append(np.mean(edges))
+    if not values:
+        raise LibertyError(f"{cell.name}: no arc starts at {pair}, so {pin} has no capacitance")
+    return max(values)
+
+
+def sense(arc):
+    found = {arc.sense(state) for state in arc.side_states()}
+    if len(found) != 1:
+        raise LibertyError(f"{arc.cell.name}: the arc from {arc.pin} when {arc.when} is not unate in its side states")
+    return found.pop()
+
+
+def output_pin(cell, pin, results):
+    true = pin == cell.output
+    function = cells.pair_form(cell.function if true else f"!({cell.function})", cell.pairs)
+    lines = [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+             f"      max_capacitance : {MAX_LOAD * 1e12:.6g};"]
+    power = []
+    for arc in cell.arcs:
+        follows = (sense(arc) > 0) == true
+        makes_rise, makes_fall = ("rise", "fall") if follows else ("fall", "rise")
+        table = lambda edge, key: rising_with_load(
+            worst(results[(arc.key, edge)], lambda entry: entry["outputs"][pin][key]),
+            f"{cell.name} {pin} {key} from {arc.pin} {edge}{' when ' + arc.when if arc.when else ''}")
+        timing = (table_text("cell_rise", "delay_5x5", table(makes_rise, "delay"), 1e9, 8)
+                  + table_text("rise_transition", "delay_5x5", table(makes_rise, "slew"), 1e9, 8)
+                  + table_text("cell_fall", "delay_5x5", table(makes_fall, "delay"), 1e9, 8)
+                  + table_text("fall_transition", "delay_5x5", table(makes_fall, "slew"), 1e9, 8))
+        # Both outputs switch in every run, so each carries half of the run's energy.
+        energy = [table_text(kind, "energy_5x5", worst(results[(arc.key, edge)], lambda entry: entry["energy"] / 2), 1e12, 8)
+                  for kind, edge in (("rise_power", makes_rise), ("fall_power", makes_fall))]
+
+        # time both pins of the pair, the complement with the opposite sense
+        when = [f'        when : "{arc.liberty_when()}";'] if arc.when else []
+        for related, positive in ((arc.pin, follows), (arc.pin + "_N", not follows)):
+            lines += ["      timing () {", f'        related_pin : "{related}";', *when,
+                      f"        timing_sense : {'positive_unate' if positive else 'negative_unate'};",
+                      "        timing_type : combinational;", *timing, "      }"]
+            power += ["      internal_power () {", f'        related_pin : "{related}";', *when, *energy[0], *energy[1],
+                      "      }"]
+    return lines + power + ["    }"]
+
+
+def gate(cell, results, cell_area):
+    lines = [f"  cell ({cell.name}) {{", f"    area : {cell_area:.6g};"]
 
     # leakage of each input state, with the bias slice on a supply of its own
-    states = {f"!{true}&{complement}": results["rise"][0]["standing"], f"{true}&!{complement}": results["fall"][0]["standing"]}
-    lines.append(f"    cell_leakage_power : {np.mean(list(states.values())) * 1e12:.6g};")
-    for when, watts in states.items():
+    states = leakage(cell, results)
+    lines.append(f"    cell_leakage_power : {np.mean([watts for _, watts in states]) * 1e12:.6g};")
+    for state, watts in states:
+        when = cells.pair_form("&".join(pair if value else f"!{pair}" for pair, value in state.items()), cell.pairs)
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {watts * 1e12:.6g};", "    }"]
 
-    # input pins, capacitance as charge over swing at the quickest slew and lightest load
-    for pin in spec["pair"]:
-        farads = np.mean([results[edge][0]["capacitance"][pin] for edge in ("rise", "fall")])
-        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {farads * 1e12:.6g};", "    }"]
-
-    # output pins, one arc each from the true input
-    for pin, sense, function in ((spec["follows"], "positive_unate", true), (spec["opposes"], "negative_unate", f"!{true}")):
-        makes_rise = "rise" if sense == "positive_unate" else "fall"
-        makes_fall = "fall" if sense == "positive_unate" else "rise"
-        delay = lambda edge, key: rising_with_load(grid(results[edge], lambda point: point["outputs"][pin][key]),
-                                                    f"{cell} {pin} {key} from {true} {edge}")
-        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
-                  f"      max_capacitance : {MAX_LOAD * 1e12:.6g};", "      timing () {", f'        related_pin : "{true}";',
-                  f"        timing_sense : {sense};", "        timing_type : combinational;"]
-        lines += table_text("cell_rise", "delay_5x5", delay(makes_rise, "delay"), 1e9, 8)
-        lines += table_text("rise_transition", "delay_5x5", delay(makes_rise, "slew"), 1e9, 8)
-        lines += table_text("cell_fall", "delay_5x5", delay(makes_fall, "delay"), 1e9, 8)
-        lines += table_text("fall_transition", "delay_5x5", delay(makes_fall, "slew"), 1e9, 8)
-        lines += ["      }", "      internal_power () {", f'        related_pin : "{true}";']
-        # Both outputs switch in every run, so each carries half of the run's energy.
-        for kind, edge in (("rise_power", makes_rise), ("fall_power", makes_fall)):
-            lines += table_text(kind, "energy_5x5", grid(results[edge], lambda point: point["energy"] / 2), 1e12, 8)
-        lines += ["      }", "    }"]
-    lines.append("  }")
-    return lines
-
-
-def plain_cell(cell, cell_area):
-    lines = [f"  cell ({cell}) {{", f"    area : {cell_area:.6g};"]
-    for pin, direction in OTHER_PINS.get(cell, []):
-        lines += [f"    pin ({pin}) {{", f"      direction : {direction};", f"      capacitance : {OTHER_CAPACITANCE:.6g};", "    }"]
+    # pins in the symbol's order, the bias rails without timing
+    for pin, direction in cell.pins():
+        if pin in cell.outputs:
+            lines += output_pin(cell, pin, results)
+        elif pin in cell.inputs:
+            lines += [f"    pin ({pin}) {{", "      direction : input;",
+                      f"      capacitance : {capacitance(cell, results, pin) * 1e12:.6g};", "    }"]
+        else:
+            lines += [f"    pin ({pin}) {{", f"      direction : {DIRECTIONS[direction]};", "    }"]
     return lines + ["  }"]
 
 
-def library(corner, results_folder, lef_folder):
+def measured_pins(folder, cell):
+    """{pin: farads} that nibblemux/bias_pins.py measured for a cell without arcs."""
+    path = Path(folder) / f"{cell.name}.pins.json"
+    try:
+        found = json.loads(path.read_text())["capacitance"]
+        return {pin: number(farads, f"{path}: capacitance of {pin}") for pin, farads in found.items()}
+    except (OSError, json.JSONDecodeError) as error:
+        raise LibertyError(f"cannot read {path}: {error}")
+    except (KeyError, TypeError, AttributeError) as error:
+        raise LibertyError(f"{path} lacks {error}")
+
+
+def plain_cell(cell, cell_area, folder):
+    lines = [f"  cell ({cell.name}) {{", f"    area : {cell_area:.6g};"]
+    lines += [f"    {attribute}" for attribute in ATTRIBUTES.get(cell.kind, [])]
+    signals = [pin for pin, _ in cell.pins() if pin not in RAILS]
+    farads = measured_pins(folder, cell) if signals else {}
+    for pin, direction in cell.pins():
+        lines += [f"    pin ({pin}) {{", f"      direction : {DIRECTIONS[direction]};"]
+        if pin in signals:
+            if pin not in farads:
+                raise LibertyError(f"{cell.name}: no capacitance was measured for {pin}")
+            lines.append(f"      capacitance : {farads[pin] * 1e12:.6g};")
+        lines.append("    }")
+    return lines + ["  }"]
+
+
+def library(corner, results_folder, lef_folder, table=None):
+    table = table or cells.load()
     settings = CORNERS[corner]
     name = settings["library"]
     header = [
@@ -138,15 +253,15 @@ def library(corner, results_folder, lef_folder):
         '  leakage_power_unit : "1pW";',
         "  capacitive_load_unit (1, pf);",
         '  pulling_resistance_unit : "1kohm";',
-        f"  nom_process : 1;",
+        "  nom_process : 1;",
         f"  nom_temperature : {settings['temp']};",
         f"  nom_voltage : {settings['vdd']};",
-        *(f"  {kind}_threshold_pct_{edge} : {THRESHOLD * 100:g};" for kind in ("input", "output") for edge in ("rise", "fall")),
+        *(f"  {kind}_threshold_pct_{edge} : {THRESHOLD * 100:g};" for kind in ("input", "output") for edge in EDGES),
         *(f"  slew_{bound}_threshold_pct_{edge} : {value * 100:g};" for bound, value in (("lower", SLEW_LOW), ("upper", SLEW_HIGH))
-          for edge in ("rise", "fall")),
+          for edge in EDGES),
         "  slew_derate_from_library : 1;",
         f"  operating_conditions ({corner}) {{",
-        f"    process : 1;",
+        "    process : 1;",
         f"    temperature : {settings['temp']};",
         f"    voltage : {settings['vdd']};",
         "  }",
@@ -159,12 +274,15 @@ def library(corner, results_folder, lef_folder):
                    f'    index_1 ("{", ".join(f"{slew * 1e9:.6g}" for slew in SLEWS)}");',
                    f'    index_2 ("{", ".join(f"{load * 1e12:.6g}" for load in LOADS)}");', "  }"]
     body = []
-    for cell in LIBRARY_CELLS:
-        cell_area = area(cell, lef_folder)
-        if cell in CELLS:
-            body += dcl_cell(cell, load_results(Path(results_folder) / corner, cell), cell_area)
-        else:
-            body += plain_cell(cell, cell_area)
+    try:
+        for cell in table.cells:
+            cell_area = area(cell.name, lef_folder)
+            if cell.kind == "gate":
+                body += gate(cell, load_results(Path(results_folder) / corner, cell), cell_area)
+            else:
+                body += plain_cell(cell, cell_area, Path(results_folder) / corner)
+    except cells.CellError as error:
+        raise LibertyError(str(error))
     return "\n".join(header + body + ["}", ""])
 
 
@@ -177,7 +295,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = library(args.corner, args.results, args.lef)
-    except LibertyError as error:
+    except (LibertyError, cells.CellError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases" / "characterise"
 EXTRACTED = ROOT / "build" / "extracted"
 RESULTS = ROOT / "build" / "char"
 LEF = ROOT / "build" / "views" / "lef"
-SLEW, LOAD = 0.1e-9, 2e-15
+SLEW, LOAD = 0.5e-9, 2e-15
 POINT = SLEWS.index(SLEW) * len(LOADS) + LOADS.index(LOAD)
 INPUT_LOW, INPUT_HIGH = 0.0, 0.45
 RAMP_START, SETTLE = 0.3e-9, 20e-9
@@ -38,10 +38,10 @@ def run_spice(deck, folder):
     return output
 
 
-def surroundings(title, drive, load, corner):
+def surroundings(cell, title, drive, load, corner):
     """The cell as the characteriser sees it, with its pins read from the extracted netlist."""
-    header = next(line for line in (EXTRACTED / "dcl_buf.spice").read_text().splitlines()
-                  if line.lower().startswith(".subckt dcl_buf "))
+    header = next(line for line in (EXTRACTED / f"{cell}.spice").read_text().splitlines()
+                  if line.lower().startswith(f".subckt {cell} "))
     nodes = " ".join(pin.lower() for pin in header.split()[2:])
     settings = characterise.CORNERS[corner]
     return [
@@ -49,23 +49,30 @@ def surroundings(title, drive, load, corner):
         f".lib cornerMOSlv.lib mos_{settings['process']}",
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
-        f'.include "{EXTRACTED / "dcl_buf.spice"}"',
+        f'.include "{EXTRACTED / f"{cell}.spice"}"',
         f'.include "{EXTRACTED / "dcl_bias.spice"}"',
-        f"xdut {nodes} dcl_buf",
+        f"xdut {nodes} {cell}",
         f"vvdd vdd 0 {settings['vdd']}",
         "vvss vss 0 0",
         "vvlow vlow 0 0",
-        characterise.fixture("dcl_buf"),
+        characterise.fixture(cell),
         *drive,
         f"cout out 0 {load}",
         f"cout_n out_n 0 {load}",
     ]
 
 
-def output_levels(folder, corner):
-    """OUT and OUT_N at the two operating points, A low then A high."""
-    lines = surroundings("dcl_buf operating points", [f"va a 0 dc {INPUT_LOW}", f"va_n a_n 0 dc {INPUT_HIGH}"], LOAD, corner)
-    lines += [".control", "op", "print v(out) v(out_n)", f"alter va dc={INPUT_HIGH}", f"alter va_n dc={INPUT_LOW}",
+def held(pin, value):
+    """Sources that hold a pair at a logic value."""
+    high, low = (INPUT_HIGH, INPUT_LOW) if value else (INPUT_LOW, INPUT_HIGH)
+    return [f"v{pin} {pin} 0 dc {high}", f"v{pin}_n {pin}_n 0 dc {low}"]
+
+
+def output_levels(folder, cell, pin, side, corner):
+    """OUT and OUT_N at the two operating points, the input pair low then high."""
+    drive = held(pin, 0) + [line for other, value in side.items() for line in held(other, value)]
+    lines = surroundings(cell, f"{cell} operating points", drive, LOAD, corner)
+    lines += [".control", "op", "print v(out) v(out_n)", f"alter v{pin} dc={INPUT_HIGH}", f"alter v{pin}_n dc={INPUT_LOW}",
               "op", "print v(out) v(out_n)", ".endc", ".end", ""]
     output = run_spice("\n".join(lines), folder)
     out = [float(value) for value in re.findall(r"^v\(out\) = (\S+)$", output, re.M)]
@@ -74,23 +81,22 @@ def output_levels(folder, corner):
     return out, out_n
 
 
-def measured_delays(folder, out_threshold, out_n_threshold, corner):
-    """Delays from the midpoint of A rising to OUT and OUT_N crossing their thresholds, by ngspice's own measure."""
+def measured_delays(folder, cell, pin, side, out, out_n, corner):
+    """Delays from the midpoint of the rising input to OUT and OUT_N crossing their 50% levels, by ngspice's own measure."""
     length = SLEW / 0.6
     end = RAMP_START + length + SETTLE
     rising = f"pwl(0 {INPUT_LOW} {RAMP_START:g} {INPUT_LOW} {RAMP_START + length:g} {INPUT_HIGH} {end:g} {INPUT_HIGH})"
     falling = f"pwl(0 {INPUT_HIGH} {RAMP_START:g} {INPUT_HIGH} {RAMP_START + length:g} {INPUT_LOW} {end:g} {INPUT_LOW})"
     middle = (INPUT_LOW + INPUT_HIGH) / 2
-    lines = surroundings("dcl_buf A rise", [f"va a 0 {rising}", f"va_n a_n 0 {falling}"], LOAD, corner)
-    lines += [
-        ".option reltol=1e-4",
-        f".tran 1p {end:g} 0 5p",
-        f".meas tran delay_out TRIG v(a) VAL={middle} RISE=1 TARG v(out) VAL={out_threshold:.9g} RISE=1",
-        f".meas tran delay_out_n TRIG v(a) VAL={middle} RISE=1 TARG v(out_n) VAL={out_n_threshold:.9g} FALL=1",
-        ".end",
-        "",
-    ]
-    output = run_spice("\n".join(lines), folder)
+    drive = [f"v{pin} {pin} 0 {rising}", f"v{pin}_n {pin}_n 0 {falling}"]
+    drive += [line for other, value in side.items() for line in held(other, value)]
+    lines = surroundings(cell, f"{cell} {pin} rise", drive, LOAD, corner)
+    lines += [".option reltol=1e-4", f".tran 1p {end:g} 0 5p"]
+    for name, levels in (("out", out), ("out_n", out_n)):
+        direction = "RISE" if levels[1] > levels[0] else "FALL"
+        lines.append(f".meas tran delay_{name} TRIG v({pin}) VAL={middle} RISE=1 TARG v({name}) VAL={sum(levels) / 2:.9g} "
+                     f"{direction}=1")
+    output = run_spice("\n".join(lines + [".end", ""]), folder)
     found = dict(re.findall(r"^(delay_out(?:_n)?)\s*=\s*([-+0-9.eE]+)", output, re.M))
     assert set(found) == {"delay_out", "delay_out_n"}, output
     return float(found["delay_out"]), float(found["delay_out_n"])
@@ -98,77 +104,180 @@ def measured_delays(folder, out_threshold, out_n_threshold, corner):
 
 # The ss corner is here as well because the arcs check of signoff accepts any table between two measures there.
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_arc_against_independent_simulation(tmp_path, corner):
-    point = json.loads((RESULTS / corner / "dcl_buf_rise.json").read_text())["points"][POINT]
+@pytest.mark.parametrize("cell, arc, side", [("dcl_buf", "A", {}), ("dcl_mux2", "S_B_notA", {"a": 0, "b": 1})])
+def test_arc_against_independent_simulation(tmp_path, corner, cell, arc, side):
+    pin = arc.split("_")[0].lower()
+    point = json.loads((RESULTS / corner / f"{cell}.{arc}_rise.json").read_text())["points"][POINT]
     assert (point["slew"], point["load"]) == (SLEW, LOAD)
-    out, out_n = output_levels(tmp_path / "op", corner)
-    print(f"OUT {out[0]:.4f} V -> {out[1]:.4f} V, OUT_N {out_n[0]:.4f} V -> {out_n[1]:.4f} V")
-    delay_out, delay_out_n = measured_delays(tmp_path / "tran", sum(out) / 2, sum(out_n) / 2, corner)
-    for pin, independent in (("OUT", delay_out), ("OUT_N", delay_out_n)):
-        characterised = point["outputs"][pin]["delay"]
-        print(f"{pin} delay: characteriser {characterised * 1e12:.1f} ps, ngspice .meas {independent * 1e12:.1f} ps")
+    assert len(point["states"]) == 1 and point["states"][0]["state"] == {key.upper(): value for key, value in side.items()}
+    out, out_n = output_levels(tmp_path / "op", cell, pin, side, corner)
+    print(f"{cell} {arc}: OUT {out[0]:.4f} V -> {out[1]:.4f} V, OUT_N {out_n[0]:.4f} V -> {out_n[1]:.4f} V")
+    delay_out, delay_out_n = measured_delays(tmp_path / "tran", cell, pin, side, out, out_n, corner)
+    for name, independent in (("OUT", delay_out), ("OUT_N", delay_out_n)):
+        characterised = point["states"][0]["outputs"][name]["delay"]
+        print(f"{name} delay: characteriser {characterised * 1e12:.1f} ps, ngspice .meas {independent * 1e12:.1f} ps")
         assert abs(characterised - independent) <= AGREEMENT * independent
 
 
 # Liberty tables
-def results_copy(folder, change=None):
-    """The tt results in a folder of their own, with one edge's points changed."""
+def results_copy(folder, changes=None):
+    """The tt results in a folder of their own, each named file changed by its function."""
     (folder / "tt").mkdir(parents=True)
-    for edge in ("rise", "fall"):
-        data = json.loads((RESULTS / "tt" / f"dcl_buf_{edge}.json").read_text())
-        if change and edge == change[0]:
-            change[1](data["points"])
-        (folder / "tt" / f"dcl_buf_{edge}.json").write_text(json.dumps(data))
+    for path in sorted((RESULTS / "tt").glob("*.json")):
+        data = json.loads(path.read_text())
+        if changes and path.name in changes:
+            changes[path.name](data)
+        (folder / "tt" / path.name).write_text(json.dumps(data))
     return folder
 
 
-def set_row(pin, key, values, row=1):
-    def change(points):
+def set_row(pin, key, values, row=1, state=0):
+    def change(data):
         for column, value in enumerate(values):
-            points[row * len(LOADS) + column]["outputs"][pin][key] = value
+            data["points"][row * len(LOADS) + column]["states"][state]["outputs"][pin][key] = value
     return change
 
 
-def real_row(edge, pin, key, row=1):
-    points = json.loads((RESULTS / "tt" / f"dcl_buf_{edge}.json").read_text())["points"]
-    return [points[row * len(LOADS) + column]["outputs"][pin][key] for column in range(len(LOADS))]
+def real_row(name, pin, key, row=1, state=0):
+    points = json.loads((RESULTS / "tt" / name).read_text())["points"]
+    return [points[row * len(LOADS) + column]["states"][state]["outputs"][pin][key] for column in range(len(LOADS))]
+
+
+def timing_table(text, cell, pin, related, table, when=None):
+    """The values of one table of one arc in a Liberty text, as rows."""
+    body = next(inner for name, inner in verilog.groups(text, "cell") if name == cell)
+    inner = next(inner for name, inner in verilog.groups(body, "pin") if name == pin)
+    for _, timing in verilog.groups(inner, "timing"):
+        if verilog.attribute(timing, "related_pin") == related and verilog.attribute(timing, "when") == when:
+            values = verilog.groups(timing, table)[0][1].split("values", 1)[1]
+            return [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+    raise AssertionError(f"no {table} from {related} to {pin} of {cell}")
 
 
 def test_real_tables_pass(tmp_path):
     text = liberty.library("tt", results_copy(tmp_path), LEF)
     print(f"library from the tt results: {len(text.splitlines())} lines")
-    assert "cell (dcl_buf)" in text
+    for cell in ("dcl_buf", "dcl_mux2", "dcl_bias", "tap_end", "dcl_fill_1"):
+        assert f"cell ({cell})" in text
+    assert timing_table(text, "dcl_buf", "OUT", "A", "cell_rise") == timing_table(text, "dcl_buf", "OUT", "A_N", "cell_rise")
+    assert timing_table(text, "dcl_mux2", "OUT_N", "S_N", "cell_fall", "(B&!B_N)&(!A&A_N)")
 
 
-@pytest.mark.parametrize("edge, pin, key, name", [
-    ("rise", "OUT", "delay", "dcl_buf OUT delay from A rise"),
-    ("fall", "OUT_N", "slew", "dcl_buf OUT_N slew from A fall"),
+@pytest.mark.parametrize("name, pin, key, message", [
+    ("dcl_buf.A_rise.json", "OUT", "delay", "dcl_buf OUT delay from A rise"),
+    ("dcl_buf.A_fall.json", "OUT_N", "slew", "dcl_buf OUT_N slew from A fall"),
 ])
-def test_table_falling_with_load_fails(tmp_path, edge, pin, key, name):
-    row = real_row(edge, pin, key)
-    print(f"{name} row {row} reversed to {row[::-1]}")
+def test_table_falling_with_load_fails(tmp_path, name, pin, key, message):
+    row = real_row(name, pin, key)
+    print(f"{message} row {row} reversed to {row[::-1]}")
     assert row == sorted(row)
-    folder = results_copy(tmp_path, (edge, set_row(pin, key, row[::-1])))
-    with pytest.raises(LibertyError, match=re.escape(name)):
+    folder = results_copy(tmp_path, {name: set_row(pin, key, row[::-1])})
+    with pytest.raises(LibertyError, match=re.escape(message)):
         liberty.library("tt", folder, LEF)
 
 
 def test_equal_neighbours_fail(tmp_path):
-    row = real_row("rise", "OUT", "delay")
+    row = real_row("dcl_buf.A_rise.json", "OUT", "delay")
     row[3] = row[2]
     print(f"OUT delay row with load 2 fF and 4 fF equal at {row[2]:.6g} s")
-    folder = results_copy(tmp_path, ("rise", set_row("OUT", "delay", row)))
+    folder = results_copy(tmp_path, {"dcl_buf.A_rise.json": set_row("OUT", "delay", row)})
     with pytest.raises(LibertyError, match="dcl_buf OUT delay from A rise does not rise"):
         liberty.library("tt", folder, LEF)
 
 
 def test_tiny_rise_passes(tmp_path):
-    row = real_row("rise", "OUT", "delay")
+    row = real_row("dcl_buf.A_rise.json", "OUT", "delay")
     row[3] = row[2] + 1e-15
     assert row[4] > row[3]
     print(f"OUT delay row with 4 fF only 1 fs over 2 fF: {row[2]:.9g} s, {row[3]:.9g} s")
-    folder = results_copy(tmp_path, ("rise", set_row("OUT", "delay", row)))
+    folder = results_copy(tmp_path, {"dcl_buf.A_rise.json": set_row("OUT", "delay", row)})
     assert "cell (dcl_buf)" in liberty.library("tt", folder, LEF)
+
+
+# Worst side state
+@pytest.mark.parametrize("slow", [0, 1])
+def test_slowest_side_state_is_kept(tmp_path, slow):
+    name = "dcl_mux2.A_S_rise.json"
+    rows = [real_row(name, "OUT", "delay", state=state) for state in (0, 1)]
+    base = rows[1 - slow]
+    changes = {name: lambda data: [set_row("OUT", "delay", base, state=1 - slow)(data),
+                                   set_row("OUT", "delay", [value * 1.3 for value in base], state=slow)(data)]}
+    text = liberty.library("tt", results_copy(tmp_path, changes), LEF)
+    table = timing_table(text, "dcl_mux2", "OUT", "A", "cell_rise", "(S&!S_N)")
+    print(f"side state {slow} made 30% slower: table row {table[1]}, base {[value * 1e9 for value in base]}")
+    assert table[1] == pytest.approx([value * 1.3e9 for value in base], rel=1e-5)
+    assert timing_table(text, "dcl_mux2", "OUT", "A_N", "cell_rise", "(S&!S_N)")[1] == table[1]
+
+
+@pytest.mark.parametrize("high", [0, 1])
+def test_highest_leakage_is_kept(tmp_path, high):
+    # A=0 B=1 S=1 is held by both side states of the arc from A and by the arc from S when B and not A.
+    key, runs = "A=0 B=1 S=1", ["dcl_mux2.A_S_rise.json", "dcl_mux2.S_B_notA_fall.json"]
+
+    def scale(factor):
+        def change(data):
+            for point in data["points"]:
+                for entry in point["states"]:
+                    if key in entry["standing"]:
+                        entry["standing"][key] *= factor
+        return change
+    changes = {run: scale(1.5 if index == high else 1.0) for index, run in enumerate(runs)}
+    text = liberty.library("tt", results_copy(tmp_path, changes), LEF)
+    value = float(re.search(r'when : "\(!A&A_N\)&\(B&!B_N\)&\(S&!S_N\)";\s*value : (\S+);', text).group(1))
+    first = json.loads((RESULTS / "tt" / runs[0]).read_text())["points"][0]["states"]
+    original = max(entry["standing"][key] for entry in first if key in entry["standing"])
+    print(f"{key}: 1.5 times more in {runs[high]} gives {value:.6g} pW, run value {original * 1e12:.6g} pW")
+    assert value == pytest.approx(original * 1.5e12, rel=1e-3)
+
+
+def test_state_never_held_fails(tmp_path):
+    key = "A=1 B=1 S=0"
+
+    def drop(data):
+        for point in data["points"]:
+            for entry in point["states"]:
+                entry["standing"].pop(key, None)
+    changes = {path.name: drop for path in (RESULTS / "tt").glob("dcl_mux2.*.json")}
+    print(f"every run's standing power of {key} removed")
+    with pytest.raises(LibertyError, match=f"no run held the input states {key}"):
+        liberty.library("tt", results_copy(tmp_path, changes), LEF)
+
+
+# Run files
+def test_missing_run_fails(tmp_path):
+    folder = results_copy(tmp_path)
+    (folder / "tt" / "dcl_mux2.S_B_notA_fall.json").unlink()
+    print("Liberty with the fall of S when B and not A missing")
+    with pytest.raises(LibertyError, match="cannot read .*dcl_mux2.S_B_notA_fall.json"):
+        liberty.library("tt", folder, LEF)
+
+
+@pytest.mark.parametrize("case, change", [
+    ("garbled", None),
+    ("a point without its side state", lambda data: data["points"][3]["states"].pop()),
+    ("a side state twice", lambda data: data["points"][3]["states"].append(data["points"][3]["states"][0])),
+    ("a delay that is text", lambda data: data["points"][3]["states"][0]["outputs"]["OUT"].update(delay="1n")),
+    ("a missing capacitance", lambda data: data["points"][3]["states"][0]["capacitance"].pop("A_N")),
+])
+def test_garbled_run_fails(tmp_path, case, change):
+    folder = results_copy(tmp_path, {"dcl_mux2.A_S_fall.json": change} if change else None)
+    if not change:
+        (folder / "tt" / "dcl_mux2.A_S_fall.json").write_text('{"points": [')
+    print(f"Liberty from a run file with {case}")
+    with pytest.raises(LibertyError, match="dcl_mux2.A_S_fall.json"):
+        liberty.library("tt", folder, LEF)
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"capacitance": {"IREF": 1e-14}}', '{"capacitance": {"IREF": 1e-14, "PD": "x"}}'])
+def test_bias_pins_missing_or_garbled_fail(tmp_path, text):
+    folder = results_copy(tmp_path)
+    path = folder / "tt" / "dcl_bias.pins.json"
+    path.unlink()
+    if text is not None:
+        path.write_text(text)
+    print(f"Liberty with dcl_bias pins {text!r}")
+    with pytest.raises(LibertyError):
+        liberty.library("tt", folder, LEF)
 
 
 # Characteriser inputs
@@ -176,12 +285,12 @@ def test_missing_netlists_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "ROOT", tmp_path)
     print("characterise with no extracted netlists")
     with pytest.raises(CharacteriseError, match="dcl_buf.spice is missing"):
-        characterise.run("dcl_buf", "tt", True, tmp_path / "run")
+        characterise.run(characterise.find_arc("dcl_buf.A"), "tt", True, tmp_path / "run")
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     shutil.copy(EXTRACTED / "dcl_buf.spice", tmp_path / "build" / "extracted")
     print("characterise with dcl_buf extracted but not dcl_bias")
     with pytest.raises(CharacteriseError, match="dcl_bias.spice is missing"):
-        characterise.run("dcl_buf", "tt", True, tmp_path / "run")
+        characterise.run(characterise.find_arc("dcl_buf.A"), "tt", True, tmp_path / "run")
     assert not (tmp_path / "run").exists()
 
 
@@ -245,18 +354,37 @@ def test_good_wave_reads(tmp_path):
 
 
 def test_measure_with_missing_point_fails(tmp_path):
-    run = RESULTS / "tt" / "dcl_buf_rise"
-    for path in run.glob("point*.txt"):
+    arc = characterise.find_arc("dcl_buf.A")
+    for path in (RESULTS / "tt" / "dcl_buf.A_rise").glob("*point*.txt"):
         shutil.copy(path, tmp_path)
-    points = characterise.measure("dcl_buf", "tt", True, tmp_path)
-    recorded = json.loads((RESULTS / "tt" / "dcl_buf_rise.json").read_text())["points"]
-    print(f"measure on a copy of the run: OUT delay {points[POINT]['outputs']['OUT']['delay'] * 1e12:.2f} ps, "
-          f"recorded {recorded[POINT]['outputs']['OUT']['delay'] * 1e12:.2f} ps")
-    assert points[POINT]["outputs"]["OUT"]["delay"] == pytest.approx(recorded[POINT]["outputs"]["OUT"]["delay"], rel=1e-12)
-    (tmp_path / "point13.txt").unlink()
-    print("measure with point13.txt removed")
-    with pytest.raises(CharacteriseError, match="point13.txt"):
-        characterise.measure("dcl_buf", "tt", True, tmp_path)
+    points = characterise.measure(arc, "tt", True, tmp_path)
+    recorded = json.loads((RESULTS / "tt" / "dcl_buf.A_rise.json").read_text())["points"]
+    again, before = points[POINT]["states"][0]["outputs"]["OUT"]["delay"], recorded[POINT]["states"][0]["outputs"]["OUT"]["delay"]
+    print(f"measure on a copy of the run: OUT delay {again * 1e12:.2f} ps, recorded {before * 1e12:.2f} ps")
+    assert again == pytest.approx(before, rel=1e-12, abs=0)
+    (tmp_path / "state0_point13.txt").unlink()
+    print("measure with state0_point13.txt removed")
+    with pytest.raises(CharacteriseError, match="state0_point13.txt"):
+        characterise.measure(arc, "tt", True, tmp_path)
+
+
+def test_arc_names():
+    found = [characterise.find_arc(name).key for name in ("dcl_buf.A", "dcl_mux2.S_B_notA")]
+    print(f"arcs found: {found}")
+    assert found == ["A", "S_B_notA"]
+    for name in ("dcl_mux2.S", "dcl_nand.A", "dcl_buf"):
+        with pytest.raises(CharacteriseError):
+            characterise.find_arc(name)
+
+
+def test_deck_holds_every_side_state():
+    arc = characterise.find_arc("dcl_mux2.A_S")
+    text = characterise.deck(arc, "tt", True, ["buf.spice"])
+    held = sorted(set(re.findall(r"^alter @vb\[pwl\] = \[ 0 (\S+)", text, re.M)))
+    print(f"B held at {held} across the deck")
+    assert held == ["0", "0.45"]
+    assert len(re.findall(r"^tran ", text, re.M)) == 2 * len(SLEWS) * len(LOADS)
+    assert set(re.findall(r"^alter @vs\[pwl\] = \[ 0 (\S+)", text, re.M)) == {"0.45"}
 
 
 # Picks
@@ -320,11 +448,22 @@ def test_edge_levels_are_end_samples():
 
 # Verilog writer
 def test_specify_takes_middle_entry(tmp_path):
-    assert verilog.main([str(CASES / "one_cell.lib"), "--out", str(tmp_path)]) == 0
-    text = (tmp_path / "probe_buf.v").read_text()
-    line = next(line.strip() for line in text.splitlines() if "=>" in line)
-    print(f"specify line: {line}")
-    assert line == "(A => Y) = (1.2200, 2.2200);"
+    assert verilog.main([str(CASES / "one_cell.lib"), "--out", str(tmp_path), "--table", str(CASES / "one_cell.toml")]) == 0
+    for cell, expected in (("probe_buf", "(A => Y) = (1.2200, 2.2200);"),
+                           ("probe_and", "if ((S&!S_N)) (A => Y) = (5.2200, 6.2200);")):
+        text = (tmp_path / f"{cell}.v").read_text()
+        line = next(line.strip() for line in text.splitlines() if "=>" in line)
+        print(f"{cell} specify line: {line}")
+        assert line == expected
+    guard = next(line.strip() for line in (tmp_path / "probe_and.v").read_text().splitlines() if "assign" in line)
+    assert guard == "assign Y = ((A ^ A_N) & (S ^ S_N)) ? ((A&!A_N)&(S&!S_N)) : 1'bx;"
+
+
+def test_cell_outside_the_table_fails(tmp_path):
+    (tmp_path / "table.toml").write_text('[[cell]]\nname = "probe_buf"\nkind = "gate"\npairs = ["A"]\noutput = "Y"\n'
+                                         'function = "A"\narcs = [{pin = "A"}]\n')
+    print("verilog on a Liberty file with probe_and, which the table lacks")
+    assert verilog.main([str(CASES / "one_cell.lib"), "--out", str(tmp_path / "out"), "--table", str(tmp_path / "table.toml")]) != 0
 
 
 def test_unclosed_group_fails(tmp_path):
@@ -333,7 +472,7 @@ def test_unclosed_group_fails(tmp_path):
     cut = cut[:cut.rindex("}")]
     (tmp_path / "unclosed.lib").write_text(cut)
     print("verilog on a Liberty file with its cell group left open")
-    assert verilog.main([str(tmp_path / "unclosed.lib"), "--out", str(tmp_path / "out")]) != 0
+    assert verilog.main([str(tmp_path / "unclosed.lib"), "--out", str(tmp_path / "out"), "--table", str(CASES / "one_cell.toml")]) != 0
     assert not (tmp_path / "out" / "probe_buf.v").exists()
 
 
@@ -379,14 +518,16 @@ def test_garbled_or_incomplete_configuration_fails(tmp_path, monkeypatch):
     print("characteriser configuration: garbled, then without levels, then with levels upside down")
     config.write_text("[[cell]\nname = ")
     with pytest.raises(CharacteriseError):
-        characterise.input_levels("dcl_buf")
+        characterise.input_levels("dcl_buf", "A")
     config.write_text('[[cell]]\nname = "dcl_buf"\nports = "A A_N OUT OUT_N VBP VBN VLOW VDD VSS"\n')
     with pytest.raises(CharacteriseError):
-        characterise.input_levels("dcl_buf")
+        characterise.input_levels("dcl_buf", "A")
     with pytest.raises(CharacteriseError):
         characterise.fixture("dcl_buf")
     config.write_text('[[cell]]\nname = "dcl_buf"\nlevels = {A = [0.45, 0]}\n')
     with pytest.raises(CharacteriseError):
-        characterise.input_levels("dcl_buf")
+        characterise.input_levels("dcl_buf", "A")
     config.write_text('[[cell]]\nname = "dcl_buf"\nlevels = {A = [0, 0.45]}\n')
-    assert characterise.input_levels("dcl_buf") == (0.0, 0.45)
+    assert characterise.input_levels("dcl_buf", "A") == (0.0, 0.45)
+    with pytest.raises(CharacteriseError):
+        characterise.input_levels("dcl_buf", "A_N")

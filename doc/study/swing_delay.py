@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from nibblemux import load_iv, spice  # noqa: E402
 
-STUDY_SLEW = 0.1e-9
+STUDY_SLEW = 0.05e-9
 STUDY_LOADS = [2e-15, 4e-15, 8e-15]
 
 
@@ -42,8 +42,8 @@ def operating_resistance(voltage, current, level):
 
 def read_char(path):
     try:
-        return {(point["slew"], point["load"]): point for point in json.loads(Path(path).read_text())["points"]}
-    except (OSError, KeyError, json.JSONDecodeError) as error:
+        return {(point["slew"], point["load"]): point["states"][0] for point in json.loads(Path(path).read_text())["points"]}
+    except (OSError, KeyError, IndexError, TypeError, json.JSONDecodeError) as error:
         raise StudyError(f"cannot read {path}: {error}")
 
 
@@ -71,8 +71,8 @@ def study(work):
                         "curve": (voltage, current)}
 
     # compare delays at tt with C_L dV / I0
-    rise = read_char(ROOT / "build" / "char" / "tt" / "dcl_buf_rise.json")
-    fall = read_char(ROOT / "build" / "char" / "tt" / "dcl_buf_fall.json")
+    rise = read_char(ROOT / "build" / "char" / "tt" / "dcl_buf.A_rise.json")
+    fall = read_char(ROOT / "build" / "char" / "tt" / "dcl_buf.A_fall.json")
     swing, itail = rows["tt"]["swing"], rows["tt"]["itail"]
     delays = []
     for load in STUDY_LOADS:
@@ -103,7 +103,7 @@ def report(rows, delays):
         "| --- | --- |",
         "| swing, tail current | `signoff sim signoff/nibblemux.toml dcl_buf_dc --corner CORNER` |",
         "| load curve | `signoff sim signoff/nibblemux.toml load_iv --corner CORNER --at iref=2u --at vlow=0` |",
-        "| delays, crossing | the characterisation of `make lib`, `build/char/tt/dcl_buf_rise.json` and `dcl_buf_fall.json`, "
+        "| delays, crossing | the characterisation of `make lib`, `build/char/tt/dcl_buf.A_rise.json` and `dcl_buf.A_fall.json`, "
         f"at an input slew of {STUDY_SLEW * 1e9:g} ns |",
         "",
         "## Swing",

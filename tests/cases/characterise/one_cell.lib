@@ -1,4 +1,4 @@
-/* Verilog writer case: one buffer with distinct timing entries */
+/* Verilog writer case: a buffer and a gated buffer with distinct timing entries */
 library (probe) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
@@ -62,6 +62,44 @@ library (probe) {
           "4.20, 4.21, 4.22, 4.23, 4.24", \
           "4.30, 4.31, 4.32, 4.33, 4.34", \
           "4.40, 4.41, 4.42, 4.43, 4.44" \
+          );
+        }
+      }
+    }
+  }
+  cell (probe_and) {
+    area : 1;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0015;
+    }
+    pin (S) {
+      direction : input;
+      capacitance : 0.0015;
+    }
+    pin (Y) {
+      direction : output;
+      function : "(A&!A_N)&(S&!S_N)";
+      timing () {
+        related_pin : "A";
+        when : "(S&!S_N)";
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+          values ( \
+          "5.00, 5.01, 5.02, 5.03, 5.04", \
+          "5.10, 5.11, 5.12, 5.13, 5.14", \
+          "5.20, 5.21, 5.22, 5.23, 5.24", \
+          "5.30, 5.31, 5.32, 5.33, 5.34", \
+          "5.40, 5.41, 5.42, 5.43, 5.44" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+          "6.00, 6.01, 6.02, 6.03, 6.04", \
+          "6.10, 6.11, 6.12, 6.13, 6.14", \
+          "6.20, 6.21, 6.22, 6.23, 6.24", \
+          "6.30, 6.31, 6.32, 6.33, 6.34", \
+          "6.40, 6.41, 6.42, 6.43, 6.44" \
           );
         }
       }
