@@ -1,4 +1,6 @@
 # dcl_bias layout
+import klayout.db as db
+
 from nibblemux.layout import Slice, output_path
 
 SITES = 23
@@ -22,13 +24,16 @@ half_high = slice_.device("pmos", "1u", "1u", 0.36, 5.47, ng=2)
 reference = slice_.device("pmos", "1u", "1u", 3.63, 4.97)
 
 # place the power-down columns, each an NMOS under a PMOS on one gate
-columns = {"inverter": 5.52, "iref": 6.96, "vbn": 8.40, "switch": 9.84}
+# The kit draws a 0.15 um device with its gate 0.03 um further right, so those are placed 0.03 um
+# to the left to keep both gates of a column on one line.
+columns = {"inverter": 5.55, "iref": 6.96, "vbn": 8.40, "switch": 9.84}
+narrow = 0.03
 inv_n = slice_.device("nmos", "0.3u", "0.13u", columns["inverter"], nmos_top - 0.3)
-inv_p = slice_.device("pmos", "0.3u", "0.13u", columns["inverter"], pmos_bottom)
+inv_p = slice_.device("pmos", "0.15u", "0.13u", columns["inverter"] - narrow, pmos_bottom)
 iref_off = slice_.device("nmos", "0.3u", "0.13u", columns["iref"], nmos_top - 0.3)
-switch_p = slice_.device("pmos", "0.5u", "0.13u", columns["iref"], pmos_bottom)
+switch_p = slice_.device("pmos", "0.15u", "0.13u", columns["iref"] - narrow, pmos_bottom)
 vbn_down = slice_.device("nmos", "0.3u", "0.13u", columns["vbn"], nmos_top - 0.3)
-switch_n = slice_.device("nmos", "0.5u", "0.13u", columns["switch"], nmos_top - 0.5)
+switch_n = slice_.device("nmos", "0.15u", "0.13u", columns["switch"] - narrow, nmos_top - 0.28)
 vbp_up = slice_.device("pmos", "0.3u", "0.13u", columns["switch"], pmos_bottom)
 
 # tie sources to the supplies
@@ -75,6 +80,14 @@ slice_.via1(vbn_x, 5.0)
 for index in (0, 2, 4):
     slice_.rail_stack(replica.column_x(index), vlow_y, pad=False)
 
+# raise the gate of switch_n to the pad line of the other columns
+# Its contact columns end 0.125 um below the gate instead of 0.18 um, so a pad straight on the
+# gate would leave its via too close to the IREF column.
+gate = switch_n.gates[0]
+pad_line = nmos_top + 0.18
+slice_.box("GatPoly", gate.left, gate.top, gate.right, pad_line)
+switch_n.gates[0] = db.DBox(gate.left, gate.bottom, gate.right, pad_line)
+
 # join each column's NMOS and PMOS gates through a contacted pad between them
 pads = {}
 for name, nmos, pmos, offset in (("inverter", inv_n, inv_p, -0.15), ("iref", iref_off, switch_p, 0.15),
@@ -90,7 +103,7 @@ for name, nmos, pmos, offset in (("inverter", inv_n, inv_p, -0.15), ("iref", ire
 # join the drains across each column
 for nmos, pmos, index in ((inv_n, inv_p, 1), (iref_off, switch_p, 0), (switch_n, vbp_up, 0)):
     low, high = nmos.column(index), pmos.column(index)
-    slice_.box("Metal1", low.left, low.bottom, low.right, high.top)
+    slice_.box("Metal1", min(low.left, high.left), low.bottom, max(low.right, high.right), high.top)
 
 # join switch_p and vbp_up to VBP
 for device, index in ((switch_p, 1), (vbp_up, 0)):

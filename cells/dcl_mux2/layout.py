@@ -40,8 +40,8 @@ diode_n = slice_.device("nmos", "0.15u", "3u", 0.33, 3.18)
 # The lower row holds pair_a, sel_a, sel_b and pair_b on OUT, CA, CS, CB and OUT, and the
 # upper row holds pair_a_n and pair_b_n on CA, OUT_N and CB. Sharing the diffusions keeps the
 # p+ junction area small, and with it the leakage to the well in standby.
-steer = slice_.device("pmos", "2u", "0.13u", 0.75, 5.00, ng=4)
-pairs_n = slice_.device("pmos", "1u", "0.13u", 1.26, 6.06, ng=2)
+steer = slice_.device("pmos", "1.2u", "0.13u", 0.75, 5.00, ng=4)
+pairs_n = slice_.device("pmos", "0.6u", "0.13u", 1.26, 6.06, ng=2)
 tail = slice_.device("pmos", "1u", "1u", 3.30, 4.97)
 
 # drop the shared load source to VLOW
@@ -111,6 +111,7 @@ slice_.via1(out_x, out_bar_y)
 cs_y = steer.activ.center().y
 cs_x, tail_x = steer.column_x(2), tail.column_x(0)
 slice_.via1(cs_x, cs_y)
+slice_.box("Metal1", cs_x - 0.145, cs_y - 0.16, cs_x + 0.145, cs_y + 0.16)
 slice_.via1(tail_x, cs_y)
 slice_.wire("Metal2", cs_x, cs_y, tail_x, cs_y, 0.20)
 
@@ -122,6 +123,7 @@ slice_.rail_stack(gate[0], vbp_y)
 # run OUT_N from the upper row over to its track
 out_n_y = pairs_n.activ.center().y
 slice_.via1(pairs_n.column_x(1), out_n_y)
+slice_.box("Metal1", pairs_n.column_x(1) - 0.145, out_n_y - 0.16, pairs_n.column_x(1) + 0.145, out_n_y + 0.16)
 slice_.wire("Metal2", out_n_x, out_n_y, pairs_n.column_x(1), out_n_y, 0.20)
 
 # draw the pins
