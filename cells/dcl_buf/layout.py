@@ -1,95 +1,106 @@
 # dcl_buf layout
-from nibblemux.layout import Slice, output_path
+from nibblemux.layout import CONT, Slice, output_path
 
-SITES = 20
+SITES = 9
 slice_ = Slice("dcl_buf", SITES)
 slice_.template()
 rules = slice_.rules
-width = slice_.width
-centre = width / 2
-mirror = lambda x: round(width - x, 6)
 track = lambda k: slice_.track_x(k)
+vlow_y, vbn_y, vbp_y = rules.bias_y("VLOW"), rules.bias_y("VBN"), rules.bias_y("VBP")
 
-OUT_TRACK, A_N_TRACK = 6, 7
-out_x, out_n_x = track(OUT_TRACK), track(SITES - OUT_TRACK)
-bar_y, load_y, tap_y = 1.155, 1.70, 2.20
+OUT_N_TRACK, OUT_TRACK, A_N_TRACK, A_TRACK = 1, 2, 2, 4
+out_x, out_n_x = track(OUT_TRACK), track(OUT_N_TRACK)
 
-# place diodes along the bottom, the OUT branch left and OUT_N right
-diode_p = slice_.device("nmos", "0.15u", "3u", 0.36, 0.60)
-diode_n = slice_.device("nmos", "0.15u", "3u", mirror(0.36 + 3.74), 0.60)
 
-# place load sources above them, their drains on the output tracks
-load_p = slice_.device("nmos", "1u", "0.6u", out_x - 0.15, load_y)
-load_n = slice_.device("nmos", "1u", "0.6u", mirror(out_x - 0.15 + 1.28), load_y)
-
-# place pair and tail in the well
-pair_a = slice_.device("pmos", "0.5u", "0.13u", out_x - 0.15, 5.47)
-tail = slice_.device("pmos", "1u", "1u", centre - 0.84, 4.97)
-pair_b = slice_.device("pmos", "0.5u", "0.13u", mirror(out_x - 0.15 + 0.81), 5.47)
-
-# tie diode sources to VSS
-for device, index in ((diode_p, 0), (diode_n, 1)):
+def column_to(device, index, y):
+    """Stretch a source or drain column of a device to height y."""
     column = device.column(index)
-    slice_.box("Metal1", column.left, 0, column.right, column.top)
+    slice_.box("Metal1", column.left, min(column.bottom, y), column.right, max(column.top, y))
 
-# join each diode gate to its drain and to the output track
-for device, drain, gate_x, track_x in ((diode_p, 1, 3.40, out_x), (diode_n, 0, mirror(3.40), out_n_x)):
-    column = device.column(drain)
-    gate = slice_.gate_contact(device, "top", x=gate_x)
-    slice_.box("Metal1", column.left, column.bottom, column.right, gate[1] + 0.08)
-    slice_.box("Metal1", min(track_x - 0.145, column.left), gate[1] - 0.08,
-               max(track_x + 0.145, column.right), gate[1] + 0.08)
-    slice_.via1(track_x, bar_y)
 
-# join the load gates to the VBN rail
-vbn_y = rules.bias_y("VBN")
-gate_p = slice_.gate_contact(load_p, "top", x=load_p.gates[0].right - 0.15)
-gate_n = slice_.gate_contact(load_n, "top", x=load_n.gates[0].left + 0.15)
-slice_.wire("Metal1", gate_p[0] - 0.05, gate_p[1], gate_n[0] + 0.05, gate_n[1], 0.16)
-slice_.wire("Metal1", centre, vbn_y, centre, gate_p[1], 0.16)
-slice_.rail_stack(centre, vbn_y, pad=False)
+# place the load sources on one shared VLOW diffusion, OUT_N on the left
+loads = slice_.device("nmos", "2u", "0.6u", 0.33, 0.48, ng=2)
 
-# drop the load sources to the VLOW rail
-vlow_y = rules.bias_y("VLOW")
-for device, source in ((load_p, 1), (load_n, 0)):
-    x = device.column_x(source)
-    slice_.via1(x, tap_y)
-    slice_.wire("Metal2", x, vlow_y, x, tap_y, 0.20)
-    slice_.via2(x, vlow_y)
+# place the diodes above them, drains on the left and sources on the right
+diode_p = slice_.device("nmos", "0.15u", "3u", 0.33, 2.19)
+diode_n = slice_.device("nmos", "0.15u", "3u", 0.33, 3.18)
 
-# join the load drains to the output tracks
-slice_.via1(out_x, tap_y)
-slice_.via1(out_n_x, tap_y)
+# place the pair on one diffusion, OUT, CS and OUT_N, with the tail beside it
+pair = slice_.device("pmos", "1u", "0.13u", 0.75, 5.00, ng=2)
+tail = slice_.device("pmos", "1u", "1u", 2.40, 4.97)
 
-# join the tail drain and the pair sources
-cs_y = 4.63
-for device, index in ((pair_a, 1), (tail, 0), (pair_b, 0)):
-    column = device.column(index)
-    slice_.box("Metal1", column.left, cs_y, column.right, column.bottom)
-slice_.wire("Metal1", pair_a.column_x(1), cs_y, pair_b.column_x(0), cs_y, 0.16)
+# drop the shared load source to VLOW
+slice_.rail_stack(loads.column_x(1), vlow_y, pad=False)
 
-# tie the tail source to VDD
-column = tail.column(1)
-slice_.box("Metal1", column.left, column.top, column.right, slice_.height)
+# join the load gates to the VBN rail through a poly bar over the VLOW column
+bar_y = loads.activ.top + 0.27
+slice_.box("GatPoly", loads.gates[0].left, bar_y - 0.15, loads.gates[1].right, bar_y + 0.15)
+gate_x = [(gate.left + gate.right) / 2 for gate in loads.gates]
+for x in gate_x:
+    slice_.box("Cont", x - CONT / 2, bar_y - CONT / 2, x + CONT / 2, bar_y + CONT / 2)
+slice_.box("Metal1", gate_x[0] - 0.13, bar_y - 0.08, gate_x[1] + 0.13, bar_y + 0.08)
+slice_.via1(gate_x[1], bar_y)
+slice_.via2(gate_x[1], vbn_y)
+slice_.box("Metal2", gate_x[1] - 0.19, vbn_y - 0.17, gate_x[1] + 0.19, vbn_y + 0.21)
 
-# join the tail gate to the VBP rail
-vbp_y = rules.bias_y("VBP")
+# tie the diode sources to VSS
+column = diode_n.column(1)
+slice_.box("Metal1", column.left, 0, column.right, column.top)
+
+# join diode_p gate and drain, and bring them to the OUT track
+gate = slice_.gate_contact(diode_p, "top", x=out_x)
+column = diode_p.column(0)
+slice_.box("Metal1", column.left, column.bottom, column.right, gate[1] + 0.08)
+slice_.box("Metal1", column.left, gate[1] - 0.08, gate[0] + 0.13, gate[1] + 0.08)
+slice_.via1(*gate)
+
+# join diode_n gate and drain straight above the drain, on the OUT_N track
+gate = slice_.gate_contact(diode_n, "top", x=diode_n.column_x(0))
+column_to(diode_n, 0, gate[1])
+slice_.m1_pad(*gate)
+slice_.via1(out_n_x, diode_n.activ.center().y)
+
+# join the OUT_N load drain to its track, and bring the OUT load drain across under diode_p
+slice_.via1(out_n_x, loads.activ.center().y)
+jumper_y = 2.12
+column_to(loads, 2, jumper_y + 0.08)
+slice_.box("Metal1", out_x - 0.145, jumper_y - 0.08, loads.column(2).right, jumper_y + 0.08)
+slice_.via1(out_x, jumper_y)
+
+# drop the OUT column of the pair onto the OUT track
+out_y = 4.60
+column_to(pair, 0, out_y)
+slice_.via1(out_x, out_y)
+
+# run the OUT_N column of the pair under it and across to the OUT_N track
+out_n_y = 4.20
+column_to(pair, 2, out_n_y - 0.08)
+slice_.box("Metal1", out_n_x - 0.145, out_n_y - 0.08, pair.column(2).right, out_n_y + 0.08)
+slice_.via1(out_n_x, out_n_y)
+
+# join CS to the tail drain on Metal2
+cs_y = pair.activ.center().y
+cs_x, tail_x = pair.column_x(1), tail.column_x(0)
+slice_.via1(cs_x, cs_y)
+slice_.via1(tail_x, cs_y)
+slice_.wire("Metal2", cs_x, cs_y, tail_x, cs_y, 0.20)
+
+# tie the tail source to VDD and its gate to VBP
+column_to(tail, 1, slice_.height)
 gate = slice_.gate_contact(tail, "top")
 slice_.rail_stack(gate[0], vbp_y)
 
-# bring the pair gates to the input pins
-for device, pin_track, name in ((pair_a, A_N_TRACK, "A_N"), (pair_b, SITES - A_N_TRACK, "A")):
-    track_x = track(pin_track)
-    gate = slice_.gate_contact(device, "top")
-    slice_.wire("Metal1", min(gate[0], track_x), vbp_y, max(gate[0], track_x), vbp_y, 0.21)
-    slice_.box("Metal1", gate[0] - 0.13, vbp_y - 0.105, gate[0] + 0.13, vbp_y + 0.105)
-    slice_.via1(track_x, vbp_y)
-    slice_.signal_pin(name, pin_track, 5.60, vbp_y + 0.145)
+# contact the pair gates above the row, on the tracks of their pins
+a_n = slice_.gate_contact(pair, "top", finger=0, x=track(A_N_TRACK))
+a = slice_.gate_contact(pair, "top", finger=1, x=track(A_TRACK))
+for x, y in (a_n, a):
+    slice_.via1(x, y)
+    slice_.box("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.225)
 
-# run the outputs from the pair drains to the loads
-pin_top = 5.47
-for track_x, pin_track, name in ((out_x, OUT_TRACK, "OUT"), (out_n_x, SITES - OUT_TRACK, "OUT_N")):
-    slice_.via1(track_x, pin_top)
-    slice_.signal_pin(name, pin_track, bar_y - 0.145, pin_top + 0.145)
+# draw the pins
+slice_.signal_pin("OUT_N", OUT_N_TRACK, loads.activ.center().y - 0.145, out_n_y + 0.145)
+slice_.signal_pin("OUT", OUT_TRACK, jumper_y - 0.145, out_y + 0.145)
+slice_.signal_pin("A_N", A_N_TRACK, a_n[1] - 0.145, a_n[1] - 0.145 + 0.84)
+slice_.signal_pin("A", A_TRACK, a[1] - 0.145, a[1] - 0.145 + 0.84)
 
 slice_.write(output_path("dcl_buf"))
