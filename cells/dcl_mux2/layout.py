@@ -1,7 +1,7 @@
 # dcl_mux2 layout
 from nibblemux.layout import CONT, POLY_PAD, Slice, output_path
 
-SITES = 11
+SITES = 10
 slice_ = Slice("dcl_mux2", SITES)
 slice_.template()
 rules = slice_.rules
@@ -42,7 +42,8 @@ diode_n = slice_.device("nmos", "0.15u", "3u", 0.33, 3.18)
 # p+ junction area small, and with it the leakage to the well in standby.
 steer = slice_.device("pmos", "1.2u", "0.13u", 0.75, 5.00, ng=4)
 pairs_n = slice_.device("pmos", "0.6u", "0.13u", 1.26, 6.06, ng=2)
-tail = slice_.device("pmos", "1u", "1u", 3.30, 4.97)
+# The tail sits beside the upper row, above the end of the lower one, with its drain on the right.
+tail = slice_.device("pmos", "1u", "1u", 2.88, 6.06)
 
 # drop the shared load source to VLOW
 slice_.rail_stack(loads.column_x(1), vlow_y, pad=False)
@@ -109,15 +110,21 @@ slice_.via1(out_x, out_bar_y)
 
 # join CS to the tail drain on Metal2
 cs_y = steer.activ.center().y
-cs_x, tail_x = steer.column_x(2), tail.column_x(0)
+cs_x, tail_x = steer.column_x(2), tail.column_x(1)
+tail_y = tail.activ.center().y
 slice_.via1(cs_x, cs_y)
 slice_.box("Metal1", cs_x - 0.145, cs_y - 0.16, cs_x + 0.145, cs_y + 0.16)
-slice_.via1(tail_x, cs_y)
+slice_.via1(tail_x, tail_y)
 slice_.wire("Metal2", cs_x, cs_y, tail_x, cs_y, 0.20)
+slice_.wire("Metal2", tail_x, cs_y, tail_x, tail_y, 0.20)
 
-# tie the tail source to VDD and its gate to VBP
-column_to(tail, 1, slice_.height)
-gate = slice_.gate_contact(tail, "top")
+# tie the tail source to VDD
+column_to(tail, 0, slice_.height)
+
+# strap the tail gate from below its row up to VBP
+# The gate is contacted under the row, because the VDD tap leaves no room for a pad above it.
+gate = slice_.gate_contact(tail, "bottom")
+slice_.box("Metal1", gate[0] - 0.145, gate[1] - 0.13, gate[0] + 0.145, vbp_y)
 slice_.rail_stack(gate[0], vbp_y)
 
 # run OUT_N from the upper row over to its track

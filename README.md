@@ -7,7 +7,7 @@ nibblemux is a library of slices for IHP SG13G2 that serialise detector column d
 | Cell | Function | Sites |
 | --- | --- | --- |
 | dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 9 |
-| dcl_mux2 | DCL 2-to-1 multiplexer, OUT = A S + B !S | 11 |
+| dcl_mux2 | DCL 2-to-1 multiplexer, OUT = A S + B !S | 10 |
 | dcl_bias | bias generator: turns the reference current sunk from IREF into VBP and VBN, and turns every tail and load source off while PD is high | 23 |
 | tap_end | row end with well and substrate taps and a Metal4 strap for each bias rail | 4 |
 | dcl_fill_1, dcl_fill_2, dcl_fill_4 | fill with rails, taps and bias rails | 1, 2, 4 |
