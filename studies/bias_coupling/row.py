@@ -3,7 +3,6 @@ import sys
 
 import klayout.db as db
 
-LENGTH = 250.0
 PITCH = 0.42
 WIDTH = 0.20
 VARIANTS = {
@@ -12,7 +11,7 @@ VARIANTS = {
     "shielded": {2: "VLOW", 3: "SHIELD_LOW", 4: "VBN", 5: "SHIELD_HIGH", 6: "AGGRESSOR"},
 }
 
-variant, path = sys.argv[1], sys.argv[2]
+variant, length, path = sys.argv[1], float(sys.argv[2]), sys.argv[3]
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("row")
@@ -21,7 +20,7 @@ metal3, label = layout.layer(30, 0), layout.layer(30, 25)
 # draw one Metal3 line per track
 for track, net in VARIANTS[variant].items():
     y = track * PITCH
-    top.shapes(metal3).insert(db.DBox(0, y - WIDTH / 2, LENGTH, y + WIDTH / 2))
+    top.shapes(metal3).insert(db.DBox(0, y - WIDTH / 2, length, y + WIDTH / 2))
     top.shapes(label).insert(db.DText(net, 1.0, y))
 layout.write(path)
 print(f"wrote {path}")
