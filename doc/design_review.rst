@@ -49,7 +49,7 @@ Findings of the first review
      - At 2 uA and 5 fF the outputs cross after 0.97 ns, while the single-ended rise takes 1.10 ns and the fall 0.85 ns, so a crossing delay misses the 5% of the arcs check.
      - serious
      - Each output pin is characterised on its own at the library's thresholds on its stated swing.
-     - The arcs check of ``signoff``, which passes for dcl_buf at tt and ss, and ``tests/test_characterise.py``, which compares one arc with an independent ngspice run. The crossing delay is in ``doc/study/swing_delay.md``.
+     - The arcs check of ``signoff``, which passes for dcl_buf at tt and ss, and ``tests/test_characterise.py``, which compares one arc with an independent ngspice run. The crossing delay is in ``studies/swing_delay``.
    * - R8
      - Exchanging OUT and OUT_N on the subcircuit line of the exported dcl2cmos netlist changes no device connection, and a rebuilt netlist undoes the patch.
      - moderate

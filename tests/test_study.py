@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("swing_delay", ROOT / "doc" / "study" / "swing_delay.py")
+spec = importlib.util.spec_from_file_location("swing_delay", ROOT / "studies" / "swing_delay" / "swing_delay.py")
 swing_delay = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(swing_delay)
 
