@@ -1,6 +1,8 @@
-# Swing and delay study of dcl_buf
+# Swing and delay study of the DCL gates
 import argparse
 import json
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,21 +11,112 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from nibblemux import load_iv, spice  # noqa: E402
+from nibblemux import cells, load_iv, mirror_check, spice, verilog  # noqa: E402
 
+CONFIG = "signoff/nibblemux.toml"
+CORNERS = ("tt", "ss")
+CURRENTS = ("1u", "2u", "3u")
+DELAY_CURRENT = "2u"
 STUDY_SLEW = 0.1e-9
 STUDY_LOADS = [2e-15, 4e-15, 8e-15]
+LIBERTY = ROOT / "views" / "lib" / "nibblemux_tt_1p20V_25C.lib"
+CHARACTERISATION = ROOT / "build" / "char" / "tt"
+CDL = ROOT / "build" / "views" / "cdl"
+LOAD_DEVICES = ("mload_p", "mload_n", "mdiode_p", "mdiode_n")
+LOAD_CELL = "dcl_buf"
+CORES = 2
+TIME_LIMIT = 1800
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class StudyError(Exception):
     pass
 
 
-def signoff_sim(bench, corner, out, at=()):
-    result, figures = spice.bench(bench, corner, out, ROOT, at)
-    if result.returncode != 0 or "gave no value" in result.stdout:
-        raise StudyError(f"{bench} at {corner} failed:\n{result.stdout}{result.stderr}")
-    return figures
+# bench runs
+
+def read_points(text, benches):
+    """Figures of each run that signoff sim prints, by (bench, corner, I0), each a value or a (least, greatest) range."""
+    points = {}
+    for line in text.splitlines():
+        words = line.split(" ", 1)
+        if words[0] not in benches:
+            continue
+        match = re.fullmatch(r"(\S+) (\w+) ([^:]*): (.*)", line.strip())
+        if not match:
+            raise StudyError(f"cannot read {line.strip()!r}")
+        bench, corner, setting, figures = match.groups()
+        settings = dict(field.split("=", 1) for field in setting.split() if "=" in field)
+        if "iref" not in settings or set(settings) - {"iref", "vlow"} or float(settings.get("vlow", 0)) != 0:
+            raise StudyError(f"unexpected settings in {line.strip()!r}")
+        values = {}
+        for field in figures.split(", "):
+            found = re.fullmatch(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?", field)
+            if not found:
+                raise StudyError(f"cannot read {field!r} in {line.strip()!r}")
+            try:
+                first = float(found.group(2))
+                values[found.group(1)] = (first, float(found.group(3))) if found.group(3) else first
+            except ValueError:
+                raise StudyError(f"cannot read {field!r} in {line.strip()!r}")
+        key = (bench, corner, settings["iref"])
+        if key in points:
+            raise StudyError(f"two runs of {bench} at {corner} and iref={settings['iref']}")
+        points[key] = values
+    return points
+
+
+def run_benches(benches, work, schematic):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CORNERS), "--samples", "0",
+               "--at", "iref=" + ",".join(CURRENTS), "--at", "vlow=0", "-j", str(CORES), "--out", str(work)]
+    if schematic:
+        command.append("--schematic")
+    print("running", " ".join(command), flush=True)
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=spice.environment(),
+                                timeout=TIME_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise StudyError("signoff sim ran out of time")
+    if "gave no value" in result.stdout or "Traceback" in result.stderr:
+        raise StudyError(f"signoff sim failed:\n{result.stdout}{result.stderr}")
+    points = read_points(result.stdout, benches)
+    missing = [f"{bench} {corner} iref={current}" for bench in benches for corner in CORNERS for current in CURRENTS
+               if (bench, corner, current) not in points]
+    if missing:
+        raise StudyError(f"signoff sim gave no figures for {', '.join(missing)}:\n{result.stdout}{result.stderr}")
+    return points
+
+
+def figure(values, name, single=True):
+    if name not in values:
+        raise StudyError(f"no {name} among {', '.join(values)}")
+    value = values[name]
+    if isinstance(value, tuple):
+        if single:
+            raise StudyError(f"{name} varies from {value[0]} to {value[1]} within one run")
+        return min(value)
+    return value
+
+
+def current_amperes(text):
+    return load_iv.spice_number(text)
+
+
+# load
+
+def same_loads(cell, folder=CDL):
+    """Refuse a gate whose loads are not those of the cell that the load_iv bench measures."""
+    try:
+        reference = mirror_check.read_cdl(Path(folder) / f"{LOAD_CELL}.cdl", LOAD_CELL)
+        devices = mirror_check.read_cdl(Path(folder) / f"{cell}.cdl", cell)
+    except mirror_check.CheckError as error:
+        raise StudyError(str(error))
+    for device in LOAD_DEVICES:
+        if device not in devices or device not in reference:
+            raise StudyError(f"{cell} or {LOAD_CELL} has no device {device}")
+        if devices[device] != reference[device]:
+            raise StudyError(f"{cell} {device} is {devices[device]}, not the {reference[device]} of {LOAD_CELL}, "
+                             "so the load_iv curve does not describe its load")
 
 
 def operating_resistance(voltage, current, level):
@@ -40,46 +133,77 @@ def operating_resistance(voltage, current, level):
     return float(point), float(1 / conductance)
 
 
+def load_curve(work, corner, current):
+    found = list(Path(work).glob(f"spec/load_iv/{corner}_iref_{current}_vlow_0*/load_iv.txt"))
+    if len(found) != 1:
+        raise StudyError(f"expected one load curve at {corner} and iref={current}, found {len(found)}")
+    return load_iv.read_curve(found[0])
+
+
+# Liberty
+
+def read_liberty(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read {path}: {error.strerror}")
+
+
+def liberty_table(text, cell, pin, related, when, table):
+    """A delay table of one arc as (slews, loads, values) in seconds and farads."""
+    try:
+        found = [body for name, body in verilog.groups(text, "cell") if name == cell]
+        if len(found) != 1:
+            raise StudyError(f"the Liberty has no single cell {cell}")
+        pins = [body for name, body in verilog.groups(found[0], "pin") if name == pin]
+        if len(pins) != 1:
+            raise StudyError(f"the Liberty has no single pin {pin} in {cell}")
+        timings = [body for _, body in verilog.groups(pins[0], "timing")
+                   if verilog.attribute(body, "related_pin") == related and (verilog.attribute(body, "when") or "") == when]
+        if len(timings) != 1:
+            raise StudyError(f"the Liberty has no single arc {related} to {pin} of {cell}" + (f" when {when}" if when else ""))
+        tables = [body for _, body in verilog.groups(timings[0], table)]
+        if len(tables) != 1:
+            raise StudyError(f"the arc {related} to {pin} of {cell} has no single {table} table")
+    except verilog.VerilogError as error:
+        raise StudyError(f"the Liberty is garbled: {error}")
+    body = tables[0]
+    try:
+        slews = [float(value) * 1e-9 for value in re.search(r'index_1\s*\(\s*"([^"]*)"', body).group(1).split(",")]
+        loads = [float(value) * 1e-12 for value in re.search(r'index_2\s*\(\s*"([^"]*)"', body).group(1).split(",")]
+        rows = re.findall(r'"([^"]*)"', body.split("values", 1)[1])
+        values = np.array([[float(value) * 1e-9 for value in row.split(",")] for row in rows])
+    except (AttributeError, IndexError, ValueError):
+        raise StudyError(f"cannot read the {table} table of {related} to {pin} of {cell}")
+    if values.shape != (len(slews), len(loads)):
+        raise StudyError(f"the {table} table of {cell} is {values.shape}, not {len(slews)} by {len(loads)}")
+    return slews, loads, values
+
+
+def table_entry(table, slew, load):
+    slews, loads, values = table
+    rows = [index for index, value in enumerate(slews) if abs(value - slew) <= 1e-3 * slew]
+    columns = [index for index, value in enumerate(loads) if abs(value - load) <= 1e-3 * load]
+    if len(rows) != 1 or len(columns) != 1:
+        raise StudyError(f"the table has no point at {slew * 1e9:g} ns and {load * 1e15:g} fF")
+    return float(values[rows[0], columns[0]])
+
+
 def read_char(path):
+    """The characterised points of one input edge, by (slew, load)."""
     try:
         return {(point["slew"], point["load"]): point for point in json.loads(Path(path).read_text())["points"]}
-    except (OSError, KeyError, json.JSONDecodeError) as error:
-        raise StudyError(f"cannot read {path}: {error}")
+    except (OSError, KeyError, TypeError, json.JSONDecodeError) as error:
+        raise StudyError(f"cannot read {path}: {error}; run make lib")
 
 
-def pick(points, load):
-    key = min(points, key=lambda found: abs(found[0] - STUDY_SLEW) + abs(found[1] - load) * 1e6)
-    if abs(key[0] - STUDY_SLEW) > 1e-15 or abs(key[1] - load) > 1e-20:
-        raise StudyError(f"the characterisation has no point at {STUDY_SLEW * 1e9} ns and {load * 1e15} fF")
-    return points[key]
-
-
-def study(work):
-    work = Path(work)
-    rows = {}
-
-    # measure swing and tail current, and the load curve at I0 = 2 uA, VLOW = 0
-    for corner in ("tt", "ss"):
-        dc = signoff_sim("dcl_buf_dc", corner, work / f"dc_{corner}")
-        signoff_sim("load_iv", corner, work / f"load_iv_{corner}", at=["iref=2u", "vlow=0"])
-        found = list((work / f"load_iv_{corner}").glob("spec/load_iv/*/load_iv.txt"))
-        if len(found) != 1:
-            raise StudyError(f"expected one load curve at {corner}, found {len(found)}")
-        voltage, current = load_iv.read_curve(found[0])
-        point, resistance = operating_resistance(voltage, current, dc["itail_ua"] * 1e-6)
-        rows[corner] = {"swing": dc["swing_v"], "itail": dc["itail_ua"] * 1e-6, "point": point, "resistance": resistance,
-                        "curve": (voltage, current)}
-
-    # compare delays at tt with C_L dV / I0
-    rise = read_char(ROOT / "build" / "char" / "tt" / "dcl_buf_rise.json")
-    fall = read_char(ROOT / "build" / "char" / "tt" / "dcl_buf_fall.json")
-    swing, itail = rows["tt"]["swing"], rows["tt"]["itail"]
-    delays = []
-    for load in STUDY_LOADS:
-        up, down = pick(rise, load), pick(fall, load)
-        delays.append({"load": load, "formula": load * swing / itail, "rise": up["outputs"]["OUT"]["delay"],
-                       "fall": down["outputs"]["OUT"]["delay"], "crossing": up["crossing"]})
-    return rows, delays
+def crossing(points, load):
+    """Crossing delay of the output pair at the study slew and one load."""
+    found = [point for (slew, point_load), point in points.items()
+             if abs(slew - STUDY_SLEW) <= 1e-3 * STUDY_SLEW and abs(point_load - load) <= 1e-3 * load]
+    if len(found) != 1 or not isinstance(found[0].get("crossing"), (int, float)):
+        raise StudyError(f"the characterisation has no crossing at {STUDY_SLEW * 1e9:g} ns and {load * 1e15:g} fF")
+    return float(found[0]["crossing"])
 
 
 def slope(delays, key):
@@ -87,79 +211,186 @@ def slope(delays, key):
     return (last[key] - first[key]) / (last["load"] - first["load"])
 
 
-def report(rows, delays):
+# study
+
+def study(work, gates=None, delay_gates=None, schematic=False, liberty=LIBERTY, characterisation=CHARACTERISATION):
+    work = Path(work)
+    library = cells.load()
+    gates = library.names("gate") if gates is None else gates
+    delay_gates = gates if delay_gates is None else delay_gates
+    for cell in gates:
+        if library[cell].kind != "gate":
+            raise StudyError(f"{cell} is not a DCL gate")
+        same_loads(cell)
+    if set(delay_gates) - set(gates):
+        raise StudyError(f"delays asked for {', '.join(sorted(set(delay_gates) - set(gates)))} without its swing")
+
+    # check every delay table before the benches run
+    text = read_liberty(liberty) if delay_gates else ""
+    tables = {}
+    for cell in delay_gates:
+        arc = library[cell].arcs[0]
+        for table in ("cell_rise", "cell_fall"):
+            tables[(cell, table)] = liberty_table(text, cell, library[cell].output, arc.pin, arc.liberty_when(), table)
+        if characterisation is not None:
+            tables[(cell, "crossing")] = read_char(Path(characterisation) / f"{cell}_rise.json")
+
+    # swing, tail current and load curve at each corner and I0
+    points = run_benches(["load_iv", *(f"{cell}_dc" for cell in gates)], work, schematic)
+    rows = []
+    for cell in gates:
+        for corner in CORNERS:
+            for current in CURRENTS:
+                values = points[(f"{cell}_dc", corner, current)]
+                reference = current_amperes(current)
+                voltage, load = load_curve(work, corner, current)
+                point, resistance = operating_resistance(voltage, load, reference)
+                rows.append({"cell": cell, "corner": corner, "current": reference,
+                             "itail": figure(values, "itail_ua", single=False) * 1e-6,
+                             "swing": figure(values, "swing_v"), "point": point, "resistance": resistance,
+                             "curve": (voltage, load)})
+
+    # compare delays at tt and 2 uA with C_L dV / I0
+    delays = {}
+    for cell in delay_gates:
+        row = next(row for row in rows if row["cell"] == cell and row["corner"] == "tt"
+                   and row["current"] == current_amperes(DELAY_CURRENT))
+        delays[cell] = [{"load": load, "formula": load * row["swing"] / row["current"],
+                         "rise": table_entry(tables[(cell, "cell_rise")], STUDY_SLEW, load),
+                         "fall": table_entry(tables[(cell, "cell_fall")], STUDY_SLEW, load)} for load in STUDY_LOADS]
+        if characterisation is not None:
+            for delay in delays[cell]:
+                delay["crossing"] = crossing(tables[(cell, "crossing")], delay["load"])
+    return rows, delays
+
+
+def report(rows, delays, command, schematic, liberty, left_out):
+    netlist = "schematic netlists" if schematic else "extracted netlists"
+    gates = list(dict.fromkeys(row["cell"] for row in rows))
+    crossed = any("crossing" in row for table in delays.values() for row in table)
     lines = [
         "<!-- Generated by studies/swing_delay/swing_delay.py; do not edit. -->",
-        "# Swing and delay of dcl_buf against the seminar's formulas",
+        "# Swing and delay of the DCL gates against the seminar's formulas",
         "",
         "The seminar gives the swing of a DCL gate as I0 times the load resistance (equation 1) and its delay as "
         "t_pd = C_L dV / I0 (equation 2). The DCL load is not a resistor, so this study takes the small-signal "
-        "resistance of the load where the conducting branch sits, and compares both formulas with simulation of the "
-        "extracted dcl_buf with dcl_bias at I0 = 2 uA and VLOW = 0.",
+        "resistance of the load where the conducting branch carries I0, and compares both formulas with simulation of "
+        f"the {netlist} of {' and '.join(gates)} with dcl_bias at I0 = 1, 2 and 3 uA and VLOW = 0.",
         "",
         "## Runs",
         "",
+        f"This page was written by `{command}`.",
+        "",
         "| Figure | Run |",
         "| --- | --- |",
-        "| swing, tail current | `signoff sim signoff/nibblemux.toml dcl_buf_dc --corner CORNER` |",
-        "| load curve | `signoff sim signoff/nibblemux.toml load_iv --corner CORNER --at iref=2u --at vlow=0` |",
-        "| delays, crossing | the characterisation of `make lib`, `build/char/tt/dcl_buf_rise.json` and `dcl_buf_fall.json`, "
-        f"at an input slew of {STUDY_SLEW * 1e9:g} ns |",
+        "| swing, tail current, load curve | `signoff sim signoff/nibblemux.toml load_iv "
+        + " ".join(f"{cell}_dc" for cell in gates) + " --corner tt,ss --samples 0 --at iref=1u,2u,3u --at vlow=0"
+        + (" --schematic" if schematic else "") + "` |",
+    ]
+    if delays:
+        lines.append(f"| delays | the cell_rise and cell_fall tables of the true output in `{liberty}`, at an input slew "
+                     f"of {STUDY_SLEW * 1e9:g} ns |")
+    if crossed:
+        lines.append("| crossing of the pair | the characterisation of `make lib` at tt, the same input slew |")
+    lines += [
+        "",
+        "The load curve is that of the load_iv bench, which measures a load of dcl_buf. The study checks that every "
+        "gate has the same load devices in its exported netlist.",
         "",
         "## Swing",
         "",
-        "| Corner | Tail current | Measured swing | Load point | Small-signal resistance | I0 r | Swing / (I0 r) |",
-        "| --- | --- | --- | --- | --- | --- | --- |",
+        "| Cell | Corner | I0 | Tail current | Measured swing | Load point | Small-signal resistance | I0 r "
+        "| Swing / (I0 r) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
-    for corner, row in rows.items():
-        product = row["itail"] * row["resistance"]
-        lines.append(f"| {corner} | {row['itail'] * 1e6:.3f} uA | {row['swing']:.3f} V | {row['point']:.3f} V | "
-                     f"{row['resistance'] / 1e3:.1f} kohm | {product:.3f} V | {row['swing'] / product:.2f} |")
+    for row in rows:
+        product = row["current"] * row["resistance"]
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['current'] * 1e6:g} uA | {row['itail'] * 1e6:.3f} uA | "
+                     f"{row['swing']:.3f} V | {row['point']:.3f} V | {row['resistance'] / 1e3:.1f} kohm | "
+                     f"{product:.3f} V | {row['swing'] / product:.2f} |")
     lines += [
         "",
         "Equation 1 treats the load as a resistor. The DCL load is flat near I0/2 and then turns on its diode, so its "
         "small-signal resistance at the high level is below the mean resistance (swing / I0), and I0 r falls short of "
         "the measured swing by the ratio in the last column. The swing is set by the gate-source voltage of the diode "
-        "at the current that the load source leaves it.",
+        "at the current that the load source leaves it, which grows more slowly than I0.",
         "",
         "## Delay",
         "",
-        "| Load | C_L dV / I0 | OUT rise | OUT fall | Crossing of the pair |",
-        "| --- | --- | --- | --- | --- |",
     ]
-    for row in delays:
-        lines.append(f"| {row['load'] * 1e15:g} fF | {row['formula'] * 1e9:.3f} ns | {row['rise'] * 1e9:.3f} ns | "
-                     f"{row['fall'] * 1e9:.3f} ns | {row['crossing'] * 1e9:.3f} ns |")
-    formula = slope(delays, "formula")
-    lines += [
-        "",
-        "| Increase per fF of load | Value |",
-        "| --- | --- |",
-        f"| dV / I0 | {formula * 1e-3:.0f} ps |",
-        *(f"| {name} | {slope(delays, key) * 1e-3:.0f} ps |" for key, name in
-          (("rise", "OUT rise"), ("fall", "OUT fall"), ("crossing", "crossing of the pair"))),
-        "",
-        "Equation 2 leaves out the gate's own capacitance, which gives the delay of about 1 ns that remains at the "
-        "lightest load. Its slope, dV / I0 per farad, compares with the growth of the measured delays with load: an "
-        "output rises on the part of I0 that its load source does not take, and falls through its load source alone, "
-        "so neither edge sees the whole of I0 over the whole swing. The single-ended edges differ, and the crossing of "
-        "the pair lies between them.",
-        "",
-    ]
+    if delays and schematic:
+        lines += ["Note that the characterised delays come from the extracted netlists, while dV in this run comes from "
+                  "the schematics.", ""]
+    for cell, table in delays.items():
+        keys = [("rise", "OUT rise"), ("fall", "OUT fall")] + ([("crossing", "Crossing of the pair")] if crossed else [])
+        lines += [
+            f"### {cell}",
+            "",
+            f"At tt and I0 = {current_amperes(DELAY_CURRENT) * 1e6:g} uA, with dV the measured swing above.",
+            "",
+            "| Load | C_L dV / I0 | " + " | ".join(name for _, name in keys) + " |",
+            "| --- | --- |" + " --- |" * len(keys),
+            *(f"| {row['load'] * 1e15:g} fF | {row['formula'] * 1e9:.3f} ns | "
+              + " | ".join(f"{row[key] * 1e9:.3f} ns" for key, _ in keys) + " |" for row in table),
+            "",
+            "| Increase per fF of load | Value |",
+            "| --- | --- |",
+            f"| dV / I0 | {slope(table, 'formula') * 1e-3:.0f} ps |",
+            *(f"| {name} | {slope(table, key) * 1e-3:.0f} ps |" for key, name in keys),
+            "",
+        ]
+    if delays:
+        lines += [
+            "Equation 2 leaves out the gate's own capacitance, which gives the delay of about 1 ns that remains at the "
+            "lightest load. Its slope, dV / I0 per farad, compares with the growth of the characterised delays with "
+            "load: an output rises on the part of I0 that its load source does not take, and falls through its load "
+            "source alone, so neither edge sees the whole of I0 over the whole swing.",
+            "",
+        ]
+    for cell, reason in left_out.items():
+        lines += [f"The delays of {cell} were left out of this run with --delays" + (f", because {reason}." if reason else "."), ""]
+    if delays and not crossed:
+        lines += ["The crossing of the pair was left out of this run with --without-crossing.", ""]
     return "\n".join(lines)
 
 
+def missing_delays(gates, delay_gates, liberty):
+    """Each gate left out of the delays, with the reason that it could not have been compared, if any."""
+    reasons = {}
+    library = cells.load()
+    for cell in gates:
+        if cell in delay_gates:
+            continue
+        arc = library[cell].arcs[0]
+        try:
+            liberty_table(read_liberty(liberty), cell, library[cell].output, arc.pin, arc.liberty_when(), "cell_rise")
+            reasons[cell] = None
+        except StudyError as error:
+            reasons[cell] = str(error)
+    return reasons
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="compare the swing and delay of dcl_buf with the seminar's formulas")
-    parser.add_argument("--work", default=str(ROOT / "build" / "study"))
+    parser = argparse.ArgumentParser(description="compare the swing and delay of the DCL gates with the seminar's formulas")
+    parser.add_argument("--cells", help="gates to study, with commas between them (default: every gate of the cell table)")
+    parser.add_argument("--delays", help="gates whose delays to compare (default: every gate studied)")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics instead of the extracted netlists")
+    parser.add_argument("--liberty", default=str(LIBERTY.relative_to(ROOT)))
+    parser.add_argument("--without-crossing", action="store_true", help="leave out the crossing of the pair, which needs make lib")
+    parser.add_argument("--work", default=str(ROOT / "build" / "studies" / "swing_delay"))
     parser.add_argument("--out", default=str(ROOT / "studies" / "swing_delay" / "README.md"))
     args = parser.parse_args(argv)
+    gates = args.cells.split(",") if args.cells else None
+    delay_gates = [cell for cell in args.delays.split(",") if cell] if args.delays is not None else None
     try:
-        rows, delays = study(args.work)
-    except (StudyError, load_iv.LoadError) as error:
+        rows, delays = study(args.work, gates, delay_gates, args.schematic, ROOT / args.liberty,
+                             None if args.without_crossing else CHARACTERISATION)
+        left_out = missing_delays([row["cell"] for row in rows], list(delays), ROOT / args.liberty)
+    except (StudyError, load_iv.LoadError, cells.CellError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(report(rows, delays))
+    command = "python3 studies/swing_delay/swing_delay.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    Path(args.out).write_text(report(rows, delays, command.strip(), args.schematic, args.liberty, left_out))
     print(f"study: wrote {args.out}")
     return 0
 

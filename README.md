@@ -43,7 +43,13 @@ No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl`,
 
 The leakage of dcl_buf in Liberty is its static power with the bias on, about 2.4 uW at tt, because a DCL gate draws I0 whenever it is biased. Its internal energy is negative: the supply current stays at I0 through an edge, so the supplies deliver nothing beyond the static current, and the table holds that less the C VDD^2 / 2 of the two loads, as `signoff` counts it.
 
-The studies in `studies/` each have a README with their results and the run that made them. `studies/swing_delay` compares the swing and the delay with the seminar's formulas, and its README is written by `python3 studies/swing_delay/swing_delay.py`, which runs the benches and reads the characterisation. `studies/bias_coupling` covers the coupling of a full-swing net into the bias rails.
+The studies in `studies/` each have a README with their results and the run that made them.
+
+| Study | What it covers |
+| --- | --- |
+| swing_delay | the swing and delay of every DCL gate against the seminar's formulas, from the benches, the Liberty and the characterisation; its README is written by `python3 studies/swing_delay/swing_delay.py` |
+| load_sizing | load, diode and bias unit sizes against the swing, tail, plateau, level and mismatch limits; `python3 studies/load_sizing/load_sizing.py` writes its results table |
+| bias_coupling | the coupling of a full-swing net into the bias rails, and the supply-tied shields; `bash studies/bias_coupling/run.sh` |
 
 ## Benches
 
