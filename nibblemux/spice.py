@@ -20,9 +20,10 @@ def environment():
     return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
 
-def bench(name, corner, out, root, at=(), config="signoff/nibblemux.toml"):
+def bench(name, corner, out, root, at=(), config="signoff/nibblemux.toml", cores=2):
     """Run one bench through signoff sim; return its result and the first value printed under each figure."""
-    command = ["signoff", "sim", config, name, "--corner", corner, "--out", str(out)]
+    # signoff sim takes every core unless told otherwise
+    command = ["signoff", "sim", config, name, "--corner", corner, "--out", str(out), "-j", str(cores)]
     for setting in at:
         command += ["--at", setting]
     print("running", " ".join(command))
@@ -31,3 +32,12 @@ def bench(name, corner, out, root, at=(), config="signoff/nibblemux.toml"):
     for figure, value in re.findall(r"(\w+)=([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)", result.stdout):
         figures.setdefault(figure, float(value))
     return result, figures
+
+
+def version():
+    """The ngspice release, such as 'ngspice 45', for the run notes of the studies."""
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    found = re.search(r"ngspice-(\d+)", result.stdout)
+    if result.returncode != 0 or not found:
+        raise RuntimeError(f"cannot read the ngspice version: {result.stdout}{result.stderr}")
+    return f"ngspice {found.group(1)}"

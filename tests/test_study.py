@@ -1,6 +1,7 @@
 # Swing and delay study against hand calculations
 import importlib.util
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -220,4 +221,26 @@ def test_extracted_netlists_unless_told(monkeypatch, tmp_path, schematic):
         swing_delay.run_benches(["dcl_buf_dc"], tmp_path, schematic)
     print(" ".join(commands[0]))
     assert ("--schematic" in commands[0]) == schematic
+    assert commands[0][commands[0].index("-j") + 1] == "2"
+
+
+def test_ngspice_version(monkeypatch):
+    from nibblemux import spice
+    assert re.fullmatch(r"ngspice \d+", spice.version())
+    monkeypatch.setattr(spice.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(command, 0, "", ""))
+    with pytest.raises(RuntimeError):
+        spice.version()
+
+
+def test_bench_runs_on_two_cores(monkeypatch, tmp_path):
+    from nibblemux import spice
+    commands = []
+
+    def fake_run(command, **options):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0, "dcl_buf_dc tt: swing_v=0.5\n", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    _, figures = spice.bench("dcl_buf_dc", "tt", tmp_path, ROOT)
+    assert figures == {"swing_v": 0.5}
     assert commands[0][commands[0].index("-j") + 1] == "2"
