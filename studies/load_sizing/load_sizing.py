@@ -5,7 +5,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -404,7 +403,7 @@ def table(results, contributed, samples, group_samples):
         BEGIN,
         "",
         f"Run: `python3 studies/load_sizing/load_sizing.py --samples {samples} --group-samples {group_samples}`, on the "
-        "exported schematic netlists of dcl_buf and dcl_bias with the sizes below, ngspice 45 with the kit's "
+        f"exported schematic netlists of dcl_buf and dcl_bias with the sizes below, {spice.version()} with the kit's "
         "cornerMOSlv.lib, tt (1.2 V, 25 C) and ss (1.08 V, 125 C). Mismatch from mos_tt_mismatch with seeds from "
         f"{FIRST_SEED}, at tt, I0 = 1 uA and VLOW = 0. Each worst figure gives its corner, I0 and VLOW where it binds.",
         "",

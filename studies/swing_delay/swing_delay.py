@@ -279,7 +279,8 @@ def report(rows, delays, command, schematic, liberty, left_out):
         "",
         "## Runs",
         "",
-        f"This page was written by `{command}`.",
+        f"This page was written by `{command}`, with {spice.version()} and the kit's cornerMOSlv.lib at tt "
+        "(1.2 V, 25 C) and ss (1.08 V, 125 C).",
         "",
         "| Figure | Run |",
         "| --- | --- |",

@@ -5,7 +5,7 @@ The seminar gives the swing of a DCL gate as I0 times the load resistance (equat
 
 ## Runs
 
-This page was written by `python3 studies/swing_delay/swing_delay.py --schematic --delays dcl_buf --without-crossing`.
+This page was written by `python3 studies/swing_delay/swing_delay.py --schematic --delays dcl_buf --without-crossing`, with ngspice 45 and the kit's cornerMOSlv.lib at tt (1.2 V, 25 C) and ss (1.08 V, 125 C).
 
 | Figure | Run |
 | --- | --- |
