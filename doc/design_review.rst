@@ -29,7 +29,7 @@ Findings of the first review
      - At I0 = 1 uA VBP is pulled from VDD by IREF alone and VBN is charged by I0/2, so a block of 30 slices misses 500 ns while the four-slice chain bench hides it.
      - serious
      - dcl_bias is rated for 32 gate slices, every bench with dcl_bias carries that load, the wake-up limit is 1 us and 300 ns is a stretch row.
-     - Rows chain_wake and chain_wake_target, pending until dcl2cmos exists. Every bench with dcl_bias carries 0.5 pF on VBP and 0.4 pF on VBN, the rated load with the shields of C1.
+     - Rows chain_wake and chain_wake_target, pending until dcl2cmos exists. Every bench with dcl_bias carries the rated load of R13, which includes the shields of C1.
    * - R4
      - With the DAC kept on as an ideal 2 uA sink and only a series switch, the IREF pin falls below VSS and the DAC current flows from VDD through the VBP pull-up.
      - serious
@@ -93,3 +93,48 @@ Cases of the second review
      - serious
      - chain_wake measures with data toggling at the stated rate throughout wake-up, from PD release to the point after which every bit is correct and the DCL swing stays at least 0.30 V.
      - Pending: ``nibblemux:spec:chain_wake``, whose reason states this definition.
+
+Findings of the third review
+----------------------------
+
+The third review read the requirements and the changed plan with the first built cells, beside a trial of the tool path and a set of extracted simulations. The figures in the column "Covered by" come from ``signoff run signoff/nibblemux.toml --only spec`` on the extracted netlists of the cells as now drawn (dcl_buf 9 sites, dcl_mux2 10 sites, dcl_bias 23 sites), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ss, IREF = 3 uA and VLOW = 0 dcl_buf reached 0.654 V, over a 0.60 V cap applied across the rated range, although the tail still delivered 2.93 uA. The cap was meant to keep the conducting pair in saturation, but that device works as a switch.
+     - serious
+     - The cap protects the tail's headroom. The swing is held to 0.60 V at 2 uA and 0.70 V at 1 and 3 uA, and the tail current to within 10% of IREF at VLOW = 0 and 0.2 V. The benches print the tail error over every input state and take VLOW as a parameter. The pairs of dcl_mux2 are 0.3 um wide, which costs tail headroom at ss and 3 uA but halves its standby current.
+     - Rows dcl_buf_swing_range and dcl_mux2_swing_range, greatest 0.651 V and 0.632 V (ss, 3 uA). Rows dcl_buf_tail_error and dcl_mux2_tail_error, greatest 2.9% and 5.6% (ss, 3 uA, VLOW = 0.2 V).
+   * - R12
+     - At tt and 1 uA, 30 mismatch samples of dcl_buf gave a mean high level of 0.404 V and a sigma of 27 mV, so mean less three sigma was 0.32 V, close to the 0.30 V floor.
+     - serious
+     - The row runs at 1 uA and judges mean less three sigma. The load source and its replica in dcl_bias each set about half of the sigma. A larger load source in the gate raises the level error at VLOW = 0.2 V and ss past 10%, because the diode already conducts on the short plateau there, so the gate's load stays at 1u/0.6u and the replica and its half mirror became four units each. ``studies/load_sizing`` gives the sigma over 200 samples as 28.9 mV with one unit and 20.9 mV with four.
+     - Rows dcl_buf_swing_mismatch and dcl_mux2_swing_mismatch over their 30 fixed samples: 0.316 V (mean 0.399 V, sigma 27.6 mV) and 0.350 V (mean 0.403 V, sigma 17.9 mV). The dcl_buf figure lies 25 mV under the study's 200-sample estimate with the same devices, so its margin is thin.
+   * - R13
+     - Thirty-two dcl_buf slices of 9.6 um were estimated to present 449 fF on VBN and 513 fF on VBP, more than the fixture's 0.4 pF and 0.5 pF, and wider dcl_mux2 slices would add more.
+     - serious
+     - ``make rated-load`` (``nibblemux/rated_load.py``) takes the widest gate slice of the cell table, ties its shields as a row does, and measures its capacitance on each rail by AC at the operating point of dcl_bias, at tt and ss. It writes 32 times the greater figure to ``benches/rated_load.inc``, which every bench with dcl_bias includes and both fixtures hold. For the old 9.6 um dcl_buf this gave 410 fF on VBP and 418 fF on VBN, under the review's estimate. The gates are now narrower, and dcl_mux2 (4.8 um) is the widest, so the rated load is 0.357 pF on VBP and 0.349 pF on VBN.
+     - ``tests/test_rated_load.py``, which compares the AC figure with the charge that a 10 mV step draws (within 5%) and holds the fixtures and benches to the generated values. The ``rebuilt`` check compares the committed include with the one just built. The wake-up row is pending with dcl2cmos.
+   * - R14
+     - dcl_bias drew 457 pA at ss but 3.1 nA at tt and 125 C, 5.9 nA at sf and 18 nA at ff and 1.32 V, mostly through its 0.13 um IREF switches, so standby was not judged where it is worst.
+     - moderate
+     - The IREF switches and the PMOS of the PD inverter are now 0.15 um wide, which took dcl_bias at ss from 707 pA (with four half mirror units) to 419 pA. A longer channel leaked more in a trial on the schematic (1.5 nA at ss with L = 0.3 um). The table of every corner is the work of ``make corners``.
+     - Rows dcl_bias_standby_tt and _ss at 16 pA and 419 pA, under the targets. Pending: ``library:make:corners`` for the standby table at every corner and temperature.
+   * - R15
+     - The budget gave a swing floor of 0.37 V at ss, but every swing row binds 0.30 V.
+     - moderate
+     - The budget states 0.30 V at both corners, as the rows do.
+     - The swing rows of dcl_buf_dc and dcl_mux2_dc.
+   * - R16
+     - OpenROAD places the right-hand tap_end mirrored, and a stripe pitch of 14.4 um put Metal4 stripes on its VBP and VLOW straps, shorting them to the supplies without a word from pdngen, the router or the kit's DRC.
+     - serious
+     - The block flow blocks stripes and routes over every tap_end column.
+     - The routed check's LVS on the block. Pending: ``nibblemux:routed``.

@@ -6,20 +6,20 @@ The script takes the rated load from the cvbp and cvbn lines of the dcl_buf fixt
 
 ## Results
 
-The figures below were printed by that script on the schematics of the present cells (Magic 8.3.629, KLayout 0.30.8, ngspice 45, tt at 1.2 V and 25 C). The rated load was 0.5 pF on VBP and 0.4 pF on VBN. dcl_mux2 has no LEF yet, so the row was 32 dcl_buf slices of 9.6 um, 307.2 um in all.
+The figures below were printed by that script on the schematics of the present cells (Magic 8.3.629, KLayout 0.30.8, ngspice 45, tt at 1.2 V and 25 C). The rated load was 0.357 pF on VBP and 0.349 pF on VBN, and the row was 32 dcl_mux2 slices of 4.8 um, 153.6 um in all.
 
-| Arrangement | Coupling to VBN over 307.2 um |
+| Arrangement | Coupling to VBN over 153.6 um |
 | --- | --- |
-| aggressor on the track next to VBN | 64.3 fF |
-| one empty track between them | 19.3 fF |
-| supply-tied shields on both sides of VBN | none to the aggressor, 64.3 fF to each shield |
+| aggressor on the track next to VBN | 32.2 fF |
+| one empty track between them | 9.65 fF |
+| supply-tied shields on both sides of VBN | none to the aggressor, 32.2 fF to each shield |
 
 | Coupling | Rise of VBN | High level of OUT, before and least after the edge |
 | --- | --- | --- |
 | 0 | 0 mV | 0.500 V, 0.500 V |
-| 19.3 fF | 52.1 mV | 0.500 V, 0.341 V |
-| 64.3 fF | 156 mV | 0.500 V, 0.035 V |
+| 9.65 fF | 30.2 mV | 0.500 V, 0.421 V |
+| 32.2 fF | 94.6 mV | 0.500 V, 0.166 V |
 
-An empty track alone leaves the high level near the 0.30 V swing floor at tt, so the slices carry supply-tied shields on tracks 3 and 5 (VSS) and 14 and 16 (VDD). Magic's extraction gives no coupling through a shield, and the residual coupling through a shield of finite resistance is not modelled here. A bench of a switching net beside the rails in the routed block is still to be written.
+A net on the next track drags the high level far under the 0.30 V swing floor, and even an empty track between them takes 79 mV off it at tt, so the slices carry supply-tied shields on tracks 3 and 5 (VSS) and 14 and 16 (VDD). Magic's extraction gives no coupling through a shield, and the residual coupling through a shield of finite resistance is not modelled here. A bench of a switching net beside the rails in the routed block is still to be written.
 
-The shields add about 4.0 fF to each bias line for every 9.6 um slice (two shields at 64.3 fF per 307.2 um). The rated load of dcl_bias must include them.
+The shields add about 2.0 fF to each bias line for every 4.8 um slice (two shields at 32.2 fF per 153.6 um), and the rated load of dcl_bias, which `make rated-load` measures on the extracted slice with its shields tied, includes them.
