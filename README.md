@@ -7,10 +7,12 @@ nibblemux is a library of slices for IHP SG13G2 that serialise detector column d
 | Cell | Function | Sites |
 | --- | --- | --- |
 | dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 9 |
-| dcl_mux2 | DCL 2-to-1 multiplexer, OUT = A S + B !S | 10 |
+| dcl_mux2 | DCL 2-to-1 multiplexer, OUT = A S + B !S, after the seminar's multiplexer (Differential Current Logic, section IV.B) | 10 |
 | dcl_bias | bias generator: turns the reference current sunk from IREF into VBP and VBN, and turns every tail and load source off while PD is high | 23 |
 | tap_end | row end with well and substrate taps and a Metal4 strap for each bias rail | 4 |
 | dcl_fill_1, dcl_fill_2, dcl_fill_4 | fill with rails, taps and bias rails | 1, 2, 4 |
+
+dcl_mux2 takes 36.3 um2, twice the 18.14 um2 of the kit's sg13g2_mux2_1. Its select pair S, S_N steers the tail current to the data pair of A or of B, and both data pairs share the output loads. The gates share one sizing: a tail of 1u/1u, pair devices of 0.13 um length (0.5 um wide in dcl_buf, 0.3 um in dcl_mux2), and per output a diode of 0.15u/3u beside a load source of 1u/0.6u.
 
 The other cells of release 1 (dcl2cmos, ebuf_x2) and those of later releases are not built yet. `signoff/pending` lists them.
 
@@ -70,8 +72,10 @@ The benches in `benches/` are ngspice decks that `signoff` runs on the extracted
 | Bench | Figures |
 | --- | --- |
 | load_iv | plateau_mv and level_err_pct of one load of dcl_buf, from `nibblemux/load_iv.py` |
-| dcl_buf_dc | swing_v, the least single-ended swing, and itail_ua |
-| dcl_bias_standby, dcl_buf_standby | idd_pa, the cell's own supply current 1 us after PD is asserted |
+| dcl_buf_dc, dcl_mux2_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, and itail_err_pct, the largest error of the tail current against the measured IREF |
+| dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby | idd_pa, the cell's own supply current 1 us after PD is asserted |
+
+The dc benches and load_iv take IREF and VLOW as the parameters iref and vlow, which the rows of the specification set (for example `--at iref=1u,3u --at vlow=0,0.2`), and `--samples 30` runs the mismatch samples.
 
 You can run one bench while designing with `signoff sim signoff/nibblemux.toml BENCH --corner tt`.
 
