@@ -6,11 +6,13 @@ nibblemux is a library of slices for IHP SG13G2 that serialise detector column d
 
 | Cell | Function | Sites |
 | --- | --- | --- |
-| dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 20 |
-| dcl_mux2 | DCL 2-to-1 multiplexer, OUT = A S + B !S | 11 |
+| dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 9 |
+| dcl_mux2 | DCL 2-to-1 multiplexer, OUT = A S + B !S, after the seminar's multiplexer (Differential Current Logic, section IV.B) | 10 |
 | dcl_bias | bias generator: turns the reference current sunk from IREF into VBP and VBN, and turns every tail and load source off while PD is high | 23 |
 | tap_end | row end with well and substrate taps and a Metal4 strap for each bias rail | 4 |
 | dcl_fill_1, dcl_fill_2, dcl_fill_4 | fill with rails, taps and bias rails | 1, 2, 4 |
+
+dcl_mux2 takes 36.3 um2, twice the 18.14 um2 of the kit's sg13g2_mux2_1. Its select pair S, S_N steers the tail current to the data pair of A or of B, and both data pairs share the output loads. The gates share one sizing: a tail of 1u/1u, pair devices of 0.13 um length (0.5 um wide in dcl_buf, 0.3 um in dcl_mux2), and per output a diode of 0.15u/3u beside a load source of 1u/0.6u.
 
 The other cells of release 1 (dcl2cmos, ebuf_x2) and those of later releases are not built yet. `signoff/pending` lists them.
 
@@ -44,7 +46,13 @@ No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl`,
 
 The leakage of dcl_buf in Liberty is its static power with the bias on, about 2.4 uW at tt, because a DCL gate draws I0 whenever it is biased. Its internal energy is negative: the supply current stays at I0 through an edge, so the supplies deliver nothing beyond the static current, and the table holds that less the C VDD^2 / 2 of the two loads, as `signoff` counts it.
 
-`doc/study/swing_delay.md` compares the swing and the delay with the seminar's formulas. It is written by `python3 doc/study/swing_delay.py`, which runs the benches and reads the characterisation.
+The studies in `studies/` each have a README with their results and the run that made them.
+
+| Study | What it covers |
+| --- | --- |
+| swing_delay | the swing and delay of every DCL gate against the seminar's formulas, from the benches, the Liberty and the characterisation; its README is written by `python3 studies/swing_delay/swing_delay.py` |
+| load_sizing | load, diode and bias unit sizes against the swing, tail, plateau, level and mismatch limits; `python3 studies/load_sizing/load_sizing.py` writes its results table |
+| bias_coupling | the coupling of a full-swing net into the bias rails, and the supply-tied shields; `bash studies/bias_coupling/run.sh` |
 
 ## Adding a cell
 
@@ -59,13 +67,15 @@ A gate's benches, its rows in `signoff/pending` and its fault patch, if the spec
 
 ## Benches
 
-The benches in `benches/` are ngspice decks that `signoff` runs on the extracted netlists at tt and ss. Each one that contains dcl_bias models the read-out chip's bias DAC as an ideal sink on IREF that stays on in power-down, and loads the bias lines with 0.5 pF on VBP and 0.4 pF on VBN, the rated load of 32 gate slices with their shields.
+The benches in `benches/` are ngspice decks that `signoff` runs on the extracted netlists at tt and ss. Each one that contains dcl_bias models the read-out chip's bias DAC as an ideal sink on IREF that stays on in power-down, and loads the bias lines with the rated load of 32 slices of the widest gate with their shields. `make rated-load` extracts it into `benches/rated_load.inc` (0.357 pF on VBP and 0.349 pF on VBN with dcl_mux2 as the widest gate).
 
 | Bench | Figures |
 | --- | --- |
 | load_iv | plateau_mv and level_err_pct of one load of dcl_buf, from `nibblemux/load_iv.py` |
-| dcl_buf_dc | swing_v, the least single-ended swing, and itail_ua |
-| dcl_bias_standby, dcl_buf_standby | idd_pa, the cell's own supply current 1 us after PD is asserted |
+| dcl_buf_dc, dcl_mux2_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, and itail_err_pct, the largest error of the tail current against the measured IREF |
+| dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby | idd_pa, the cell's own supply current 1 us after PD is asserted |
+
+The dc benches and load_iv take IREF and VLOW as the parameters iref and vlow, which the rows of the specification set (for example `--at iref=1u,3u --at vlow=0,0.2`), and `--samples 30` runs the mismatch samples.
 
 You can run one bench while designing with `signoff sim signoff/nibblemux.toml BENCH --corner tt`.
 
