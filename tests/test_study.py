@@ -157,21 +157,22 @@ def test_gate_without_liberty_fails_before_any_run(tmp_path):
 
 
 def test_crossing_at_the_study_point(tmp_path):
-    points = [{"slew": slew, "load": load, "crossing": slew + load * 1e5} for slew in (0.02e-9, 0.1e-9)
-              for load in (2e-15, 4e-15)]
-    (tmp_path / "dcl_buf_rise.json").write_text(json.dumps({"points": points}))
-    found = swing_delay.read_char(tmp_path / "dcl_buf_rise.json")
-    assert swing_delay.crossing(found, 4e-15) == pytest.approx(0.1e-9 + 4e-10)
+    points = [{"slew": slew, "load": load, "states": [{"crossing": slew + load * 1e5}, {"crossing": slew + load * 2e5}]}
+              for slew in (0.02e-9, 0.05e-9) for load in (2e-15, 4e-15)]
+    (tmp_path / "dcl_buf.A_rise.json").write_text(json.dumps({"points": points}))
+    found = swing_delay.read_char(tmp_path / "dcl_buf.A_rise.json")
+    assert swing_delay.crossing(found, 4e-15) == pytest.approx(0.05e-9 + 8e-10)
     with pytest.raises(StudyError):
         swing_delay.crossing(found, 8e-15)
 
 
-@pytest.mark.parametrize("text", [None, "{", '{"points": [{"slew": 1e-10}]}', '{"runs": []}'])
+@pytest.mark.parametrize("text", [None, "{", '{"points": [{"slew": 1e-10}]}', '{"runs": []}',
+                                  '{"points": [{"slew": 5e-11, "load": 2e-15, "states": []}]}'])
 def test_missing_or_garbled_characterisation_fails(tmp_path, text):
     if text is not None:
-        (tmp_path / "dcl_buf_rise.json").write_text(text)
+        (tmp_path / "dcl_buf.A_rise.json").write_text(text)
     with pytest.raises(StudyError):
-        found = swing_delay.read_char(tmp_path / "dcl_buf_rise.json")
+        found = swing_delay.read_char(tmp_path / "dcl_buf.A_rise.json")
         swing_delay.crossing(found, 2e-15)
 
 

@@ -17,7 +17,7 @@ CONFIG = "signoff/nibblemux.toml"
 CORNERS = ("tt", "ss")
 CURRENTS = ("1u", "2u", "3u")
 DELAY_CURRENT = "2u"
-STUDY_SLEW = 0.1e-9
+STUDY_SLEW = 0.05e-9
 STUDY_LOADS = [2e-15, 4e-15, 8e-15]
 LIBERTY = ROOT / "views" / "lib" / "nibblemux_tt_1p20V_25C.lib"
 CHARACTERISATION = ROOT / "build" / "char" / "tt"
@@ -190,10 +190,11 @@ def table_entry(table, slew, load):
 
 
 def read_char(path):
-    """The characterised points of one input edge, by (slew, load)."""
+    """The characterised points of one input edge, by (slew, load), each with the slowest crossing of its side states."""
     try:
-        return {(point["slew"], point["load"]): point for point in json.loads(Path(path).read_text())["points"]}
-    except (OSError, KeyError, TypeError, json.JSONDecodeError) as error:
+        return {(point["slew"], point["load"]): {"crossing": max(state["crossing"] for state in point["states"])}
+                for point in json.loads(Path(path).read_text())["points"]}
+    except (OSError, KeyError, TypeError, ValueError, json.JSONDecodeError) as error:
         raise StudyError(f"cannot read {path}: {error}; run make lib")
 
 
@@ -233,7 +234,7 @@ def study(work, gates=None, delay_gates=None, schematic=False, liberty=LIBERTY, 
         for table in ("cell_rise", "cell_fall"):
             tables[(cell, table)] = liberty_table(text, cell, library[cell].output, arc.pin, arc.liberty_when(), table)
         if characterisation is not None:
-            tables[(cell, "crossing")] = read_char(Path(characterisation) / f"{cell}_rise.json")
+            tables[(cell, "crossing")] = read_char(Path(characterisation) / f"{cell}.{arc.key}_rise.json")
 
     # swing, tail current and load curve at each corner and I0
     points = run_benches(["load_iv", *(f"{cell}_dc" for cell in gates)], work, schematic)
