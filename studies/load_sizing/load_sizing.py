@@ -143,7 +143,7 @@ def netlists(design, quiet_groups=(), folder=CDL):
 
 def testbench(design, corner, current=1e-6, mismatch=False, quiet_groups=(), force_out_n=False):
     process, vdd, temp = CORNERS[corner]
-    low, high = characterise.input_levels("dcl_buf")
+    low, high = characterise.input_levels("dcl_buf", "A")
     lines = [
         f"* load sizing: {design.name} at {corner}",
         f".lib cornerMOSlv.lib mos_{process}{'_mismatch' if mismatch else ''}",
