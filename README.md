@@ -37,14 +37,29 @@ No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl`,
 
 ## Timing views
 
-`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. One ngspice run covers one input edge over 5 slews and 5 loads, and `make -j` runs them side by side. The input pair A, A_N switches together between 0 and 0.45 V. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. `nibblemux/liberty.py` writes the Liberty files from these runs, and `nibblemux/verilog.py` writes a Verilog model of every cell, whose specify delays are the middle entries of the typical tables.
+`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. Every arc of the cell table is one ngspice run per corner and input edge, listed by `python3 -m nibblemux.cells arcs` and written to files such as `build/char/tt/dcl_mux2.S_A_notB_rise.json`, and `make -j` runs them side by side. A run covers every side state that the arc's `when` allows and every point of the table below. The input pair of the arc switches together between the levels that `signoff/nibblemux.toml` states (0 and 0.45 V), and the other pairs hold their side state at those levels. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. The whole characterisation takes about 100 s with `make -j2` and 65 s with `make -j3`.
 
 | Table point | Values |
 | --- | --- |
-| input slew (20% to 80%) | 0.02, 0.1, 0.25, 0.5, 1 ns |
+| input slew (20% to 80%) | 0.05, 0.5, 2, 5, 9 ns |
 | load on each output | 0.5, 1, 2, 4, 8 fF |
 
-The leakage of dcl_buf in Liberty is its static power with the bias on, about 2.4 uW at tt, because a DCL gate draws I0 whenever it is biased. Its internal energy is negative: the supply current stays at I0 through an edge, so the supplies deliver nothing beyond the static current, and the table holds that less the C VDD^2 / 2 of the two loads, as `signoff` counts it.
+The input-slew axis must reach beyond the largest output slew that the library's own gates produce at ss with 8 fF, because a static timing tool extrapolates past the last index without a warning. That slew is 6.6 ns for dcl_buf and 7.1 ns for dcl_mux2. The delay falls with the input slew up to about 0.5 ns and then rises, and the output slew has its least value near 2 ns, so both bends sit on grid points. `python3 -m nibblemux.slew_axis views/lib/*.lib` fails when a transition table of a file exceeds its last input slew.
+
+`nibblemux/liberty.py` writes the Liberty files from these runs. Each table entry is the slowest side state at that point. Both pins of a pair carry arcs, so that a timing tool finds a path through A_N as well as through A. Functions and `when` conditions are written in pair form, in which X stands for X&!X_N, and the arc from X_N has the tables of the arc from X with the opposite sense. The pins of each cell follow its symbol, besides VDD and VSS.
+
+| Pins | Liberty | Verilog |
+| --- | --- | --- |
+| input pairs (A, A_N) | input, capacitance as charge over swing | input, in the specify paths |
+| outputs (OUT, OUT_N) | output, with arcs from both pins of every pair | output, x while any pair is not complementary |
+| VBP, VBN, VLOW | inout, no timing and no capacitance | inout |
+| IREF, PD of dcl_bias | inout and input, with the capacitance that `nibblemux/bias_pins.py` measures | inout and input |
+
+Note that the bias rails appear in every cell that has them, fill and end cells included, so a netlist written from these views carries the bias nets. Because the rails have no timing, your SDC should hold top-level bias ports constant (`set_case_analysis`), as `tests/cases/sta/chain.sdc` does. The fill cells carry dont_touch, dont_use and is_filler_cell, and tap_end carries dont_touch and dont_use, as the kit marks its own fill and physical-only cells.
+
+Each gate lists the leakage of every input state, with its `when` in pair form, and the writer fails when no run held a state. The leakage of a gate is its static power with the bias on, about 2.4 uW at tt, because a DCL gate draws I0 whenever it is biased. Its internal energy is negative: the supply current stays at I0 through an edge, so the supplies deliver nothing beyond the static current, and the table holds that less the C VDD^2 / 2 of the two loads, as `signoff` counts it.
+
+`nibblemux/verilog.py` writes a Verilog model of every cell with a specify path for every Liberty arc, conditional (`if`) where the arc has a `when`. The delays are the middle entries of the typical tables, at 2 ns and 2 fF.
 
 The studies in `studies/` each have a README with their results and the run that made them.
 
