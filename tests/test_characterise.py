@@ -230,6 +230,24 @@ def test_highest_leakage_is_kept(tmp_path, high):
     assert value == pytest.approx(original * 1.5e12, rel=1e-3)
 
 
+@pytest.mark.parametrize("high", [0, 1])
+def test_largest_capacitance_is_kept(tmp_path, high):
+    # The arc from A holds two side states; the writer takes the larger charge of each edge and averages the edges.
+    names = ["dcl_mux2.A_S_rise.json", "dcl_mux2.A_S_fall.json"]
+
+    def scale(data):
+        data["points"][0]["states"][high]["capacitance"]["A_N"] *= 1.5
+    text = liberty.library("tt", results_copy(tmp_path, {name: scale for name in names}), LEF)
+    body = next(inner for name, inner in verilog.groups(text, "cell") if name == "dcl_mux2")
+    found = float(verilog.attribute(next(inner for name, inner in verilog.groups(body, "pin") if name == "A_N"), "capacitance"))
+    edges = []
+    for name in names:
+        states = json.loads((RESULTS / "tt" / name).read_text())["points"][0]["states"]
+        edges.append(max(entry["capacitance"]["A_N"] * (1.5 if index == high else 1) for index, entry in enumerate(states)))
+    print(f"A_N charge 1.5 times larger in side state {high}: {found:.6g} pF, expected {np.mean(edges) * 1e12:.6g} pF")
+    assert found == pytest.approx(np.mean(edges) * 1e12, rel=1e-5)
+
+
 def test_state_never_held_fails(tmp_path):
     key = "A=1 B=1 S=0"
 

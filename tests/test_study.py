@@ -156,9 +156,11 @@ def test_gate_without_liberty_fails_before_any_run(tmp_path):
     assert not (tmp_path / "work").exists()
 
 
-def test_crossing_at_the_study_point(tmp_path):
-    points = [{"slew": slew, "load": load, "states": [{"crossing": slew + load * 1e5}, {"crossing": slew + load * 2e5}]}
-              for slew in (0.02e-9, 0.05e-9) for load in (2e-15, 4e-15)]
+@pytest.mark.parametrize("slow", [0, 1])
+def test_crossing_at_the_study_point(tmp_path, slow):
+    crossings = lambda slew, load: [{"crossing": slew + load * 1e5}, {"crossing": slew + load * 2e5}][::1 if slow else -1]
+    points = [{"slew": slew, "load": load, "states": crossings(slew, load)} for slew in (0.02e-9, 0.05e-9)
+              for load in (2e-15, 4e-15)]
     (tmp_path / "dcl_buf.A_rise.json").write_text(json.dumps({"points": points}))
     found = swing_delay.read_char(tmp_path / "dcl_buf.A_rise.json")
     assert swing_delay.crossing(found, 4e-15) == pytest.approx(0.05e-9 + 8e-10)
