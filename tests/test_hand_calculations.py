@@ -11,7 +11,14 @@ from nibblemux import load_iv, mirror_check, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN_OVER_Q = 8.617333e-5
-RATED_VBP = 0.5e-12
+
+
+def rated_vbp():
+    """The rated load on VBP, from the include that every bench with dcl_bias reads."""
+    text = (ROOT / "benches" / "rated_load.inc").read_text()
+    match = re.search(r"\bcvbp_rated=(\S+)", text)
+    assert match, "benches/rated_load.inc has no cvbp_rated"
+    return load_iv.spice_number(match.group(1))
 
 
 def simulate(bench, out, root=ROOT, at=(), rows_met=True):
@@ -42,6 +49,10 @@ class Sizes:
     def __call__(self, device, parameter):
         return mirror_check.value(self.devices, self.cell, device, parameter)
 
+    def width(self, device):
+        """Total width of a device and its parallel units."""
+        return self(device, "w") * self(device, "m")
+
 
 def devices():
     return Sizes("dcl_buf"), Sizes("dcl_bias")
@@ -49,7 +60,7 @@ def devices():
 
 def test_plateau_level_against_mirror_ratio(tmp_path):
     buf, bias = devices()
-    ratio = (bias("Mhalf", "w") / bias("Mref", "w")) * (buf("Mload_p", "w") / bias("Mreplica", "w"))
+    ratio = (bias.width("Mhalf") / bias.width("Mref")) * (buf.width("Mload_p") / bias.width("Mreplica"))
     expected = 2e-6 * ratio
     print(f"mirror ratio {ratio:.3f}, expected level {expected * 1e9:.0f} nA at I0 = 2 uA")
     simulate("load_iv", tmp_path, at=["iref=2u", "vlow=0"])
@@ -157,9 +168,9 @@ print high
     currents = run_spice(deck, tmp_path / "slope")
     thermal = BOLTZMANN_OVER_Q * 298.15
     slope = 0.05 / (thermal * math.log(float(currents["high"]) / float(currents["low"])))
-    ratio = bias("Mhalf", "w") / width
+    ratio = bias.width("Mhalf") / bias.width("Mref")
     # The rated load returns to VDD, so only the half mirror's share of the decaying diode current reaches VSS.
-    expected_pa = 1e12 * ratio * slope * thermal * RATED_VBP / 1e-6
+    expected_pa = 1e12 * ratio * slope * thermal * rated_vbp() / 1e-6
     measured_pa = simulate("dcl_bias_standby", tmp_path / "bench", root=copy, rows_met=False)["idd_pa"]
     print(f"slope factor {slope:.2f}, expected {expected_pa:.0f} pA, measured {measured_pa:.0f} pA")
     assert abs(measured_pa - expected_pa) <= 0.35 * expected_pa
