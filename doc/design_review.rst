@@ -138,3 +138,13 @@ The third review read the requirements and the changed plan with the first built
      - serious
      - The block flow blocks stripes and routes over every tap_end column.
      - The routed check's LVS on the block. Pending: ``nibblemux:routed``.
+   * - R17
+     - A dcl_buf output has a slew of 2.0 to 2.8 ns, but the input-slew axis of the Liberty tables stopped at 1 ns, so OpenSTA extrapolated every DCL-to-DCL arc without a warning, and in a chain of three dcl_buf the extrapolated delay fell as the input slew rose.
+     - serious
+     - The input-slew axis is 0.05, 0.5, 2, 5 and 9 ns, past the largest output slew of the library's gates at ss with 8 fF (6.6 ns for dcl_buf, 7.1 ns for dcl_mux2). The bends of delay and slew against input slew sit on grid points.
+     - ``tests/test_slew_axis.py``, which runs ``nibblemux/slew_axis.py`` on the committed Liberty files and on cases just under and just past the last index. The arcs check of ``signoff`` on every table.
+   * - R18
+     - OpenSTA dropped every VBP, VBN and VLOW connection of a Verilog netlist (STA-0201), OpenROAD warned ORD-2001 and ORD-2002 for every cell, and a path through A_N was unconstrained because no arc started there.
+     - serious
+     - The bias rails are inout pins without timing in the Liberty and Verilog views of every cell that has them, and both pins of each pair carry arcs, written in pair form so that the arc from X_N is the event of the arc from X with the opposite sense. The fill cells and tap_end carry the kit's fill and physical-only attributes.
+     - ``tests/test_sta.py``, which reads three dcl_buf and a dcl_mux2 in a chain with the bias nets into OpenSTA at both corners and fails on any warning, on a bias pin not found and on an unconstrained path from an A_N input; copies of the Liberty without the bias pins or without the A_N arcs must fail it. ``tests/test_openroad_views.py``, in which OpenROAD reads the kit's technology LEF with the library's LEF and Liberty and links the same chain without a warning, while the copy without the bias pins gives ORD-2002. The liberty and arcs checks of ``signoff`` on the arcs of both pins.
