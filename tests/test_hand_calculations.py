@@ -107,7 +107,7 @@ def test_swing_within_band_of_diode_alone(tmp_path):
 
 
 # Listed miss: the half mirror and the load source both gain current from channel-length modulation.
-@pytest.mark.xfail(strict=True, reason="listed miss: the refined calculation still misses by 3.4%, see signoff/pending")
+@pytest.mark.xfail(strict=True, reason="listed miss: the refined calculation still misses by 3.6%, see signoff/pending")
 def test_swing_against_diode_beside_load(tmp_path):
     _, bias = devices()
     width, length = bias("Mreplica", "w"), bias("Mreplica", "l")
