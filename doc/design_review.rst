@@ -24,7 +24,7 @@ Findings of the first review
      - The kit's sg13g2_ebufn_2 leaks 115 pA (tt) and 709 pA (ss) disabled, against a standby row of 100 pA and 450 pA. Half of the sg13g2_mux2_1 leakage at ss is 489 pA, not 450 pA.
      - serious
      - The limit is the sg13g2_mux2_1 leakage at each corner (205 pA, 979 pA) and half of it is a stretch target. ebuf_x2 is measured disabled with A low.
-     - The CELL_standby rows. dcl_bias drew 52 pA (tt) and 457 pA (ss), dcl_buf 47 pA and 528 pA, so dcl_buf misses the ss target. The rows of the cells not built yet are pending.
+     - The CELL_standby rows. dcl_bias draws 16 pA (tt) and 419 pA (ss), dcl_buf 22 pA and 331 pA, and dcl_mux2 42 pA and 448 pA, all under the targets. The rows of the cells not built yet are pending.
    * - R3
      - At I0 = 1 uA VBP is pulled from VDD by IREF alone and VBN is charged by I0/2, so a block of 30 slices misses 500 ns while the four-slice chain bench hides it.
      - serious
@@ -34,12 +34,12 @@ Findings of the first review
      - With the DAC kept on as an ideal 2 uA sink and only a series switch, the IREF pin falls below VSS and the DAC current flows from VDD through the VBP pull-up.
      - serious
      - PD also turns on an NMOS from the IREF pin to VSS.
-     - The dcl_bias standby rows with the DAC sink on, met at both corners. With the VBP pull-up removed (the fault of ``tests/faults/dcl_bias_pd_unconnected.patch``) the row at tt fails at 10.8 nA, and ``tests/test_hand_calculations.py`` compares that with the decay of the reference diode.
+     - The dcl_bias standby rows with the DAC sink on, met at both corners. With the VBP pull-up removed (the fault of ``tests/faults/dcl_bias_pd_unconnected.patch``) the row at tt fails at 30.1 nA, and ``tests/test_hand_calculations.py`` compares that with the decay of the reference diode.
    * - R5
      - A reference of 1u/0.5u and a tail of 1u/1u put I0/2 in each tail, so the diode of the conducting branch carries nothing and the swing falls to about 60 mV.
      - serious
      - The reference is the tail's own device, the half mirror has the same L and half the W, and the replica is the load source's device.
-     - ``make check-mirror`` on the exported netlists, with its tests in ``tests/test_mirror_check.py``, and the row dcl_buf_tail (1.99 to 2.01 uA).
+     - ``make check-mirror`` on the exported netlists, with its tests in ``tests/test_mirror_check.py``, and the rows dcl_buf_tail and dcl_mux2_tail (1.96 to 2.00 uA).
    * - R6
      - OpenROAD alternates rows, so the VDD rails of rows 0 and 2 are separate shapes, and a grid that follows only the Metal1 rails leaves rows without VDD.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - At 2 uA and 5 fF the outputs cross after 0.97 ns, while the single-ended rise takes 1.10 ns and the fall 0.85 ns, so a crossing delay misses the 5% of the arcs check.
      - serious
      - Each output pin is characterised on its own at the library's thresholds on its stated swing.
-     - The arcs check of ``signoff``, which passes for dcl_buf at tt and ss, and ``tests/test_characterise.py``, which compares one arc with an independent ngspice run. The crossing delay is in ``studies/swing_delay``.
+     - The arcs check of ``signoff``, which passes for dcl_buf and dcl_mux2 at tt and ss, and ``tests/test_characterise.py``, which compares one arc with an independent ngspice run. The crossing delay is in ``studies/swing_delay``.
    * - R8
      - Exchanging OUT and OUT_N on the subcircuit line of the exported dcl2cmos netlist changes no device connection, and a rebuilt netlist undoes the patch.
      - moderate
