@@ -178,6 +178,68 @@ class Slice:
         self.box("Cont", centre_x - half, centre_y - half, centre_x + half, centre_y + half)
         return centre_x, snap(centre_y)
 
+    def column_to(self, device, index, y):
+        """Stretch a source or drain column of a device to height y."""
+        column = device.column(index)
+        self.box("Metal1", column.left, min(column.bottom, y), column.right, max(column.top, y))
+
+    # Gate parts
+
+    def dcl_load(self, out_track, out_n_track):
+        """The two loads of a DCL gate under the well, wired to VLOW, VBN, VSS and the output tracks.
+
+        Returns the load sources and the height of the jumper that brings the OUT load drain to
+        its track, where the OUT pin must start.
+        """
+        vlow_y, vbn_y = self.rules.bias_y("VLOW"), self.rules.bias_y("VBN")
+        out_x, out_n_x = self.track_x(out_track), self.track_x(out_n_track)
+
+        # place the load sources on one shared VLOW diffusion, OUT_N on the left
+        loads = self.device("nmos", "2u", "0.6u", 0.33, 0.48, ng=2)
+
+        # place the diodes above them, drains on the left and sources on the right
+        diode_p = self.device("nmos", "0.15u", "3u", 0.33, 2.19)
+        diode_n = self.device("nmos", "0.15u", "3u", 0.33, 3.18)
+
+        # drop the shared load source to VLOW
+        self.rail_stack(loads.column_x(1), vlow_y, pad=False)
+
+        # join the load gates to the VBN rail through a poly bar over the VLOW column
+        bar_y = loads.activ.top + 0.27
+        self.box("GatPoly", loads.gates[0].left, bar_y - 0.15, loads.gates[1].right, bar_y + 0.15)
+        gate_x = [(gate.left + gate.right) / 2 for gate in loads.gates]
+        for x in gate_x:
+            self.box("Cont", x - CONT / 2, bar_y - CONT / 2, x + CONT / 2, bar_y + CONT / 2)
+        self.box("Metal1", gate_x[0] - 0.13, bar_y - 0.08, gate_x[1] + 0.13, bar_y + 0.08)
+        self.via1(gate_x[1], bar_y)
+        self.via2(gate_x[1], vbn_y)
+        self.box("Metal2", gate_x[1] - 0.19, vbn_y - 0.17, gate_x[1] + 0.19, vbn_y + 0.21)
+
+        # tie the diode sources to VSS
+        column = diode_n.column(1)
+        self.box("Metal1", column.left, 0, column.right, column.top)
+
+        # join diode_p gate and drain, and bring them to the OUT track
+        gate = self.gate_contact(diode_p, "top", x=out_x)
+        column = diode_p.column(0)
+        self.box("Metal1", column.left, column.bottom, column.right, gate[1] + 0.08)
+        self.box("Metal1", column.left, gate[1] - 0.08, gate[0] + 0.13, gate[1] + 0.08)
+        self.via1(*gate)
+
+        # join diode_n gate and drain straight above the drain, on the OUT_N track
+        gate = self.gate_contact(diode_n, "top", x=diode_n.column_x(0))
+        self.column_to(diode_n, 0, gate[1])
+        self.m1_pad(*gate)
+        self.via1(out_n_x, diode_n.activ.center().y)
+
+        # join the OUT_N load drain to its track, and bring the OUT load drain across under diode_p
+        self.via1(out_n_x, loads.activ.center().y)
+        jumper_y = 2.12
+        self.column_to(loads, 2, jumper_y + 0.08)
+        self.box("Metal1", out_x - 0.145, jumper_y - 0.08, loads.column(2).right, jumper_y + 0.08)
+        self.via1(out_x, jumper_y)
+        return loads, jumper_y
+
     # Vias and pads
 
     def m1_pad(self, x, y, horizontal=True):
