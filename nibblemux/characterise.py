@@ -105,8 +105,9 @@ def point_name(state_index, index):
     return f"state{state_index}_point{index}.txt"
 
 
-def deck(arc, corner, rising, netlists):
-    """One ngspice deck that runs every side state, slew and load point of one input edge."""
+def deck(arc, corner, rising, netlists, fixture_text=None):
+    """One ngspice deck that runs every side state, slew and load point of one input edge, in the configured fixture
+    unless given other fixture lines."""
     cell, settings = arc.cell, CORNERS[corner]
     inputs = [pin.lower() for pin in cell.inputs]
     outputs = [pin.lower() for pin in cell.outputs]
@@ -122,7 +123,7 @@ def deck(arc, corner, rising, netlists):
         f"vvdd vdd 0 {settings['vdd']}",
         "vvss vss 0 0",
         "vvlow vlow 0 0",
-        fixture(cell.name),
+        fixture(cell.name) if fixture_text is None else fixture_text,
         *(f"v{pin} {pin} 0 pwl(0 0 1 0)" for pin in inputs),
         *(f"cload_{pin} {pin} 0 1f" for pin in outputs),
         ".control",
