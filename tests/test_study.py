@@ -55,7 +55,7 @@ BENCH_LINES = ["dcl_buf_dc tt iref=2u vlow=0.0: itail_ua=2.003, itail_err_pct=0.
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     # Run on the schematics without the crossing, because the layouts and so the characterisation lag the schematics.
-    print("running the study on dcl_buf and dcl_mux2, delays of dcl_buf")
+    print("running the study on dcl_buf and dcl_mux2, delays of dcl_buf at 1, 2 and 3 uA")
     return swing_delay.study(tmp_path_factory.mktemp("study"), ["dcl_buf", "dcl_mux2"], ["dcl_buf"], schematic=True,
                              characterisation=None)
 
@@ -72,7 +72,7 @@ def test_resistance_of_a_straight_curve():
 
 
 def test_resistance_against_two_points(results):
-    rows, _ = results
+    rows, _, _ = results
     assert {(row["cell"], row["corner"], row["current"]) for row in rows} == {
         (cell, corner, current) for cell in ("dcl_buf", "dcl_mux2") for corner in ("tt", "ss")
         for current in (1e-6, 2e-6, 3e-6)}
@@ -86,7 +86,7 @@ def test_resistance_against_two_points(results):
 
 
 def test_load_point_carries_i0(results):
-    rows, _ = results
+    rows, _, _ = results
     for row in rows:
         voltage, current = row["curve"]
         assert np.interp(row["point"], voltage, current) == pytest.approx(row["current"], rel=0.01)
@@ -112,12 +112,13 @@ def test_gate_with_other_loads_fails(tmp_path):
 # delay
 
 def test_delay_formula_and_slope(results):
-    rows, delays = results
+    rows, delays, _ = results
     row = next(row for row in rows if row["cell"] == "dcl_buf" and row["corner"] == "tt" and row["current"] == 2e-6)
+    table = delays["dcl_buf"]["2u"]
     by_hand = 2e-15 * row["swing"] / 2e-6
-    print(f"C_L dV / I0 at 2 fF: {by_hand * 1e9:.4f} ns by hand, {delays['dcl_buf'][0]['formula'] * 1e9:.4f} ns in the study")
-    assert delays["dcl_buf"][0]["formula"] == pytest.approx(by_hand, rel=1e-9)
-    measured = (swing_delay.slope(delays["dcl_buf"], "rise") + swing_delay.slope(delays["dcl_buf"], "fall")) / 2
+    print(f"C_L dV / I0 at 2 fF: {by_hand * 1e9:.4f} ns by hand, {table[0]['formula'] * 1e9:.4f} ns in the study")
+    assert table[0]["formula"] == pytest.approx(by_hand, rel=1e-9)
+    measured = (swing_delay.slope(table, "rise") + swing_delay.slope(table, "fall")) / 2
     print(f"delays grow by {measured * 1e-3:.0f} ps per fF on average against dV / I0 = {row['swing'] / 2e-6 * 1e-3:.0f} ps per fF")
     assert measured == pytest.approx(row["swing"] / 2e-6, rel=0.25)
 
@@ -182,6 +183,232 @@ def test_study_needs_the_characterisation_unless_told(tmp_path):
     with pytest.raises(StudyError, match="make lib"):
         swing_delay.study(tmp_path / "work", ["dcl_buf"], schematic=True, characterisation=tmp_path / "char")
     assert not (tmp_path / "work").exists()
+
+
+# delays at other currents
+
+def test_delays_at_every_current(results):
+    rows, delays, checks = results
+    assert set(delays) == {"dcl_buf"} and list(delays["dcl_buf"]) == ["1u", "2u", "3u"]
+    for current, table in delays["dcl_buf"].items():
+        row = next(row for row in rows if row["cell"] == "dcl_buf" and row["corner"] == "tt"
+                   and row["current"] == swing_delay.current_amperes(current))
+        assert [delay["load"] for delay in table] == [2e-15, 4e-15, 8e-15]
+        by_hand = row["swing"] / row["current"]
+        print(f"{current}: dV / I0 {by_hand * 1e-3:.1f} ps per fF by hand, "
+              f"{swing_delay.slope(table, 'formula') * 1e-3:.1f} ps per fF in the study")
+        assert swing_delay.slope(table, "formula") == pytest.approx(by_hand, rel=1e-9)
+        assert all(delay["rise"] > delay["formula"] and delay["fall"] > delay["formula"] for delay in table)
+
+
+# The swing grows with I0, so the slope scales as swing / I0 rather than as 1 / I0; a deck left at 2u would give a
+# ratio of 1 against the expected 1.66 at 1 uA, and a factor of 2 anywhere would land far outside 10%.
+@pytest.mark.parametrize("current", ["1u", "3u"])
+def test_delay_slope_scales_with_swing_over_current(results, current):
+    rows, delays, _ = results
+    swing = lambda text: next(row["swing"] for row in rows if row["cell"] == "dcl_buf" and row["corner"] == "tt"
+                              and row["current"] == swing_delay.current_amperes(text))
+    mean_slope = lambda table: (swing_delay.slope(table, "rise") + swing_delay.slope(table, "fall")) / 2
+    scale = 2e-6 / swing_delay.current_amperes(current) * swing(current) / swing("2u")
+    by_hand = mean_slope(delays["dcl_buf"]["2u"]) * scale
+    found = mean_slope(delays["dcl_buf"][current])
+    print(f"{current}: delays grow by {found * 1e-3:.1f} ps per fF, by hand from 2 uA times {scale:.3f}: "
+          f"{by_hand * 1e-3:.1f} ps per fF")
+    assert found == pytest.approx(by_hand, rel=0.10)
+
+
+def test_own_run_agrees_with_the_liberty(results):
+    _, _, checks = results
+    for key, found in checks["dcl_buf"].items():
+        print(f"dcl_buf OUT {key}: study's run {found['own'] * 1e9:.4f} ns, Liberty {found['liberty'] * 1e9:.4f} ns")
+        assert found["own"] > 0 and abs(found["difference"]) <= swing_delay.AGREEMENT
+        assert found["difference"] == pytest.approx((found["own"] - found["liberty"]) / found["liberty"])
+
+
+def test_fixture_at_another_current():
+    from nibblemux import characterise
+    arc = characterise.find_arc("dcl_buf.A")
+    configured = characterise.fixture("dcl_buf")
+    changed = swing_delay.fixture_at(configured, "3u")
+    print(changed)
+    assert characterise.deck(arc, "tt", True, ["x.spice"]) == characterise.deck(arc, "tt", True, ["x.spice"], configured)
+    default = characterise.deck(arc, "tt", True, ["x.spice"]).splitlines()
+    other = characterise.deck(arc, "tt", True, ["x.spice"], changed).splitlines()
+    assert len(default) == len(other)
+    assert [(old, new) for old, new in zip(default, other) if old != new] == [
+        ("idac iref_fixture 0 2u", "idac iref_fixture 0 3u")]
+
+
+@pytest.mark.parametrize("text, current", [
+    ("vpd pd_fixture 0 0\n", "1u"),
+    ("idac iref_fixture 0 2u\nidac2 iref_fixture 0 2u\n", "1u"),
+    ("idac iref_fixture 0 3u\n", "1u"),
+    ("idac iref_fixture 0 lots\n", "1u"),
+    ("idac iref_fixture 0 2u\n", "fast"),
+    ("idac iref_fixture 0 2u 1u\n", "1u"),
+])
+def test_fixture_without_one_source_at_2u_fails(text, current):
+    print(f"fixture {text!r} at {current}")
+    with pytest.raises(StudyError):
+        swing_delay.fixture_at(text, current)
+
+
+def run_points(values, slew=0.05e-9, load=2e-15):
+    return [{"slew": slew, "load": load,
+             "states": [{"outputs": {"OUT": {"delay": value}}, "crossing": value and value + 1e-10}
+                        for value in values]}]
+
+
+@pytest.mark.parametrize("values", [[1.2e-9, 1.5e-9], [1.5e-9, 1.2e-9]])
+def test_slowest_side_state(values):
+    points = run_points(values)
+    assert swing_delay.slowest(points, 2e-15, lambda state: state["outputs"]["OUT"]["delay"]) == 1.5e-9
+    assert swing_delay.slowest(points, 2e-15, lambda state: state["crossing"]) == pytest.approx(1.6e-9)
+
+
+@pytest.mark.parametrize("slew, load, found", [(0.05e-9, 2e-15 * 1.0009, True), (0.05e-9, 2e-15 * 1.0011, False),
+                                               (0.05e-9 * 0.9991, 2e-15, True), (0.05e-9 * 0.9989, 2e-15, False)])
+def test_study_point_tolerance(slew, load, found):
+    points = run_points([1e-9], slew, load)
+    delay = lambda state: state["outputs"]["OUT"]["delay"]
+    if found:
+        assert swing_delay.slowest(points, 2e-15, delay) == 1e-9
+    else:
+        with pytest.raises(StudyError):
+            swing_delay.slowest(points, 2e-15, delay)
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    run_points([]),
+    run_points([1e-9]) * 2,
+    [{"slew": 0.05e-9, "load": 2e-15}],
+    [{"slew": 0.05e-9, "load": 2e-15, "states": [{"outputs": {"OUT_N": {"delay": 1e-9}}}]}],
+    run_points([None]),
+    run_points([float("nan")]),
+    [{"slew": "fast", "load": 2e-15, "states": []}],
+])
+def test_missing_or_garbled_run_fails(points):
+    with pytest.raises(StudyError):
+        swing_delay.slowest(points, 2e-15, lambda state: state["outputs"]["OUT"]["delay"])
+
+
+def test_delays_of_a_run_from_the_right_edges():
+    from nibblemux import characterise
+    arc = characterise.find_arc("dcl_buf.A")
+    loads = (2e-15, 4e-15, 8e-15)
+    runs = {("dcl_buf", "1u", "rise"): [point for load in loads for point in run_points([load * 1e6], load=load)],
+            ("dcl_buf", "1u", "fall"): [point for load in loads for point in run_points([load * 3e5], load=load)]}
+    found = swing_delay.run_delays(arc, runs, "1u")
+    assert [delay["rise"] for delay in found] == pytest.approx([2e-9, 4e-9, 8e-9])
+    assert [delay["fall"] for delay in found] == pytest.approx([0.6e-9, 1.2e-9, 2.4e-9])
+    assert [delay["crossing"] for delay in found] == pytest.approx([2.1e-9, 4.1e-9, 8.1e-9])
+    with pytest.raises(StudyError):
+        swing_delay.run_delays(arc, runs, "3u")
+    del runs[("dcl_buf", "1u", "fall")]
+    with pytest.raises(StudyError):
+        swing_delay.run_delays(arc, runs, "1u")
+
+
+class FakeArc:
+    pin = "A"
+
+    def __init__(self, senses):
+        self.senses = senses
+        self.cell = type("cell", (), {"name": "dcl_test"})
+
+    def side_states(self):
+        return list(range(len(self.senses)))
+
+    def sense(self, state):
+        return self.senses[state]
+
+
+@pytest.mark.parametrize("senses, edges", [([1, 1], ("rise", "fall")), ([-1], ("fall", "rise")), ([1, -1], None),
+                                           ([-1, 1], None)])
+def test_output_edges(senses, edges):
+    if edges:
+        assert swing_delay.output_edges(FakeArc(senses)) == edges
+    else:
+        with pytest.raises(StudyError):
+            swing_delay.output_edges(FakeArc(senses))
+
+
+@pytest.mark.parametrize("own, passes", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
+def test_agreement_with_the_liberty(own, passes):
+    print(f"study's run at {own:.4f} ns against 1 ns in the Liberty")
+    if passes:
+        assert swing_delay.agreement(own * 1e-9, 1e-9) == pytest.approx(own - 1)
+    else:
+        with pytest.raises(StudyError, match="beyond 2%"):
+            swing_delay.agreement(own * 1e-9, 1e-9)
+
+
+def gate_table(rise, fall, rise_slope, fall_slope, formula_slope, formula=0.5e-9):
+    return [{"load": load, "rise": rise + rise_slope * (load - 2e-15), "fall": fall + fall_slope * (load - 2e-15),
+             "formula": formula * load / 2e-15 if formula_slope is None else formula + formula_slope * (load - 2e-15)}
+            for load in (2e-15, 4e-15, 8e-15)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_closing_picks_in_both_orders(order):
+    slow = {"2u": gate_table(1.8e-9, 1.6e-9, 2.2e14, 1.7e14, 2.5e14, 0.51e-9),
+            "3u": gate_table(1.4e-9, 1.3e-9, 1.6e14, 1.3e14, 1.9e14, 0.38e-9)}
+    fast = {"2u": gate_table(1.7e-9, 1.5e-9, 2.4e14, 1.75e14, 2.5e14, 0.50e-9),
+            "3u": gate_table(1.2e-9, 1.1e-9, 1.8e14, 1.2e14, 2.0e14, 0.37e-9)}
+    delays = dict([("dcl_buf", slow), ("dcl_mux2", fast)][::order])
+    for table in (slow, fast):
+        for current in table:
+            for row in table[current]:
+                row["rise"], row["fall"] = (row["rise"], row["fall"]) if order > 0 else (row["fall"], row["rise"])
+    lightest, ratios = swing_delay.closing(delays)
+    print(f"lightest {lightest}, slope ratios {ratios}")
+    assert lightest["2u"][0] == pytest.approx((1.5e-9, 1.8e-9))
+    assert lightest["2u"][1] == pytest.approx((0.50e-9, 0.51e-9))
+    assert lightest["3u"][0] == pytest.approx((1.1e-9, 1.4e-9))
+    assert ratios == pytest.approx((1.2 / 2.0, 2.4 / 2.5))
+    rows = [{"cell": cell, "corner": "tt", "current": current, "itail": current, "swing": 0.5, "point": 0.5,
+             "resistance": 2e5} for cell in delays for current in (2e-6, 3e-6)]
+    text = swing_delay.report(rows, delays, {}, "test", False, "x.lib", {})
+    print(text.splitlines()[-2])
+    assert ("At 2 fF the OUT delays are 1.50 to 1.80 ns at 2 uA and 1.10 to 1.40 ns at 3 uA, where C_L dV / I0 is at "
+            "most 0.51 and 0.38 ns in the same order. The slope of the OUT delays is 60 to 96% of dV / I0.") in text
+
+
+def test_run_without_netlists_fails(tmp_path):
+    from nibblemux import characterise
+    with pytest.raises(StudyError, match="missing"):
+        swing_delay.run_edge(characterise.find_arc("dcl_buf.A"), True, "1u", tmp_path / "run", netlists=tmp_path)
+    assert not (tmp_path / "run").exists()
+
+
+def test_study_without_extracted_netlists_fails_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(swing_delay, "EXTRACTED", tmp_path / "extracted")
+    with pytest.raises(StudyError, match="dcl_bias.spice is missing"):
+        swing_delay.study(tmp_path / "work", ["dcl_buf"], schematic=True, characterisation=None)
+    assert not (tmp_path / "work").exists()
+
+
+@pytest.mark.parametrize("outcome", ["time-out", "error", "exit", "no waves"])
+def test_failed_run_fails(tmp_path, monkeypatch, outcome):
+    from nibblemux import characterise
+    folder = tmp_path / "run"
+    folder.mkdir()
+    # stale waves of make lib must not stand in for a run that wrote none
+    for path in (ROOT / "build" / "char" / "tt" / "dcl_buf.A_rise").glob("*point*.txt"):
+        (folder / path.name).write_text(path.read_text())
+
+    def fake_run(command, **options):
+        if outcome == "time-out":
+            raise subprocess.TimeoutExpired(command, options.get("timeout"))
+        output = {"error": "Error: unknown subckt: dcl_buf\n"}.get(outcome, "")
+        return subprocess.CompletedProcess(command, 1 if outcome == "exit" else 0, output, "")
+
+    monkeypatch.setattr(swing_delay.subprocess, "run", fake_run)
+    print(f"characteriser's deck with {outcome}")
+    with pytest.raises(StudyError):
+        swing_delay.run_edge(characterise.find_arc("dcl_buf.A"), True, "1u", folder)
+    assert not list(folder.glob("*point*.txt"))
 
 
 # bench output

@@ -4,6 +4,7 @@ import json
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,21 +12,27 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from nibblemux import cells, load_iv, mirror_check, spice, verilog  # noqa: E402
+from nibblemux import cells, characterise, load_iv, mirror_check, spice, verilog  # noqa: E402
 
 CONFIG = "signoff/nibblemux.toml"
 CORNERS = ("tt", "ss")
 CURRENTS = ("1u", "2u", "3u")
-DELAY_CURRENT = "2u"
-STUDY_SLEW = 0.05e-9
+LIBERTY_CURRENT = "2u"
+STUDY_SLEW = characterise.SLEWS[0]
 STUDY_LOADS = [2e-15, 4e-15, 8e-15]
+CHECK_LOAD = 4e-15
+AGREEMENT = 0.02
+ROUNDING = 1e-5
 LIBERTY = ROOT / "views" / "lib" / "nibblemux_tt_1p20V_25C.lib"
 CHARACTERISATION = ROOT / "build" / "char" / "tt"
 CDL = ROOT / "build" / "views" / "cdl"
+EXTRACTED = ROOT / "build" / "extracted"
 LOAD_DEVICES = ("mload_p", "mload_n", "mdiode_p", "mdiode_n")
 LOAD_CELL = "dcl_buf"
 CORES = 2
 TIME_LIMIT = 1800
+RUN_LIMIT = 600
+IREF_SOURCE = re.compile(r"^(i\S*\s+iref_fixture\s+0\s+)(\S+)[ \t]*$", re.M | re.I)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -212,6 +219,126 @@ def slope(delays, key):
     return (last[key] - first[key]) / (last["load"] - first["load"])
 
 
+# characteriser runs at other currents
+
+def fixture_at(text, current):
+    """The fixture lines with the sink on IREF set to another current."""
+    found = IREF_SOURCE.findall(text)
+    if len(found) != 1:
+        raise StudyError(f"the fixture has {len(found)} current sources from iref_fixture to ground, not one")
+    for value in (found[0][1], current):
+        try:
+            current_amperes(value)
+        except load_iv.LoadError:
+            raise StudyError(f"{value!r} is not a current")
+    if current_amperes(found[0][1]) != current_amperes(LIBERTY_CURRENT):
+        raise StudyError(f"the fixture sinks {found[0][1]} from IREF, not the {LIBERTY_CURRENT} of the Liberty tables")
+    return IREF_SOURCE.sub(lambda match: match.group(1) + current, text)
+
+
+def run_edge(arc, rising, current, folder, netlists=EXTRACTED):
+    """Run the characteriser's deck of one input edge at tt with another IREF, then measure it."""
+    folder = Path(folder)
+    paths = [Path(netlists) / f"{name}.spice" for name in (arc.cell.name, "dcl_bias")]
+    for path in paths:
+        if not path.is_file():
+            raise StudyError(f"{path} is missing; run make lib")
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*point*.txt"):
+        stale.unlink()
+    try:
+        spice.prepare(folder)
+        text = fixture_at(characterise.fixture(arc.cell.name), current)
+        (folder / "deck.sp").write_text(characterise.deck(arc, "tt", rising, paths, text))
+    except (FileNotFoundError, characterise.CharacteriseError) as error:
+        raise StudyError(str(error))
+
+    # keep the log beside the waves
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                env=spice.environment(), timeout=RUN_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"ngspice ran out of time in {folder}")
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise StudyError(f"ngspice failed in {folder}: {(errors or ['exit ' + str(result.returncode)])[0]}")
+    try:
+        return characterise.measure(arc, "tt", rising, folder)
+    except characterise.CharacteriseError as error:
+        raise StudyError(f"{folder}: {error}")
+
+
+def run_edges(jobs, work):
+    """Both input edges of each (arc, current), two runs at a time, as {(cell, current, edge): points}."""
+    def one(job):
+        arc, current, edge = job
+        name = f"{arc.cell.name}.{arc.key}_{edge}_iref_{current}"
+        print(f"running the characteriser's deck of {arc.cell.name}.{arc.key} {edge} at tt with IREF {current}", flush=True)
+        return run_edge(arc, edge == "rise", current, Path(work) / "char" / name)
+
+    edges = [(arc, current, edge) for arc, current in jobs for edge in ("rise", "fall")]
+    with ThreadPoolExecutor(CORES) as pool:
+        found = list(pool.map(one, edges))
+    return {(arc.cell.name, current, edge): points for (arc, current, edge), points in zip(edges, found)}
+
+
+def slowest(points, load, value):
+    """The largest value over the side states at the study slew and one load of a run."""
+    try:
+        found = [point for point in points if abs(point["slew"] - STUDY_SLEW) <= 1e-3 * STUDY_SLEW
+                 and abs(point["load"] - load) <= 1e-3 * load]
+        if len(found) != 1 or not found[0]["states"]:
+            raise StudyError(f"the run has no single point with side states at {STUDY_SLEW * 1e9:g} ns and "
+                             f"{load * 1e15:g} fF")
+        values = [value(state) for state in found[0]["states"]]
+    except (KeyError, TypeError) as error:
+        raise StudyError(f"the run lacks {error} at {load * 1e15:g} fF")
+    if not all(isinstance(number, (int, float)) and np.isfinite(number) for number in values):
+        raise StudyError(f"the run holds a value that is not a number at {load * 1e15:g} fF")
+    return float(max(values))
+
+
+def output_edges(arc):
+    """The input edge that makes the true output rise, and the one that makes it fall."""
+    senses = {arc.sense(state) for state in arc.side_states()}
+    if len(senses) != 1:
+        raise StudyError(f"the arc from {arc.pin} of {arc.cell.name} is not unate in its side states")
+    return ("rise", "fall") if senses.pop() > 0 else ("fall", "rise")
+
+
+def run_delays(arc, runs, current):
+    """OUT rise, OUT fall and the crossing of the pair, each in its slowest side state, at each study load."""
+    cell, output = arc.cell.name, arc.cell.output
+    makes_rise, makes_fall = output_edges(arc)
+    missing = [edge for edge in ("rise", "fall") if (cell, current, edge) not in runs]
+    if missing:
+        raise StudyError(f"no run of {cell} {arc.pin} {' and '.join(missing)} at IREF {current}")
+    delay = lambda state: state["outputs"][output]["delay"]
+    return [{"load": load, "rise": slowest(runs[(cell, current, makes_rise)], load, delay),
+             "fall": slowest(runs[(cell, current, makes_fall)], load, delay),
+             "crossing": slowest(runs[(cell, current, "rise")], load, lambda state: state["crossing"])}
+            for load in STUDY_LOADS]
+
+
+def agreement(own, liberty):
+    """Relative difference of the study's own delay from the Liberty entry, which must be within AGREEMENT."""
+    difference = (own - liberty) / liberty
+    if abs(difference) > AGREEMENT:
+        raise StudyError(f"the study's own run gives {own * 1e9:.4f} ns against {liberty * 1e9:.4f} ns in the Liberty, "
+                         f"{difference * 100:+.2f}% apart, beyond {AGREEMENT * 100:g}%")
+    return difference
+
+
+def spread(values):
+    return min(values), max(values)
+
+
+def listed(items):
+    items = list(items)
+    return " and ".join([", ".join(items[:-1]), items[-1]] if len(items) > 1 else items)
+
+
 # study
 
 def study(work, gates=None, delay_gates=None, schematic=False, liberty=LIBERTY, characterisation=CHARACTERISATION):
@@ -226,7 +353,7 @@ def study(work, gates=None, delay_gates=None, schematic=False, liberty=LIBERTY, 
     if set(delay_gates) - set(gates):
         raise StudyError(f"delays asked for {', '.join(sorted(set(delay_gates) - set(gates)))} without its swing")
 
-    # check every delay table before the benches run
+    # check every delay table and netlist before the benches run
     text = read_liberty(liberty) if delay_gates else ""
     tables = {}
     for cell in delay_gates:
@@ -235,6 +362,10 @@ def study(work, gates=None, delay_gates=None, schematic=False, liberty=LIBERTY, 
             tables[(cell, table)] = liberty_table(text, cell, library[cell].output, arc.pin, arc.liberty_when(), table)
         if characterisation is not None:
             tables[(cell, "crossing")] = read_char(Path(characterisation) / f"{cell}.{arc.key}_rise.json")
+        output_edges(arc)
+    for name in ("dcl_bias", *delay_gates):
+        if not (EXTRACTED / f"{name}.spice").is_file():
+            raise StudyError(f"{EXTRACTED / name}.spice is missing; run make lib")
 
     # swing, tail current and load curve at each corner and I0
     points = run_benches(["load_iv", *(f"{cell}_dc" for cell in gates)], work, schematic)
@@ -251,24 +382,65 @@ def study(work, gates=None, delay_gates=None, schematic=False, liberty=LIBERTY, 
                              "swing": figure(values, "swing_v"), "point": point, "resistance": resistance,
                              "curve": (voltage, load)})
 
-    # compare delays at tt and 2 uA with C_L dV / I0
-    delays = {}
+    # run the characteriser's deck at each I0, 2 uA included for the check against the Liberty
+    arcs = {cell: library[cell].arcs[0] for cell in delay_gates}
+    runs = run_edges([(arcs[cell], current) for cell in delay_gates for current in CURRENTS], work)
+
+    # compare delays at tt with C_L dV / I0, at 2 uA from the Liberty and make lib
+    delays, checks = {}, {}
     for cell in delay_gates:
-        row = next(row for row in rows if row["cell"] == cell and row["corner"] == "tt"
-                   and row["current"] == current_amperes(DELAY_CURRENT))
-        delays[cell] = [{"load": load, "formula": load * row["swing"] / row["current"],
-                         "rise": table_entry(tables[(cell, "cell_rise")], STUDY_SLEW, load),
-                         "fall": table_entry(tables[(cell, "cell_fall")], STUDY_SLEW, load)} for load in STUDY_LOADS]
-        if characterisation is not None:
-            for delay in delays[cell]:
-                delay["crossing"] = crossing(tables[(cell, "crossing")], delay["load"])
-    return rows, delays
+        delays[cell] = {}
+        for current in CURRENTS:
+            row = next(row for row in rows if row["cell"] == cell and row["corner"] == "tt"
+                       and row["current"] == current_amperes(current))
+            if current == LIBERTY_CURRENT:
+                found = [{"load": load, "rise": table_entry(tables[(cell, "cell_rise")], STUDY_SLEW, load),
+                          "fall": table_entry(tables[(cell, "cell_fall")], STUDY_SLEW, load)} for load in STUDY_LOADS]
+                if characterisation is not None:
+                    for delay in found:
+                        delay["crossing"] = crossing(tables[(cell, "crossing")], delay["load"])
+            else:
+                found = run_delays(arcs[cell], runs, current)
+                if characterisation is None:
+                    for delay in found:
+                        del delay["crossing"]
+            for delay in found:
+                delay["formula"] = delay["load"] * row["swing"] / row["current"]
+            delays[cell][current] = found
+
+        # check one Liberty point with the study's own run
+        own = next(delay for delay in run_delays(arcs[cell], runs, LIBERTY_CURRENT) if delay["load"] == CHECK_LOAD)
+        checks[cell] = {}
+        for key, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+            entry = table_entry(tables[(cell, table)], STUDY_SLEW, CHECK_LOAD)
+            checks[cell][key] = {"own": own[key], "liberty": entry, "difference": agreement(own[key], entry)}
+    return rows, delays, checks
 
 
-def report(rows, delays, command, schematic, liberty, left_out):
+def closing(delays):
+    """Figures of the closing paragraph: the OUT delays and C_L dV / I0 at the lightest load for each I0, as
+    (least, greatest), and the least and greatest ratio of an OUT delay slope to dV / I0."""
+    lightest, ratios = {}, []
+    for by_current in delays.values():
+        for current, table in by_current.items():
+            first = table[0]
+            delays_here, formulas = lightest.setdefault(current, ([], []))
+            delays_here += [first["rise"], first["fall"]]
+            formulas.append(first["formula"])
+            ratios += [slope(table, key) / slope(table, "formula") for key in ("rise", "fall")]
+    lightest = {current: (spread(found), spread(formulas)) for current, (found, formulas) in lightest.items()}
+    return lightest, spread(ratios)
+
+
+def report(rows, delays, checks, command, schematic, liberty, left_out, work="build/studies/swing_delay"):
     netlist = "schematic netlists" if schematic else "extracted netlists"
     gates = list(dict.fromkeys(row["cell"] for row in rows))
-    crossed = any("crossing" in row for table in delays.values() for row in table)
+    crossed = any("crossing" in row for by_current in delays.values() for table in by_current.values() for row in table)
+    library = cells.load()
+    arcs = [f"{cell} {arc.pin}" + (f" when {arc.when}" if arc.when else "")
+            for cell, arc in ((cell, library[cell].arcs[0]) for cell in delays)]
+    currents = [current for current in CURRENTS if current != LIBERTY_CURRENT]
+    named = lambda values: " and ".join(f"{current_amperes(value) * 1e6:g}" for value in values) + " uA"
     lines = [
         "<!-- Generated by studies/swing_delay/swing_delay.py; do not edit. -->",
         "# Swing and delay of the DCL gates against the seminar's formulas",
@@ -290,10 +462,16 @@ def report(rows, delays, command, schematic, liberty, left_out):
         + (" --schematic" if schematic else "") + "` |",
     ]
     if delays:
-        lines.append(f"| delays | the cell_rise and cell_fall tables of the true output in `{liberty}`, at an input slew "
-                     f"of {STUDY_SLEW * 1e9:g} ns |")
+        lines.append(f"| delays at {named([LIBERTY_CURRENT])} | the cell_rise and cell_fall tables of the true output in "
+                     f"`{liberty}`, at an input slew of {STUDY_SLEW * 1e9:g} ns |")
     if crossed:
-        lines.append("| crossing of the pair | the characterisation of `make lib` at tt, the same input slew |")
+        lines.append(f"| crossing of the pair at {named([LIBERTY_CURRENT])} | the characterisation of `make lib` at tt, "
+                     "input rising, the same input slew |")
+    if delays:
+        lines.append(f"| delays{' and crossing' if crossed else ''} at {named(currents)}, and the check of the Liberty "
+                     f"at {named([LIBERTY_CURRENT])} | the deck of `nibblemux/characterise.py` for {listed(arcs)}, both "
+                     f"input edges at tt and the same input slew, with the fixture's sink on IREF set to "
+                     f"{listed(CURRENTS)}, run by this study in `{work}/char` |")
     lines += [
         "",
         "The load curve is that of the load_iv bench, which measures a load of dcl_buf. The study checks that every "
@@ -323,30 +501,62 @@ def report(rows, delays, command, schematic, liberty, left_out):
     if delays and schematic:
         lines += ["Note that the characterised delays come from the extracted netlists, while dV in this run comes from "
                   "the schematics.", ""]
-    for cell, table in delays.items():
-        keys = [("rise", "OUT rise"), ("fall", "OUT fall")] + ([("crossing", "Crossing of the pair")] if crossed else [])
+    keys = [("rise", "OUT rise"), ("fall", "OUT fall")] + ([("crossing", "Crossing of the pair")] if crossed else [])
+    for cell, by_current in delays.items():
         lines += [
             f"### {cell}",
             "",
-            f"At tt and I0 = {current_amperes(DELAY_CURRENT) * 1e6:g} uA, with dV the measured swing above.",
+            f"At tt, with dV the measured swing above at the same I0. The {named([LIBERTY_CURRENT])} rows are those of "
+            f"the Liberty and of `make lib`, and the {named(currents)} rows come from the study's own runs.",
             "",
-            "| Load | C_L dV / I0 | " + " | ".join(name for _, name in keys) + " |",
+            "| I0 | Load | C_L dV / I0 | " + " | ".join(name for _, name in keys) + " |",
+            "| --- | --- | --- |" + " --- |" * len(keys),
+            *(f"| {current_amperes(current) * 1e6:g} uA | {row['load'] * 1e15:g} fF | {row['formula'] * 1e9:.3f} ns | "
+              + " | ".join(f"{row[key] * 1e9:.3f} ns" for key, _ in keys) + " |"
+              for current, table in by_current.items() for row in table),
+            "",
+            f"The increase per fF of load, from {STUDY_LOADS[0] * 1e15:g} to {STUDY_LOADS[-1] * 1e15:g} fF, is as "
+            "follows.",
+            "",
+            "| I0 | dV / I0 | " + " | ".join(name for _, name in keys) + " |",
             "| --- | --- |" + " --- |" * len(keys),
-            *(f"| {row['load'] * 1e15:g} fF | {row['formula'] * 1e9:.3f} ns | "
-              + " | ".join(f"{row[key] * 1e9:.3f} ns" for key, _ in keys) + " |" for row in table),
+            *(f"| {current_amperes(current) * 1e6:g} uA | {slope(table, 'formula') * 1e-3:.0f} ps | "
+              + " | ".join(f"{slope(table, key) * 1e-3:.0f} ps" for key, _ in keys) + " |"
+              for current, table in by_current.items()),
             "",
-            "| Increase per fF of load | Value |",
-            "| --- | --- |",
-            f"| dV / I0 | {slope(table, 'formula') * 1e-3:.0f} ps |",
-            *(f"| {name} | {slope(table, key) * 1e-3:.0f} ps |" for key, name in keys),
+        ]
+    if checks:
+        rounded = all(abs(found["difference"]) < ROUNDING for by_edge in checks.values() for found in by_edge.values())
+        lines += [
+            "### Check against the Liberty",
+            "",
+            f"The study's own run at {named([LIBERTY_CURRENT])} repeats the simulation behind the Liberty at "
+            f"{STUDY_SLEW * 1e9:g} ns and {CHECK_LOAD * 1e15:g} fF. The study fails when the two differ by more than "
+            f"{AGREEMENT * 100:g}%. "
+            + ("They agree to the rounding of the Liberty, because both simulate the same deck on the same extracted "
+               "netlists." if rounded else
+               "Both simulate the same deck, so a difference means that the committed Liberty was not made from the "
+               "present extracted netlists."),
+            "",
+            "| Cell | Delay | Study's run | Liberty | Difference |",
+            "| --- | --- | --- | --- | --- |",
+            *(f"| {cell} | {name} | {found[key]['own'] * 1e9:.4f} ns | {found[key]['liberty'] * 1e9:.4f} ns | "
+              f"{found[key]['difference'] * 100:+.3f}% |"
+              for cell, found in checks.items() for key, name in keys if key in found),
             "",
         ]
     if delays:
+        lightest, (least, greatest) = closing(delays)
+        at_lightest = [f"{found[0] * 1e9:.2f} to {found[1] * 1e9:.2f} ns at {current_amperes(current) * 1e6:g} uA"
+                       for current, (found, _) in lightest.items()]
+        formulas = [f"{formula[1] * 1e9:.2f}" for _, formula in lightest.values()]
         lines += [
-            "Equation 2 leaves out the gate's own capacitance, which gives the delay of about 1 ns that remains at the "
-            "lightest load. Its slope, dV / I0 per farad, compares with the growth of the characterised delays with "
-            "load: an output rises on the part of I0 that its load source does not take, and falls through its load "
-            "source alone, so neither edge sees the whole of I0 over the whole swing.",
+            "Equation 2 leaves out the gate's own capacitance, which gives the delay that remains at the lightest load. "
+            f"At {STUDY_LOADS[0] * 1e15:g} fF the OUT delays are {listed(at_lightest)}, "
+            f"where C_L dV / I0 is at most {listed(formulas)} ns in the same order. "
+            f"The slope of the OUT delays is {least * 100:.0f} to {greatest * 100:.0f}% of dV / I0. An output rises on "
+            "the part of I0 that its load source does not take, and falls through its load source alone, so neither "
+            "edge sees the whole of I0 over the whole swing.",
             "",
         ]
     for cell, reason in left_out.items():
@@ -385,14 +595,16 @@ def main(argv=None):
     gates = args.cells.split(",") if args.cells else None
     delay_gates = [cell for cell in args.delays.split(",") if cell] if args.delays is not None else None
     try:
-        rows, delays = study(args.work, gates, delay_gates, args.schematic, ROOT / args.liberty,
-                             None if args.without_crossing else CHARACTERISATION)
+        rows, delays, checks = study(args.work, gates, delay_gates, args.schematic, ROOT / args.liberty,
+                                     None if args.without_crossing else CHARACTERISATION)
         left_out = missing_delays([row["cell"] for row in rows], list(delays), ROOT / args.liberty)
     except (StudyError, load_iv.LoadError, cells.CellError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     command = "python3 studies/swing_delay/swing_delay.py " + " ".join(argv if argv is not None else sys.argv[1:])
-    Path(args.out).write_text(report(rows, delays, command.strip(), args.schematic, args.liberty, left_out))
+    work = Path(args.work).resolve()
+    work = work.relative_to(ROOT) if work.is_relative_to(ROOT) else work
+    Path(args.out).write_text(report(rows, delays, checks, command.strip(), args.schematic, args.liberty, left_out, work))
     print(f"study: wrote {args.out}")
     return 0
 

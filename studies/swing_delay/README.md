@@ -10,8 +10,9 @@ This page was written by `python3 studies/swing_delay/swing_delay.py`, with ngsp
 | Figure | Run |
 | --- | --- |
 | swing, tail current, load curve | `signoff sim signoff/nibblemux.toml load_iv dcl_buf_dc dcl_mux2_dc --corner tt,ss --samples 0 --at iref=1u,2u,3u --at vlow=0` |
-| delays | the cell_rise and cell_fall tables of the true output in `views/lib/nibblemux_tt_1p20V_25C.lib`, at an input slew of 0.05 ns |
-| crossing of the pair | the characterisation of `make lib` at tt, the same input slew |
+| delays at 2 uA | the cell_rise and cell_fall tables of the true output in `views/lib/nibblemux_tt_1p20V_25C.lib`, at an input slew of 0.05 ns |
+| crossing of the pair at 2 uA | the characterisation of `make lib` at tt, input rising, the same input slew |
+| delays and crossing at 1 and 3 uA, and the check of the Liberty at 2 uA | the deck of `nibblemux/characterise.py` for dcl_buf A and dcl_mux2 A when S, both input edges at tt and the same input slew, with the fixture's sink on IREF set to 1u, 2u and 3u, run by this study in `build/studies/swing_delay/char` |
 
 The load curve is that of the load_iv bench, which measures a load of dcl_buf. The study checks that every gate has the same load devices in its exported netlist.
 
@@ -38,36 +39,61 @@ Equation 1 treats the load as a resistor. The DCL load is flat near I0/2 and the
 
 ### dcl_buf
 
-At tt and I0 = 2 uA, with dV the measured swing above.
+At tt, with dV the measured swing above at the same I0. The 2 uA rows are those of the Liberty and of `make lib`, and the 1 and 3 uA rows come from the study's own runs.
 
-| Load | C_L dV / I0 | OUT rise | OUT fall | Crossing of the pair |
+| I0 | Load | C_L dV / I0 | OUT rise | OUT fall | Crossing of the pair |
+| --- | --- | --- | --- | --- | --- |
+| 1 uA | 2 fF | 0.828 ns | 2.667 ns | 2.584 ns | 2.583 ns |
+| 1 uA | 4 fF | 1.657 ns | 3.361 ns | 3.180 ns | 3.229 ns |
+| 1 uA | 8 fF | 3.314 ns | 4.681 ns | 4.374 ns | 4.520 ns |
+| 2 uA | 2 fF | 0.500 ns | 1.699 ns | 1.532 ns | 1.582 ns |
+| 2 uA | 4 fF | 1.000 ns | 2.136 ns | 1.884 ns | 1.974 ns |
+| 2 uA | 8 fF | 2.000 ns | 3.003 ns | 2.590 ns | 2.758 ns |
+| 3 uA | 2 fF | 0.375 ns | 1.325 ns | 1.137 ns | 1.200 ns |
+| 3 uA | 4 fF | 0.751 ns | 1.661 ns | 1.398 ns | 1.496 ns |
+| 3 uA | 8 fF | 1.502 ns | 2.331 ns | 1.921 ns | 2.087 ns |
+
+The increase per fF of load, from 2 to 8 fF, is as follows.
+
+| I0 | dV / I0 | OUT rise | OUT fall | Crossing of the pair |
 | --- | --- | --- | --- | --- |
-| 2 fF | 0.500 ns | 1.699 ns | 1.532 ns | 1.582 ns |
-| 4 fF | 1.000 ns | 2.136 ns | 1.884 ns | 1.974 ns |
-| 8 fF | 2.000 ns | 3.003 ns | 2.590 ns | 2.758 ns |
-
-| Increase per fF of load | Value |
-| --- | --- |
-| dV / I0 | 250 ps |
-| OUT rise | 217 ps |
-| OUT fall | 176 ps |
-| Crossing of the pair | 196 ps |
+| 1 uA | 414 ps | 336 ps | 298 ps | 323 ps |
+| 2 uA | 250 ps | 217 ps | 176 ps | 196 ps |
+| 3 uA | 188 ps | 168 ps | 131 ps | 148 ps |
 
 ### dcl_mux2
 
-At tt and I0 = 2 uA, with dV the measured swing above.
+At tt, with dV the measured swing above at the same I0. The 2 uA rows are those of the Liberty and of `make lib`, and the 1 and 3 uA rows come from the study's own runs.
 
-| Load | C_L dV / I0 | OUT rise | OUT fall | Crossing of the pair |
+| I0 | Load | C_L dV / I0 | OUT rise | OUT fall | Crossing of the pair |
+| --- | --- | --- | --- | --- | --- |
+| 1 uA | 2 fF | 0.825 ns | 2.861 ns | 2.731 ns | 2.669 ns |
+| 1 uA | 4 fF | 1.650 ns | 3.554 ns | 3.329 ns | 3.319 ns |
+| 1 uA | 8 fF | 3.301 ns | 4.863 ns | 4.527 ns | 4.619 ns |
+| 2 uA | 2 fF | 0.497 ns | 1.822 ns | 1.646 ns | 1.651 ns |
+| 2 uA | 4 fF | 0.994 ns | 2.262 ns | 2.000 ns | 2.047 ns |
+| 2 uA | 8 fF | 1.988 ns | 3.134 ns | 2.709 ns | 2.836 ns |
+| 3 uA | 2 fF | 0.372 ns | 1.422 ns | 1.237 ns | 1.263 ns |
+| 3 uA | 4 fF | 0.745 ns | 1.761 ns | 1.499 ns | 1.561 ns |
+| 3 uA | 8 fF | 1.490 ns | 2.437 ns | 2.025 ns | 2.157 ns |
+
+The increase per fF of load, from 2 to 8 fF, is as follows.
+
+| I0 | dV / I0 | OUT rise | OUT fall | Crossing of the pair |
 | --- | --- | --- | --- | --- |
-| 2 fF | 0.497 ns | 1.822 ns | 1.646 ns | 1.651 ns |
-| 4 fF | 0.994 ns | 2.262 ns | 2.000 ns | 2.047 ns |
-| 8 fF | 1.988 ns | 3.134 ns | 2.709 ns | 2.836 ns |
+| 1 uA | 413 ps | 334 ps | 299 ps | 325 ps |
+| 2 uA | 249 ps | 219 ps | 177 ps | 198 ps |
+| 3 uA | 186 ps | 169 ps | 131 ps | 149 ps |
 
-| Increase per fF of load | Value |
-| --- | --- |
-| dV / I0 | 249 ps |
-| OUT rise | 219 ps |
-| OUT fall | 177 ps |
-| Crossing of the pair | 198 ps |
+### Check against the Liberty
 
-Equation 2 leaves out the gate's own capacitance, which gives the delay of about 1 ns that remains at the lightest load. Its slope, dV / I0 per farad, compares with the growth of the characterised delays with load: an output rises on the part of I0 that its load source does not take, and falls through its load source alone, so neither edge sees the whole of I0 over the whole swing.
+The study's own run at 2 uA repeats the simulation behind the Liberty at 0.05 ns and 4 fF. The study fails when the two differ by more than 2%. They agree to the rounding of the Liberty, because both simulate the same deck on the same extracted netlists.
+
+| Cell | Delay | Study's run | Liberty | Difference |
+| --- | --- | --- | --- | --- |
+| dcl_buf | OUT rise | 2.1361 ns | 2.1361 ns | +0.000% |
+| dcl_buf | OUT fall | 1.8838 ns | 1.8838 ns | +0.000% |
+| dcl_mux2 | OUT rise | 2.2617 ns | 2.2617 ns | +0.000% |
+| dcl_mux2 | OUT fall | 1.9996 ns | 1.9996 ns | -0.000% |
+
+Equation 2 leaves out the gate's own capacitance, which gives the delay that remains at the lightest load. At 2 fF the OUT delays are 2.58 to 2.86 ns at 1 uA, 1.53 to 1.82 ns at 2 uA and 1.14 to 1.42 ns at 3 uA, where C_L dV / I0 is at most 0.83, 0.50 and 0.38 ns in the same order. The slope of the OUT delays is 70 to 91% of dV / I0. An output rises on the part of I0 that its load source does not take, and falls through its load source alone, so neither edge sees the whole of I0 over the whole swing.
