@@ -248,13 +248,17 @@ def measure(arc, corner, rising, folder):
     return points
 
 
-def run(arc, corner, rising, folder):
-    """Write and run the deck of one input edge, then measure it; one ngspice thread."""
+def run(arc, corner, rising, folder, fixture_text=None, extracted=None, timeout=None):
+    """Write and run the deck of one input edge, then measure it; one ngspice thread.
+
+    A study may give other fixture lines, another folder of extracted netlists and a time-out.
+    """
     folder = Path(folder)
-    netlists = [ROOT / "build" / "extracted" / f"{name}.spice" for name in (arc.cell.name, "dcl_bias")]
+    extracted = Path(extracted) if extracted is not None else ROOT / "build" / "extracted"
+    netlists = [extracted / f"{name}.spice" for name in (arc.cell.name, "dcl_bias")]
     for path in netlists:
         if not path.is_file():
-            raise CharacteriseError(f"{path.relative_to(ROOT)} is missing; run signoff extract first")
+            raise CharacteriseError(f"{path} is missing; run signoff extract first")
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*point*.txt"):
         stale.unlink()
@@ -262,8 +266,12 @@ def run(arc, corner, rising, folder):
         spice.prepare(folder)
     except FileNotFoundError as error:
         raise CharacteriseError(str(error))
-    (folder / "deck.sp").write_text(deck(arc, corner, rising, netlists))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=spice.environment())
+    (folder / "deck.sp").write_text(deck(arc, corner, rising, netlists, fixture_text))
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                env=spice.environment(), timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"ngspice ran out of time in {folder}")
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
     if result.returncode != 0 or errors:

@@ -238,35 +238,11 @@ def fixture_at(text, current):
 
 def run_edge(arc, rising, current, folder, netlists=EXTRACTED):
     """Run the characteriser's deck of one input edge at tt with another IREF, then measure it."""
-    folder = Path(folder)
-    paths = [Path(netlists) / f"{name}.spice" for name in (arc.cell.name, "dcl_bias")]
-    for path in paths:
-        if not path.is_file():
-            raise StudyError(f"{path} is missing; run make lib")
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*point*.txt"):
-        stale.unlink()
     try:
-        spice.prepare(folder)
         text = fixture_at(characterise.fixture(arc.cell.name), current)
-        (folder / "deck.sp").write_text(characterise.deck(arc, "tt", rising, paths, text))
-    except (FileNotFoundError, characterise.CharacteriseError) as error:
-        raise StudyError(str(error))
-
-    # keep the log beside the waves
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env=spice.environment(), timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice ran out of time in {folder}")
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise StudyError(f"ngspice failed in {folder}: {(errors or ['exit ' + str(result.returncode)])[0]}")
-    try:
-        return characterise.measure(arc, "tt", rising, folder)
+        return characterise.run(arc, "tt", rising, folder, fixture_text=text, extracted=netlists, timeout=RUN_LIMIT)
     except characterise.CharacteriseError as error:
-        raise StudyError(f"{folder}: {error}")
+        raise StudyError(str(error))
 
 
 def run_edges(jobs, work):
