@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "cells" / "library.toml"
 KINDS = ("gate", "bias", "end", "fill")
 NAME = re.compile(r"[A-Z][A-Z0-9]*")
+OUTPUT = re.compile(r"[A-Z][A-Z0-9]*(_N)?")
 DIRECTIONS = ("in", "out", "inout")
 SUPPLIES = ("VDD", "VSS")
 
@@ -80,10 +81,15 @@ def symbol_pins(path):
     return pins
 
 
-def pair_form(expression, pairs):
-    """The same function in both pins of each pair, each literal X read as (X&!X_N) and !X as (!X&X_N)."""
+def pair_form(expression, pairs, singles=()):
+    """The same function in both pins of each pair, each literal X read as (X&!X_N) and !X as (!X&X_N).
+
+    A CMOS input in singles stays as it is.
+    """
     def replace(match):
         negated, name = match.group(1), match.group(2)
+        if name in singles:
+            return negated + name
         if name not in pairs:
             raise CellError(f"{expression!r}: {name!r} is no input pair")
         return f"(!{name}&{name}_N)" if negated else f"({name}&!{name}_N)"
@@ -104,9 +110,13 @@ class Arc:
         condition = re.sub(r"!(\w+)", r"not\1", self.when)
         return self.pin + "_" + re.sub(r"\W+", "", condition.replace("&", "_").replace("|", "_or_"))
 
+    @property
+    def paired(self):
+        return self.pin in self.cell.pairs
+
     def side_states(self):
-        """Every state of the other pairs that the when condition allows, as {pin: 0 or 1}."""
-        others = [pair for pair in self.cell.pairs if pair != self.pin]
+        """Every state of the other inputs that the when condition allows, as {pin: 0 or 1}."""
+        others = [pin for pin in self.cell.logic_inputs if pin != self.pin]
         states = []
         for values in itertools.product((0, 1), repeat=len(others)):
             state = dict(zip(others, values))
@@ -116,14 +126,20 @@ class Arc:
             raise CellError(f"{self.cell.name}: arc from {self.pin} when {self.when} allows no state")
         return states
 
-    def sense(self, state):
-        """+1 when the output follows the pin in this side state, -1 when it opposes it, 0 when it does not move."""
-        low = evaluate(self.cell.function, dict(state, **{self.pin: 0}))
-        high = evaluate(self.cell.function, dict(state, **{self.pin: 1}))
+    def sense(self, state, output=None):
+        """+1 when an output (the true one unless named) follows the pin in this side state, -1 when it opposes it,
+        0 when it does not move."""
+        function = self.cell.functions[output or self.cell.output]
+        low = evaluate(function, dict(state, **{self.pin: 0}))
+        high = evaluate(function, dict(state, **{self.pin: 1}))
         return high - low
 
+    def moving(self):
+        """The outputs that switch in some side state of the arc."""
+        return [pin for pin in self.cell.outputs if any(self.sense(state, pin) for state in self.side_states())]
+
     def liberty_when(self):
-        return pair_form(self.when, self.cell.pairs) if self.when else ""
+        return pair_form(self.when, self.cell.pairs, self.cell.cmos_inputs) if self.when else ""
 
 
 class Cell:
@@ -136,34 +152,66 @@ class Cell:
         if self.kind not in KINDS:
             raise CellError(f"{self.name}: kind {self.kind!r} is not one of {', '.join(KINDS)}")
         self.pairs = list(entry.get("pairs", []))
+        self.cmos_inputs = list(entry.get("cmos_inputs", []))
+        self.cmos_outputs = entry.get("cmos_outputs", False)
         self.output = entry.get("output")
         self.function = entry.get("function")
+        self.functions = {}
         self.arcs = []
         if self.kind != "gate":
-            if self.pairs or self.output or self.function or entry.get("arcs"):
-                raise CellError(f"{self.name}: only a gate has pairs, an output, a function and arcs")
+            if (self.pairs or self.cmos_inputs or self.cmos_outputs or self.output or self.function or entry.get("outputs")
+                    or entry.get("arcs")):
+                raise CellError(f"{self.name}: only a gate has inputs, outputs, a function and arcs")
             return
-        if not self.pairs or not all(isinstance(pin, str) and NAME.fullmatch(pin) for pin in self.pairs):
-            raise CellError(f"{self.name}: a gate needs its input pairs as upper-case names")
-        if not isinstance(self.output, str) or not NAME.fullmatch(self.output):
-            raise CellError(f"{self.name}: a gate needs its true output")
-        if not isinstance(self.function, str):
-            raise CellError(f"{self.name}: a gate needs a function")
-        for values in itertools.product((0, 1), repeat=len(self.pairs)):
-            evaluate(self.function, dict(zip(self.pairs, values)))
+        if not self.pairs or not all(isinstance(pin, str) and NAME.fullmatch(pin) for pin in self.pairs + self.cmos_inputs):
+            raise CellError(f"{self.name}: a gate needs its input pairs, and any CMOS inputs, as upper-case names")
+        if self.cmos_outputs not in (True, False):
+            raise CellError(f"{self.name}: cmos_outputs is true or false")
+        self.functions = self.output_functions(entry)
+        for values in itertools.product((0, 1), repeat=len(self.logic_inputs)):
+            for function in self.functions.values():
+                evaluate(function, dict(zip(self.logic_inputs, values)))
         for arc in entry.get("arcs", []):
-            if not isinstance(arc, dict) or arc.get("pin") not in self.pairs or set(arc) - {"pin", "when"}:
-                raise CellError(f"{self.name}: arc {arc!r} is not a pin of a pair with an optional when")
+            if not isinstance(arc, dict) or arc.get("pin") not in self.logic_inputs or set(arc) - {"pin", "when"}:
+                raise CellError(f"{self.name}: arc {arc!r} is not an input pin with an optional when")
             made = Arc(self, arc["pin"], arc.get("when", ""))
             for state in made.side_states():
-                if made.sense(state) == 0:
-                    raise CellError(f"{self.name}: the output does not follow {made.pin} in the state {state}")
+                if not any(made.sense(state, pin) for pin in self.outputs):
+                    raise CellError(f"{self.name}: no output follows {made.pin} in the state {state}")
             self.arcs.append(made)
         if not self.arcs:
             raise CellError(f"{self.name}: a gate needs arcs")
         keys = [arc.key for arc in self.arcs]
         if len(set(keys)) != len(keys):
             raise CellError(f"{self.name}: two arcs have the same name")
+
+    def output_functions(self, entry):
+        """{output: function}: a true output with its complement, or outputs with functions of their own."""
+        outputs = entry.get("outputs")
+        if outputs is not None:
+            if self.output or self.function:
+                raise CellError(f"{self.name}: give either outputs or an output with its function")
+            if not isinstance(outputs, dict) or not outputs or not all(
+                    isinstance(pin, str) and OUTPUT.fullmatch(pin) and isinstance(function, str) for pin, function in outputs.items()):
+                raise CellError(f"{self.name}: outputs maps upper-case pins to functions")
+            self.output = next(iter(outputs))
+            return dict(outputs)
+        if not isinstance(self.output, str) or not NAME.fullmatch(self.output):
+            raise CellError(f"{self.name}: a gate needs its true output")
+        if not isinstance(self.function, str):
+            raise CellError(f"{self.name}: a gate needs a function")
+        return {self.output: self.function, self.output + "_N": f"!({self.function})"}
+
+    def settled(self, output):
+        """The states of the CMOS inputs, as a condition, in which an output does not depend on any pair."""
+        found = []
+        for values in itertools.product((0, 1), repeat=len(self.cmos_inputs)):
+            singles = dict(zip(self.cmos_inputs, values))
+            results = {evaluate(self.functions[output], dict(singles, **dict(zip(self.pairs, pairs))))
+                       for pairs in itertools.product((0, 1), repeat=len(self.pairs))}
+            if len(results) == 1:
+                found.append("&".join(pin if value else f"!{pin}" for pin, value in singles.items()))
+        return "|".join(f"({term})" for term in found)
 
     def pins(self, symbols=ROOT / "cells"):
         """Pins of the symbol besides the supplies, as (name, direction); a gate's must be its pairs and outputs."""
@@ -177,12 +225,17 @@ class Cell:
         return found
 
     @property
+    def logic_inputs(self):
+        """Pairs by their true pin, then CMOS inputs."""
+        return self.pairs + self.cmos_inputs
+
+    @property
     def inputs(self):
-        return [pin for pair in self.pairs for pin in (pair, pair + "_N")]
+        return [pin for pair in self.pairs for pin in (pair, pair + "_N")] + self.cmos_inputs
 
     @property
     def outputs(self):
-        return [self.output, self.output + "_N"]
+        return list(self.functions)
 
 
 class Library:
