@@ -178,6 +178,9 @@ class Cell:
             for state in made.side_states():
                 if not any(made.sense(state, pin) for pin in self.outputs):
                     raise CellError(f"{self.name}: no output follows {made.pin} in the state {state}")
+            for pin in self.outputs:
+                if len({bool(made.sense(state, pin)) for state in made.side_states()}) > 1:
+                    raise CellError(f"{self.name}: {pin} follows {made.pin} in some states of the arc and not in others")
             self.arcs.append(made)
         if not self.arcs:
             raise CellError(f"{self.name}: a gate needs arcs")
@@ -256,6 +259,10 @@ class Library:
 
     def names(self, kind=None):
         return [cell.name for cell in self.cells if kind is None or cell.kind == kind]
+
+    def dcl_gates(self):
+        """The gates whose outputs are DCL pairs, which load the bias rails with a tail and two load sources."""
+        return [cell.name for cell in self.cells if cell.kind == "gate" and not cell.cmos_outputs]
 
 
 def load(path=DEFAULT):

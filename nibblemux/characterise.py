@@ -17,6 +17,7 @@ CORNERS = {
 }
 SLEWS = [0.05e-9, 0.5e-9, 2e-9, 5e-9, 9e-9]
 LOADS = [0.5e-15, 1e-15, 2e-15, 4e-15, 8e-15]
+CMOS_LOADS = [1e-15, 4e-15, 12e-15, 35e-15, 100e-15]
 THRESHOLD, SLEW_LOW, SLEW_HIGH = 0.5, 0.2, 0.8
 SETTLE = 20e-9
 START = 0.3e-9
@@ -49,9 +50,20 @@ def fixture(cell):
     return lines
 
 
-def input_levels(cell, pin):
-    """Low and high level of one input pin."""
+def loads(cell):
+    """The load axis of a cell's outputs."""
+    return CMOS_LOADS if cell.cmos_outputs else LOADS
+
+
+def grid(cell):
+    return [(slew, load) for slew in SLEWS for load in loads(cell)]
+
+
+def input_levels(cell, pin, vdd=None):
+    """Low and high level of one input pin; a CMOS input without levels swings from rail to rail."""
     levels = configured(cell).get("levels", {}).get(pin)
+    if levels is None and vdd is not None:
+        return 0.0, float(vdd)
     if not (isinstance(levels, list) and len(levels) == 2 and all(isinstance(value, (int, float)) for value in levels)
             and levels[0] < levels[1]):
         raise CharacteriseError(f"{CONFIG.relative_to(ROOT)} gives {cell} no numeric levels for {pin}")
@@ -86,19 +98,28 @@ def ramp(low, high, slew, rising):
     return points, START + length / 2
 
 
-def pair_edges(arc, rising, slew):
-    """PWL points of both pins of the arc's pair: the true pin takes the edge and its complement the other."""
+def edge_pins(arc):
+    """The pins that an arc drives: both pins of a pair, or one CMOS input."""
+    return [arc.pin, arc.pin + "_N"] if arc.paired else [arc.pin]
+
+
+def pair_edges(arc, rising, slew, vdd=None):
+    """PWL points of the arc's input: the true pin of a pair takes the edge and its complement the other."""
     cell = arc.cell.name
-    true, complement = arc.pin, arc.pin + "_N"
-    points, middle = ramp(*input_levels(cell, true), slew, rising)
-    other, _ = ramp(*input_levels(cell, complement), slew, not rising)
-    return {true: points, complement: other}, middle
+    points, middle = ramp(*input_levels(cell, arc.pin, vdd), slew, rising)
+    if not arc.paired:
+        return {arc.pin: points}, middle
+    other, _ = ramp(*input_levels(cell, arc.pin + "_N", vdd), slew, not rising)
+    return {arc.pin: points, arc.pin + "_N": other}, middle
 
 
-def held(cell, pair, value):
-    """DC levels of both pins of a pair that holds a logic value."""
-    true, complement = input_levels(cell, pair), input_levels(cell, pair + "_N")
-    return {pair: true[value], pair + "_N": complement[1 - value]}
+def held(cell, pin, value, vdd=None, paired=True):
+    """DC levels of both pins of a pair, or of one CMOS input, that holds a logic value."""
+    true = input_levels(cell, pin, vdd)
+    if not paired:
+        return {pin: true[value]}
+    complement = input_levels(cell, pin + "_N", vdd)
+    return {pin: true[value], pin + "_N": complement[1 - value]}
 
 
 def point_name(state_index, index):
@@ -124,23 +145,23 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
         "vvss vss 0 0",
         "vvlow vlow 0 0",
         fixture(cell.name) if fixture_text is None else fixture_text,
-        *(f"v{pin} {pin} 0 pwl(0 0 1 0)" for pin in inputs),
+        *(f"vdrive_{pin} {pin} 0 pwl(0 0 1 0)" for pin in inputs),
         *(f"cload_{pin} {pin} 0 1f" for pin in outputs),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
     saved = " ".join([*(f"v({pin})" for pin in inputs + outputs), "i(vvdd)", "i(vvss)", "i(vvlow)",
-                      *(f"i(v{pin})" for pin in inputs)])
+                      *(f"i(vdrive_{pin})" for pin in inputs)])
     for state_index, state in enumerate(states):
         levels = {}
-        for pair, value in state.items():
-            levels.update(held(cell.name, pair, value))
-        for index, (slew, load) in enumerate((slew, load) for slew in SLEWS for load in LOADS):
-            edges, _ = pair_edges(arc, rising, slew)
+        for pin, value in state.items():
+            levels.update(held(cell.name, pin, value, settings["vdd"], pin in cell.pairs))
+        for index, (slew, load) in enumerate(grid(cell)):
+            edges, _ = pair_edges(arc, rising, slew, settings["vdd"])
             end = edges[arc.pin][-2]
             waves = dict(edges, **{pin: [0, volts, end, volts] for pin, volts in levels.items()})
-            lines += [f"alter @v{pin.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in waves[pin])} ]"
+            lines += [f"alter @vdrive_{pin.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in waves[pin])} ]"
                       for pin in cell.inputs]
             lines += [f"alter cload_{pin} = {load:.6g}" for pin in outputs]
             lines += [
@@ -203,46 +224,57 @@ def state_key(state):
     return " ".join(f"{pair}={value}" for pair, value in state.items())
 
 
+def held_still(time, volts, vdd):
+    """An output that its function holds must stay within a tenth of the supply of where it started."""
+    return float(np.max(np.abs(volts - volts[0]))) < 0.1 * vdd
+
+
 def measure(arc, corner, rising, folder):
     """Every side state at every point of one input edge, from the waveforms of its run."""
     cell, settings = arc.cell, CORNERS[corner]
-    true, complement = arc.pin, arc.pin + "_N"
     vdd = settings["vdd"]
     points = []
-    for index, (slew, load) in enumerate((slew, load) for slew in SLEWS for load in LOADS):
-        _, start = pair_edges(arc, rising, slew)
+    for index, (slew, load) in enumerate(grid(cell)):
+        _, start = pair_edges(arc, rising, slew, vdd)
         found = []
         for state_index, state in enumerate(arc.side_states()):
             wave = read_wave(Path(folder) / point_name(state_index, index))
             time = wave["time"]
-            outputs = {pin: edge(time, wave[f"v({pin.lower()})"], start) for pin in cell.outputs}
-            follows = rising if arc.sense(state) > 0 else not rising
-            if outputs[cell.output]["rising"] != follows or outputs[cell.output + "_N"]["rising"] == follows:
-                raise CharacteriseError(f"{cell.name} at {corner}: an output moves against its function "
-                                        f"in {state_key(state)} at point {index}")
+            senses = {pin: arc.sense(state, pin) for pin in cell.outputs}
+            outputs = {pin: edge(time, wave[f"v({pin.lower()})"], start) for pin in cell.outputs if senses[pin]}
+            for pin, sense in senses.items():
+                follows = rising if sense > 0 else not rising
+                if (sense and outputs[pin]["rising"] != follows) or (
+                        not sense and not held_still(time, wave[f"v({pin.lower()})"], vdd)):
+                    raise CharacteriseError(f"{cell.name} at {corner}: {pin} moves against its function "
+                                            f"in {state_key(state)} at point {index}")
 
             # Take energy as the supplies deliver it beyond their standing current, less the loads' C VDD^2 / 2.
             drawn = vdd * -charge(time, wave["i(vvdd)"])
             energy = drawn - len(outputs) * load * vdd ** 2 / 2
             capacitance = {}
-            for pin in (true, complement):
-                low, high = input_levels(cell.name, pin)
-                capacitance[pin] = abs(charge(time, wave[f"i(v{pin.lower()})"])) / (high - low)
+            for pin in edge_pins(arc):
+                low, high = input_levels(cell.name, pin, vdd)
+                capacitance[pin] = abs(charge(time, wave[f"i(vdrive_{pin.lower()})"])) / (high - low)
 
             # Record the standing power before and after the edge under the whole input state.
             before = dict(state, **{arc.pin: 0 if rising else 1})
             after = dict(state, **{arc.pin: 1 if rising else 0})
-            ordered = lambda values: {pair: values[pair] for pair in cell.pairs}
+            ordered = lambda values: {pin: values[pin] for pin in cell.logic_inputs}
             standing = {state_key(ordered(before)): float(-vdd * wave["i(vvdd)"][0]),
                         state_key(ordered(after)): float(-vdd * wave["i(vvdd)"][-1])}
 
-            # find where the pair of outputs cross, for the datasheet and the delay study
-            difference = wave[f"v({cell.output.lower()})"] - wave[f"v({cell.output.lower()}_n)"]
-            crossed = crossing(time, difference, 0.0, follows)
-            if crossed is None:
-                raise CharacteriseError(f"{cell.name} at {corner}: the outputs do not cross in {state_key(state)} "
-                                        f"at point {index}")
-            found.append({"state": state, "outputs": outputs, "energy": energy, "crossing": crossed - start,
+            # find where a complementary pair of outputs cross, for the datasheet and the delay study
+            crossed = None
+            true, complement = cell.output, cell.output + "_N"
+            if complement in outputs and senses[true] == -senses[complement] != 0:
+                follows = rising if senses[true] > 0 else not rising
+                crossed = crossing(time, wave[f"v({true.lower()})"] - wave[f"v({complement.lower()})"], 0.0, follows)
+                if crossed is None:
+                    raise CharacteriseError(f"{cell.name} at {corner}: the outputs do not cross in {state_key(state)} "
+                                            f"at point {index}")
+                crossed -= start
+            found.append({"state": state, "outputs": outputs, "energy": energy, "crossing": crossed,
                           "capacitance": capacitance, "standing": standing})
         points.append({"slew": slew, "load": load, "states": found})
     return points
@@ -254,7 +286,7 @@ def run(arc, corner, rising, folder, fixture_text=None, extracted=None, timeout=
     A study may give other fixture lines, another folder of extracted netlists and a time-out.
     """
     folder = Path(folder)
-    extracted = Path(extracted) if extracted is not None else ROOT / "build" / "extracted"
+    extracted = Path(extracted).resolve() if extracted is not None else ROOT / "build" / "extracted"
     netlists = [extracted / f"{name}.spice" for name in (arc.cell.name, "dcl_bias")]
     for path in netlists:
         if not path.is_file():

@@ -9,10 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from . import cells
-from .characterise import CORNERS, LOADS, SLEWS, SLEW_HIGH, SLEW_LOW, THRESHOLD, state_key
+from .characterise import CORNERS, LOADS, SLEWS, SLEW_HIGH, SLEW_LOW, THRESHOLD, edge_pins, grid, loads, state_key
 
 ROOT = Path(__file__).resolve().parent.parent
-MAX_LOAD = LOADS[-1]
 EDGES = ("rise", "fall")
 RAILS = ("VBP", "VBN", "VLOW")
 DIRECTIONS = {"in": "input", "out": "output", "inout": "inout"}
@@ -50,13 +49,12 @@ def number(value, what):
 
 def check_state(entry, arc, what):
     """A measured side state must hold every figure that the tables take from it."""
-    cell = arc.cell
     try:
-        for pin in cell.outputs:
+        for pin in arc.moving():
             for key in ("delay", "slew"):
                 number(entry["outputs"][pin][key], f"{what}: {pin} {key}")
         number(entry["energy"], f"{what}: energy")
-        for pin in (arc.pin, arc.pin + "_N"):
+        for pin in edge_pins(arc):
             number(entry["capacitance"][pin], f"{what}: capacitance of {pin}")
         if not entry["standing"]:
             raise LibertyError(f"{what}: no standing power")
@@ -72,13 +70,13 @@ def load_arc(folder, arc, edge):
     try:
         data = json.loads(path.read_text())
         points = data["points"]
-        grid = [(point["slew"], point["load"]) for point in points]
+        found_grid = [(point["slew"], point["load"]) for point in points]
     except (OSError, json.JSONDecodeError) as error:
         raise LibertyError(f"cannot read {path}: {error}")
     except (KeyError, TypeError) as error:
         raise LibertyError(f"{path} lacks {error}")
-    if grid != [(slew, load) for slew in SLEWS for load in LOADS]:
-        raise LibertyError(f"{path} does not hold the {len(SLEWS)} by {len(LOADS)} grid")
+    if found_grid != grid(arc.cell):
+        raise LibertyError(f"{path} does not hold the {len(SLEWS)} by {len(loads(arc.cell))} grid of {arc.cell.name}")
     expected = sorted(state_key(state) for state in arc.side_states())
     for index, point in enumerate(points):
         found = sorted(state_key(entry.get("state", {})) for entry in point.get("states", []))
@@ -95,8 +93,8 @@ def load_results(folder, cell):
 
 
 def worst(points, value):
-    """A 5 by 5 table of the largest value over the side states at each point."""
-    table = np.array([max(value(entry) for entry in point["states"]) for point in points]).reshape(len(SLEWS), len(LOADS))
+    """A slew by load table of the largest value over the side states at each point."""
+    table = np.array([max(value(entry) for entry in point["states"]) for point in points]).reshape(len(SLEWS), -1)
     if not np.all(np.isfinite(table)):
         raise LibertyError("a table holds a value that is not finite")
     return table
@@ -109,13 +107,13 @@ def rising_with_load(table, name):
     return table
 
 
-def table_text(name, template, table, scale, indent):
+def table_text(name, template, table, scale, indent, load_axis=LOADS):
     pad = " " * indent
     rows = ", \\\n".join(f'{pad}    "' + ", ".join(f"{value * scale:.6g}" for value in row) + '"' for row in table)
     return [
         f"{pad}{name} ({template}) {{",
         f'{pad}  index_1 ("{", ".join(f"{slew * 1e9:.6g}" for slew in SLEWS)}");',
-        f'{pad}  index_2 ("{", ".join(f"{load * 1e12:.6g}" for load in LOADS)}");',
+        f'{pad}  index_2 ("{", ".join(f"{load * 1e12:.6g}" for load in load_axis)}");',
         f"{pad}  values ( \\",
         rows + " \\",
         f"{pad}  );",
@@ -131,7 +129,7 @@ def leakage(cell, results):
             for entry in point["states"]:
                 for state, watts in entry["standing"].items():
                     found[state] = max(found.get(state, watts), watts)
-    states = [dict(zip(cell.pairs, values)) for values in itertools.product((0, 1), repeat=len(cell.pairs))]
+    states = [dict(zip(cell.logic_inputs, values)) for values in itertools.product((0, 1), repeat=len(cell.logic_inputs))]
     missing = [state_key(state) for state in states if state_key(state) not in found]
     if missing:
         raise LibertyError(f"{cell.name}: no run held the input states {', '.join(missing)}")
@@ -140,47 +138,51 @@ def leakage(cell, results):
 
 def capacitance(cell, results, pin):
     """Charge over swing at the quickest slew and lightest load, averaged over both edges, in the worst side state."""
-    pair = pin.removesuffix("_N")
     values = []
     for arc in cell.arcs:
-        if arc.pin == pair:
+        if pin in edge_pins(arc):
             edges = [max(entry["capacitance"][pin] for entry in results[(arc.key, edge)][0]["states"]) for edge in EDGES]
             values.append(np.mean(edges))
     if not values:
-        raise LibertyError(f"{cell.name}: no arc starts at {pair}, so {pin} has no capacitance")
+        raise LibertyError(f"{cell.name}: no arc starts at {pin}, so it has no capacitance")
     return max(values)
 
 
-def sense(arc):
-    found = {arc.sense(state) for state in arc.side_states()}
+def sense(arc, pin):
+    found = {arc.sense(state, pin) for state in arc.side_states()}
     if len(found) != 1:
-        raise LibertyError(f"{arc.cell.name}: the arc from {arc.pin} when {arc.when} is not unate in its side states")
+        raise LibertyError(f"{arc.cell.name}: the arc from {arc.pin} when {arc.when} is not unate to {pin} in its side states")
     return found.pop()
 
 
 def output_pin(cell, pin, results):
-    true = pin == cell.output
-    function = cells.pair_form(cell.function if true else f"!({cell.function})", cell.pairs)
+    function = cells.pair_form(cell.functions[pin], cell.pairs, cell.cmos_inputs)
+    load_axis = loads(cell)
     lines = [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
-             f"      max_capacitance : {MAX_LOAD * 1e12:.6g};"]
+             f"      max_capacitance : {load_axis[-1] * 1e12:.6g};"]
     power = []
     for arc in cell.arcs:
-        follows = (sense(arc) > 0) == true
+        moving = arc.moving()
+        if pin not in moving:
+            continue
+        follows = sense(arc, pin) > 0
         makes_rise, makes_fall = ("rise", "fall") if follows else ("fall", "rise")
         table = lambda edge, key: rising_with_load(
             worst(results[(arc.key, edge)], lambda entry: entry["outputs"][pin][key]),
             f"{cell.name} {pin} {key} from {arc.pin} {edge}{' when ' + arc.when if arc.when else ''}")
-        timing = (table_text("cell_rise", "delay_5x5", table(makes_rise, "delay"), 1e9, 8)
-                  + table_text("rise_transition", "delay_5x5", table(makes_rise, "slew"), 1e9, 8)
-                  + table_text("cell_fall", "delay_5x5", table(makes_fall, "delay"), 1e9, 8)
-                  + table_text("fall_transition", "delay_5x5", table(makes_fall, "slew"), 1e9, 8))
-        # Both outputs switch in every run, so each carries half of the run's energy.
-        energy = [table_text(kind, "energy_5x5", worst(results[(arc.key, edge)], lambda entry: entry["energy"] / 2), 1e12, 8)
+        timing = (table_text("cell_rise", "delay_5x5", table(makes_rise, "delay"), 1e9, 8, load_axis)
+                  + table_text("rise_transition", "delay_5x5", table(makes_rise, "slew"), 1e9, 8, load_axis)
+                  + table_text("cell_fall", "delay_5x5", table(makes_fall, "delay"), 1e9, 8, load_axis)
+                  + table_text("fall_transition", "delay_5x5", table(makes_fall, "slew"), 1e9, 8, load_axis))
+        # Share each run's energy equally among the outputs that switch in it.
+        energy = [table_text(kind, "energy_5x5",
+                             worst(results[(arc.key, edge)], lambda entry: entry["energy"] / len(moving)), 1e12, 8, load_axis)
                   for kind, edge in (("rise_power", makes_rise), ("fall_power", makes_fall))]
 
-        # time both pins of the pair, the complement with the opposite sense
+        # time both pins of a pair, the complement with the opposite sense
         when = [f'        when : "{arc.liberty_when()}";'] if arc.when else []
-        for related, positive in ((arc.pin, follows), (arc.pin + "_N", not follows)):
+        related_pins = [(arc.pin, follows), (arc.pin + "_N", not follows)] if arc.paired else [(arc.pin, follows)]
+        for related, positive in related_pins:
             lines += ["      timing () {", f'        related_pin : "{related}";', *when,
                       f"        timing_sense : {'positive_unate' if positive else 'negative_unate'};",
                       "        timing_type : combinational;", *timing, "      }"]
@@ -196,7 +198,8 @@ def gate(cell, results, cell_area):
     states = leakage(cell, results)
     lines.append(f"    cell_leakage_power : {np.mean([watts for _, watts in states]) * 1e12:.6g};")
     for state, watts in states:
-        when = cells.pair_form("&".join(pair if value else f"!{pair}" for pair, value in state.items()), cell.pairs)
+        when = cells.pair_form("&".join(pin if value else f"!{pin}" for pin, value in state.items()), cell.pairs,
+                               cell.cmos_inputs)
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {watts * 1e12:.6g};", "    }"]
 
     # pins in the symbol's order, the bias rails without timing

@@ -76,8 +76,12 @@ def value(devices, cell, device, parameter):
         raise CheckError(f"{cell} {device} {parameter}={sizes[parameter]} is not a number")
 
 
-def comparisons(gates):
-    """(cell, device, parameter, other cell, other device, ratio) of every size the mirrors rely on."""
+def comparisons(gates, loaded=None):
+    """(cell, device, parameter, other cell, other device, ratio) of every size the mirrors rely on.
+
+    Every gate has a tail; only the gates in loaded (all of them unless given) have the DCL load sources.
+    """
+    loaded = gates if loaded is None else loaded
     for gate in gates:
         for parameter in PARAMETERS:
             yield "dcl_bias", "Mref", parameter, gate, "Mtail", 1
@@ -87,7 +91,7 @@ def comparisons(gates):
     # The half mirror and the replica may each be several units, but always the same number,
     # so that the replica runs at I0/2 a unit.
     yield "dcl_bias", "Mhalf", "m", "dcl_bias", "Mreplica", 1
-    for gate in gates:
+    for gate in loaded:
         for load in ("Mload_p", "Mload_n"):
             for parameter in UNIT:
                 yield "dcl_bias", "Mreplica", parameter, gate, load, 1
@@ -98,15 +102,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="sizes of the dcl_bias mirrors against the DCL gates")
     parser.add_argument("--cdl", default="views/cdl", help="folder of dcl_bias.cdl and the gates' netlists")
     parser.add_argument("--gates", nargs="+", help="gates to compare (default: every gate of cells/library.toml)")
+    parser.add_argument("--loaded", nargs="+", help="gates with DCL loads (default: every DCL gate of the table, "
+                                                    "or all of --gates when given)")
     args = parser.parse_args(argv)
     try:
-        gates = args.gates or library.load().names("gate")
+        table = None if args.gates else library.load()
+        gates = args.gates or table.names("gate")
+        loaded = args.loaded or (args.gates if args.gates else table.dcl_gates())
+        if set(loaded) - set(gates):
+            raise CheckError(f"loaded gates {', '.join(sorted(set(loaded) - set(gates)))} are not among the gates")
         cells = {cell: read_cdl(Path(args.cdl) / f"{cell}.cdl", cell) for cell in ["dcl_bias", *gates]}
     except (CheckError, library.CellError) as error:
         print(f"mirror_check: {error}")
         return 1
     failures = 0
-    for cell, device, parameter, other_cell, other, ratio in comparisons(gates):
+    for cell, device, parameter, other_cell, other, ratio in comparisons(gates, loaded):
         label = f"{cell} {device} {parameter} against {'half of ' if ratio != 1 else ''}{other_cell} {other}"
         try:
             mine = value(cells[cell], cell, device, parameter)

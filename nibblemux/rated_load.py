@@ -166,12 +166,12 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--lef", default="build/views/lef")
     parser.add_argument("--slices", type=int, default=SLICES)
-    parser.add_argument("--gates", nargs="+", help="gate slices to choose from (default: every gate of the cell table)")
+    parser.add_argument("--gates", nargs="+", help="gate slices to choose from (default: every DCL gate of the cell table)")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         table, rule_set = cells.load(), rule_table.load()
-        cell, size = widest(args.gates or table.names("gate"), args.lef)
+        cell, size = widest(args.gates or table.dcl_gates(), args.lef)
         print(f"rated_load: widest gate slice {cell}, {size:g} um")
         folder = Path(args.out).parent / "rated_load"
         worst = {rail: 0.0 for rail in RAILS}

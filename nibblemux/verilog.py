@@ -62,18 +62,20 @@ def module(cell, body, table):
             raise VerilogError(f"{cell} pin {name} has no direction")
         lines.append(f"  {directions[direction]} {name};")
 
-    # drive an output to x while any pair is not complementary
+    # drive an output to x while any pair is not complementary, unless its CMOS inputs settle it
     try:
-        pairs = table[cell].pairs
+        entry = table[cell]
     except cells.CellError as error:
         raise VerilogError(str(error))
-    legal = " & ".join(f"({pair} ^ {pair}_N)" for pair in pairs)
+    legal = " & ".join(f"({pair} ^ {pair}_N)" for pair in entry.pairs)
     specify = []
     for name, direction, inner in pins:
         function = attribute(inner, "function")
         if direction != "output" or function is None:
             continue
-        guard = f"({legal}) ? ({verilog_expression(function)}) : 1'bx" if pairs else verilog_expression(function)
+        settled = entry.settled(name) if name in entry.outputs else ""
+        allowed = f"({legal}) | {verilog_expression(settled)}" if settled else legal
+        guard = f"({allowed}) ? ({verilog_expression(function)}) : 1'bx" if entry.pairs else verilog_expression(function)
         lines.append(f"  assign {name} = {guard};")
         for _, timing in groups(inner, "timing"):
             related = attribute(timing, "related_pin")

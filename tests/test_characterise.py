@@ -398,11 +398,11 @@ def test_arc_names():
 def test_deck_holds_every_side_state():
     arc = characterise.find_arc("dcl_mux2.A_S")
     text = characterise.deck(arc, "tt", True, ["buf.spice"])
-    held = sorted(set(re.findall(r"^alter @vb\[pwl\] = \[ 0 (\S+)", text, re.M)))
+    held = sorted(set(re.findall(r"^alter @vdrive_b\[pwl\] = \[ 0 (\S+)", text, re.M)))
     print(f"B held at {held} across the deck")
     assert held == ["0", "0.45"]
     assert len(re.findall(r"^tran ", text, re.M)) == 2 * len(SLEWS) * len(LOADS)
-    assert set(re.findall(r"^alter @vs\[pwl\] = \[ 0 (\S+)", text, re.M)) == {"0.45"}
+    assert set(re.findall(r"^alter @vdrive_s\[pwl\] = \[ 0 (\S+)", text, re.M)) == {"0.45"}
 
 
 # Picks

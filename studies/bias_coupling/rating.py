@@ -89,7 +89,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         vbp, vbn = rated_load(args.config)
-        widest, width, source, missing = widest_gate(cells.load().names("gate"))
+        widest, width, source, missing = widest_gate(cells.load().dcl_gates())
     except (RatingError, cells.CellError) as error:
         print(f"rating: {error}", file=sys.stderr)
         return 1

@@ -320,10 +320,10 @@ def listed(items):
 def study(work, gates=None, delay_gates=None, schematic=False, liberty=LIBERTY, characterisation=CHARACTERISATION):
     work = Path(work)
     library = cells.load()
-    gates = library.names("gate") if gates is None else gates
+    gates = library.dcl_gates() if gates is None else gates
     delay_gates = gates if delay_gates is None else delay_gates
     for cell in gates:
-        if library[cell].kind != "gate":
+        if cell not in library.dcl_gates():
             raise StudyError(f"{cell} is not a DCL gate")
         same_loads(cell)
     if set(delay_gates) - set(gates):
