@@ -1,36 +1,34 @@
 # dcl2cmos layout
 from nibblemux.layout import CONT, POLY_PAD, Slice, output_path
 
-SITES = 13
+SITES = 12
 slice_ = Slice("dcl2cmos", SITES)
 slice_.template()
 rules = slice_.rules
 track = lambda k: slice_.track_x(k)
 vbp_y = rules.bias_y("VBP")
 
-OUT_TRACK, OUT_N_TRACK, PD_TRACK, IN_N_TRACK, IN_TRACK = 4, 6, 7, 10, 11
+OUT_TRACK, OUT_N_TRACK, PD_TRACK, IN_N_TRACK, IN_TRACK = 4, 6, 7, 9, 11
 
-# Horizontal Metal1 levels between the NMOS row and the PMOS row above it
-pd_level, y_level, z_level = 3.66, 4.05, 4.42
+# The rows start where the well that the PMOS PCells draw meets the left edge.
+LEFT = 0.31
+
+# Metal1 levels between the NMOS row and the PMOS row, for PD, Y and for Z and X
+PD_LEVEL, Y_LEVEL, Z_LEVEL = 3.66, 4.05, 4.42
 
 
 def centre(box):
     return (box.left + box.right) / 2
 
 
-def poly_pad(x, y):
-    """A contacted poly pad centred on x, y."""
-    half = POLY_PAD / 2
+def gate_pad(device, finger, y, offset=0.0):
+    """Run a gate up to a contacted poly pad at height y, offset sideways from the gate."""
+    gate = device.gates[finger]
+    x, half = centre(gate) + offset, POLY_PAD / 2
+    slice_.box("GatPoly", gate.left, gate.top, gate.right, y)
     slice_.box("GatPoly", x - half, y - half, x + half, y + half)
     slice_.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
     return x, y
-
-
-def gate_pad(device, finger, y, offset=0.0):
-    """Run a gate up to a contacted pad at height y, offset sideways from the gate."""
-    gate = device.gates[finger]
-    slice_.box("GatPoly", gate.left, gate.top, gate.right, y)
-    return poly_pad(centre(gate) + offset, y)
 
 
 def bar(y, x1, x2):
@@ -38,62 +36,63 @@ def bar(y, x1, x2):
 
 
 def jog(x1, x2, y):
-    """A Metal2 jog between two vias on one line, as tall as their pads."""
+    """A Metal2 jog between a via and a track, as tall as the via pad."""
     slice_.box("Metal2", min(x1, x2) - 0.10, y - 0.145, max(x1, x2) + 0.10, y + 0.145)
 
 
 # place the NMOS row: inverter, output pull-downs, then the Y stage
 # Columns Z, VSS, OUT, VSS, OUT_N, VSS, Y, VSS, X; gates Y, PD, Y, PD, Z, PD, X, PD.
-row_n = slice_.device("nmos", "1.2u", "0.13u", 0.45, 3.09, ng=8)
+row_n = slice_.device("nmos", "1.2u", "0.13u", LEFT, 3.09, ng=8)
 col = row_n.column_x
+pitch = col(1) - col(0)
 
-# place the PMOS row above it on the same gates
-# inv_p, up_pd and up_out share Z, VDD, UP and OUT; up_out_n has UP and OUT_N of its own.
-# The PD gate between them stays in the NMOS row, so the two PMOS diffusions end on either side of it.
-row_p = slice_.device("pmos", "0.45u", "0.13u", 0.45, 4.66, ng=3)
-up_out_n = slice_.device("pmos", "0.15u", "0.13u", 0.45 + 4 * 0.57, 4.66)
+# place the PMOS row on the same gates
+# inv_p, up_pd and up_out share Z, VDD, UP and OUT, and up_out_n has UP and OUT_N of its own. The PD
+# gate between them stays in the NMOS row, so the two diffusions end on either side of it.
+row_p = slice_.device("pmos", "0.45u", "0.13u", LEFT, 4.66, ng=3)
+up_out_n = slice_.device("pmos", "0.15u", "0.13u", LEFT + 4 * pitch, 4.66)
 
-# place the pair above the Y stage, the tail above the PMOS row and source_y above the pair
-pair = slice_.device("pmos", "0.6u", "0.13u", 4.30, 4.82, ng=2)
-tail = slice_.device("pmos", "1u", "1u", 1.02, 6.08)
-source_y = slice_.device("pmos", "0.5u", "0.5u", 3.87, 6.58)
+# place the pair over the Y stage, the tail over the PMOS row and source_y over the pair
+pair = slice_.device("pmos", "0.6u", "0.13u", 4.11, 4.82, ng=2)
+tail = slice_.device("pmos", "1u", "1u", 0.88, 6.08)
+source_y = slice_.device("pmos", "0.5u", "0.5u", 3.73, 6.58)
 
-# place the mirror under the NMOS row, X on the left and D on the right
-mirror = slice_.device("nmos", "1u", "1u", 2.56, 1.20, ng=2)
+# place the mirror under the NMOS row, X on the left and D under the pair's D
+mirror = slice_.device("nmos", "1u", "1u", 2.37, 1.20, ng=2)
 
-# join the gates shared by the two rows
+# join the gates that the two rows share
 for finger, upper in ((0, row_p.gates[0]), (1, row_p.gates[1]), (2, row_p.gates[2]), (4, up_out_n.gates[0])):
     gate = row_n.gates[finger]
     slice_.box("GatPoly", gate.left, gate.top, gate.right, upper.bottom)
 
 # run PD across its gates on the lowest level
-# The first pad is moved right, clear of the Y pad beside it, and the last one left, clear of the X column.
-pads = [gate_pad(row_n, 1, pd_level, offset=0.08), gate_pad(row_n, 3, pd_level), gate_pad(row_n, 5, pd_level)]
-pads.append(gate_pad(row_n, 7, pd_level, offset=-0.14))
-bar(pd_level, pads[0][0], pads[-1][0])
-slice_.via1(track(PD_TRACK), pd_level)
+# The first pad moves right, clear of the Y pad beside it, and the last one left, clear of the X column.
+pd_pads = [gate_pad(row_n, 1, PD_LEVEL, offset=0.08), gate_pad(row_n, 3, PD_LEVEL),
+           gate_pad(row_n, 5, PD_LEVEL), gate_pad(row_n, 7, PD_LEVEL, offset=-0.14)]
+bar(PD_LEVEL, pd_pads[0][0], pd_pads[-1][0])
+slice_.via1(track(PD_TRACK), PD_LEVEL)
 
 # run Y from its column to the Y gates on the middle level
-# The first pad is moved right, clear of the Z column.
-y_pads = [gate_pad(row_n, 0, y_level, offset=0.14), gate_pad(row_n, 2, y_level)]
+# The first pad moves right, clear of the Z column.
+y_pads = [gate_pad(row_n, 0, Y_LEVEL, offset=0.14), gate_pad(row_n, 2, Y_LEVEL)]
 y_x = col(6)
-bar(y_level, y_pads[0][0], y_x)
-slice_.via1(y_x, y_level)
+bar(Y_LEVEL, y_pads[0][0], y_x)
+slice_.via1(y_x, Y_LEVEL)
 
-# join Z from the inverter drains to the Z gates on the top level
-z_pad = gate_pad(row_n, 4, z_level)
+# join the inverter drains and run Z to the Z gates on the top level
+z_pad = gate_pad(row_n, 4, Z_LEVEL)
 z_x = col(0)
-slice_.box("Metal1", z_x - 0.08, row_n.activ.bottom + 0.02, z_x + 0.08, row_p.activ.top - 0.02)
-bar(z_level, z_x, z_pad[0])
+slice_.box("Metal1", z_x - 0.08, row_n.column(0).bottom, z_x + 0.08, row_p.column(0).top)
+bar(Z_LEVEL, z_x, z_pad[0])
 
 # join X from the clamp drain, the switch gate and the pair on the top level
-x_pad = gate_pad(row_n, 6, z_level)
-x_x = col(8)
-slice_.column_to(row_n, 8, z_level)
-bar(z_level, x_pad[0], x_x)
-slice_.column_to(pair, 0, z_level)
+# The pad moves left so that the pair gate above it keeps its distance.
+x_pad = gate_pad(row_n, 6, Z_LEVEL, offset=-0.05)
+slice_.column_to(row_n, 8, Z_LEVEL)
+slice_.column_to(pair, 0, Z_LEVEL)
+bar(Z_LEVEL, x_pad[0], col(8))
 
-# drop the VSS columns onto a strap under the row, and the first one on to the rail
+# drop the VSS columns onto a strap under the row, and the strap to the rail
 strap_y = 2.63
 for index in (1, 3, 5, 7):
     slice_.column_to(row_n, index, strap_y - 0.08)
@@ -101,11 +100,13 @@ bar(strap_y, col(1) - 0.05, col(7) + 0.05)
 slice_.column_to(row_n, 1, 0)
 
 # bring the NMOS OUT, OUT_N and Y columns up to Metal2
+# The columns grow downwards to meet the Metal1 area rule.
+n_y = row_n.activ.center().y
 for index in (2, 4, 6):
-    slice_.column_to(row_n, index, 2.89)
-    slice_.via1(col(index), row_n.activ.center().y)
+    slice_.column_to(row_n, index, strap_y + 0.26)
+    slice_.via1(col(index), n_y)
 
-# widen the PMOS OUT and OUT_N columns sideways to meet the Metal1 area rule
+# bring the PMOS OUT and OUT_N columns up to Metal2, widened sideways for the area rule
 p_y = row_p.activ.center().y
 out_p, out_n_p = row_p.column(3), up_out_n.column(0)
 slice_.box("Metal1", out_p.left, out_p.bottom, out_p.right + 0.155, out_p.top)
@@ -113,11 +114,11 @@ slice_.box("Metal1", out_n_p.left - 0.065, out_n_p.bottom, out_n_p.right + 0.21,
 slice_.via1(row_p.column_x(3), p_y)
 slice_.via1(up_out_n.column_x(0), p_y)
 
-# run OUT from both rows onto its track, and OUT_N straight up its own
-n_y = row_n.activ.center().y
+# run OUT from both rows onto its track, and OUT_N straight up beside its track
 out_x = track(OUT_TRACK)
 jog(col(2), out_x, n_y)
 jog(out_x, row_p.column_x(3), p_y)
+slice_.wire("Metal2", col(4), n_y, col(4), p_y, 0.20)
 slice_.signal_pin("OUT", OUT_TRACK, n_y - 0.145, p_y + 0.145)
 slice_.signal_pin("OUT_N", OUT_N_TRACK, n_y - 0.145, p_y + 0.145)
 
@@ -127,16 +128,17 @@ for device, index in ((row_p, 2), (up_out_n, 1)):
     slice_.column_to(device, index, up_y)
 bar(up_y, row_p.column_x(2), up_out_n.column_x(1))
 
-# tie the PMOS sources to VDD through the tail source above
+# tie the PMOS sources to VDD, the row through the tail source above it
 slice_.column_to(row_p, 1, tail.activ.bottom)
 slice_.column_to(tail, 0, slice_.height)
 slice_.column_to(source_y, 1, slice_.height)
 
-# strap the tail and source_y gates to VBP
-gate = slice_.gate_contact(tail, "bottom", x=1.86)
+# strap the tail and source_y gates from below up to VBP
+# The source_y contact moves right, clear of the Y line.
+gate = slice_.gate_contact(tail, "bottom")
 slice_.box("Metal1", gate[0] - 0.145, gate[1] - 0.08, gate[0] + 0.145, vbp_y)
 slice_.rail_stack(gate[0], vbp_y)
-gate = slice_.gate_contact(source_y, "bottom", x=4.52)
+gate = slice_.gate_contact(source_y, "bottom", x=centre(source_y.gates[0]) + 0.06)
 slice_.rail_stack(gate[0], vbp_y)
 
 # join CS from the tail drain down to the pair
@@ -146,21 +148,20 @@ slice_.column_to(pair, 1, cs_y + 0.08)
 bar(cs_y, tail.column_x(1) + 0.05, pair.column_x(1) - 0.05)
 
 # run Y from source_y down its own line to the NMOS row
-slice_.via1(y_x, source_y.activ.center().y)
-slice_.wire("Metal2", y_x, n_y, y_x, source_y.activ.center().y, 0.20)
+source_y_mid = source_y.activ.center().y
+slice_.via1(y_x, source_y_mid)
+slice_.wire("Metal2", y_x, n_y, y_x, source_y_mid, 0.20)
 
 # contact the pair gates above the row, each pad moved outwards, clear of CS
-in_n = slice_.gate_contact(pair, "top", finger=0, x=4.55)
-in_ = slice_.gate_contact(pair, "top", finger=1, x=5.37)
-slice_.via1(*in_n)
-slice_.via1(*in_)
-slice_.box("Metal1", 4.25, in_n[1] - 0.105, in_n[0] + 0.145, in_n[1] + 0.135)
-slice_.box("Metal1", in_[0] - 0.145, in_[1] - 0.105, 5.70, in_[1] + 0.135)
+# The pads grow outwards to meet the Metal1 area rule, because CS runs up between them.
+in_n = slice_.gate_contact(pair, "top", finger=0, x=centre(pair.gates[0]) - 0.155)
+in_ = slice_.gate_contact(pair, "top", finger=1, x=centre(pair.gates[1]) + 0.155)
+for x, y in (in_n, in_):
+    slice_.via1(x, y)
+slice_.box("Metal1", in_n[0] - 0.30, in_n[1] - 0.105, in_n[0] + 0.145, in_n[1] + 0.135)
+slice_.box("Metal1", in_[0] - 0.145, in_[1] - 0.105, in_[0] + 0.33, in_[1] + 0.135)
 jog(in_n[0], track(IN_N_TRACK), in_n[1])
 jog(in_[0], track(IN_TRACK), in_[1])
-slice_.signal_pin("IN_N", IN_N_TRACK, in_n[1] + 0.17 - 0.84, in_n[1] + 0.17)
-slice_.signal_pin("IN", IN_TRACK, in_[1] - 0.145, in_[1] - 0.145 + 0.84)
-slice_.signal_pin("PD", PD_TRACK, pd_level - 0.145, pd_level - 0.145 + 0.84)
 
 # join the mirror gates to D through a poly bar above it
 bar_y = mirror.activ.top + 0.27
@@ -172,19 +173,26 @@ slice_.column_to(mirror, 2, bar_y)
 bar(bar_y, mirror_gates[0], mirror.column_x(2) - 0.05)
 slice_.column_to(mirror, 1, 0)
 
-# run D from the mirror up to the pair, and X from the mirror across and up to the top level
+# run D straight up from the mirror to the pair
+# The pair's D column grows downwards for the area rule, and its via sits low, clear of the IN pad.
 mirror_y = mirror.activ.center().y
-d_x = mirror.column_x(2)
+d_x, d_y = mirror.column_x(2), pair.activ.center().y - 0.05
+slice_.box("Metal1", d_x - 0.08, Z_LEVEL + 0.26, d_x + 0.08, pair.activ.top)
 slice_.via1(d_x, mirror_y)
-d_top = pair.activ.center().y - 0.05
-slice_.box("Metal1", d_x - 0.08, 4.68, d_x + 0.08, pair.activ.top)
-slice_.via1(d_x, d_top)
-slice_.wire("Metal2", d_x, mirror_y, d_x, d_top, 0.20)
+slice_.via1(d_x, d_y)
+slice_.wire("Metal2", d_x, mirror_y, d_x, d_y, 0.20)
+
+# run X from the mirror under the strap and up to the top level
 x_route_y, x_drop = 2.35, col(7)
 slice_.via1(mirror.column_x(0), mirror_y)
 slice_.wire("Metal2", mirror.column_x(0), mirror_y, mirror.column_x(0), x_route_y, 0.20)
 slice_.wire("Metal2", mirror.column_x(0), x_route_y, x_drop, x_route_y, 0.20)
-slice_.wire("Metal2", x_drop, x_route_y, x_drop, z_level, 0.20)
-slice_.via1(x_drop, z_level)
+slice_.wire("Metal2", x_drop, x_route_y, x_drop, Z_LEVEL, 0.20)
+slice_.via1(x_drop, Z_LEVEL)
+
+# draw the pins
+slice_.signal_pin("PD", PD_TRACK, PD_LEVEL - 0.145, PD_LEVEL - 0.145 + 0.84)
+slice_.signal_pin("IN_N", IN_N_TRACK, in_n[1] + 0.17 - 0.84, in_n[1] + 0.17)
+slice_.signal_pin("IN", IN_TRACK, in_[1] - 0.145, in_[1] - 0.145 + 0.84)
 
 slice_.write(output_path("dcl2cmos"))
