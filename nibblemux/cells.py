@@ -165,7 +165,7 @@ class Cell:
             return
         if not self.pairs or not all(isinstance(pin, str) and NAME.fullmatch(pin) for pin in self.pairs + self.cmos_inputs):
             raise CellError(f"{self.name}: a gate needs its input pairs, and any CMOS inputs, as upper-case names")
-        if self.cmos_outputs not in (True, False):
+        if not isinstance(self.cmos_outputs, bool):
             raise CellError(f"{self.name}: cmos_outputs is true or false")
         self.functions = self.output_functions(entry)
         for values in itertools.product((0, 1), repeat=len(self.logic_inputs)):

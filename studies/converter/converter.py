@@ -98,7 +98,7 @@ def table(margin_rows, duty_rows, ngspice):
     for corner, iref, figures in margin_rows:
         lines.append(f"| {corner} | {iref[:-1]} uA | {figures['x_high']:.3f} | {figures['x_low']:.4f} | {figures['x_switch']:.3f} "
                      f"| {figures['margin_mv']:.0f} |")
-    lines += ["", f"The least margin is {worst[2]['margin_mv']:.0f} mV, at {worst[0]} and I0 = {worst[1]}A.", "",
+    lines += ["", f"The least margin is {worst[2]['margin_mv']:.0f} mV, at {worst[0]} and I0 = {worst[1][:-1]} uA.", "",
               "| Corner | I0 | rate | rise delay (ps) | fall delay (ps) | distortion (ps) | share of a bit | bit errors |",
               "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for corner, iref, figures in duty_rows:
