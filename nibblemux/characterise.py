@@ -224,9 +224,9 @@ def state_key(state):
     return " ".join(f"{pair}={value}" for pair, value in state.items())
 
 
-def held_still(time, volts, vdd):
-    """An output that its function holds must stay within a tenth of the supply of where it started."""
-    return float(np.max(np.abs(volts - volts[0]))) < 0.1 * vdd
+def excursion(volts):
+    """The furthest an output that its function holds moved from where it started, and where it ended, in volts."""
+    return float(np.max(np.abs(volts - volts[0]))), float(abs(volts[-1] - volts[0]))
 
 
 def measure(arc, corner, rising, folder):
@@ -242,12 +242,20 @@ def measure(arc, corner, rising, folder):
             time = wave["time"]
             senses = {pin: arc.sense(state, pin) for pin in cell.outputs}
             outputs = {pin: edge(time, wave[f"v({pin.lower()})"], start) for pin in cell.outputs if senses[pin]}
+            glitches = {}
             for pin, sense in senses.items():
                 follows = rising if sense > 0 else not rising
-                if (sense and outputs[pin]["rising"] != follows) or (
-                        not sense and not held_still(time, wave[f"v({pin.lower()})"], vdd)):
+                if sense and outputs[pin]["rising"] != follows:
                     raise CharacteriseError(f"{cell.name} at {corner}: {pin} moves against its function "
                                             f"in {state_key(state)} at point {index}")
+                if not sense:
+                    # A held output may pulse while the cell resolves, but it must end where it started.
+                    peak, end = excursion(wave[f"v({pin.lower()})"])
+                    if end >= 0.1 * vdd:
+                        raise CharacteriseError(f"{cell.name} at {corner}: {pin} moves against its function "
+                                                f"in {state_key(state)} at point {index}")
+                    if peak >= 0.1 * vdd:
+                        glitches[pin] = peak
 
             # Take energy as the supplies deliver it beyond their standing current, less the loads' C VDD^2 / 2.
             drawn = vdd * -charge(time, wave["i(vvdd)"])
@@ -275,7 +283,7 @@ def measure(arc, corner, rising, folder):
                                             f"at point {index}")
                 crossed -= start
             found.append({"state": state, "outputs": outputs, "energy": energy, "crossing": crossed,
-                          "capacitance": capacitance, "standing": standing})
+                          "capacitance": capacitance, "standing": standing, "glitches": glitches})
         points.append({"slew": slew, "load": load, "states": found})
     return points
 

@@ -191,7 +191,21 @@ def output_pin(cell, pin, results):
     return lines + power + ["    }"]
 
 
+def report_glitches(cell, results):
+    """Say on stderr which held outputs pulse in the runs, because Liberty has no place for it."""
+    for (key, edge), points in sorted(results.items()):
+        peaks = {}
+        for point in points:
+            for entry in point["states"]:
+                for pin, peak in entry.get("glitches", {}).items():
+                    peaks[pin] = max(peaks.get(pin, 0.0), peak)
+        for pin, peak in sorted(peaks.items()):
+            print(f"liberty: {cell.name}: {pin} pulses by up to {peak:.2f} V while held, on the {edge} of arc {key}",
+                  file=sys.stderr)
+
+
 def gate(cell, results, cell_area):
+    report_glitches(cell, results)
     lines = [f"  cell ({cell.name}) {{", f"    area : {cell_area:.6g};"]
 
     # leakage of each input state, with the bias slice on a supply of its own

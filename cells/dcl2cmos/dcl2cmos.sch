@@ -141,7 +141,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 -320 0 0 {name=source_y
-l=0.5u
+l=0.4u
 w=0.5u
 ng=1
 m=1

@@ -55,7 +55,7 @@ up_out_n = slice_.device("pmos", "0.15u", "0.13u", LEFT + 4 * pitch, 4.66)
 # place the pair, tail and source_y
 pair = slice_.device("pmos", "0.6u", "0.13u", 4.11, 4.82, ng=2)
 tail = slice_.device("pmos", "1u", "1u", 0.88, 6.08)
-source_y = slice_.device("pmos", "0.5u", "0.5u", 3.73, 6.58)
+source_y = slice_.device("pmos", "0.5u", "0.4u", 3.83, 6.58)
 
 # place the mirror, D under the pair's D
 mirror = slice_.device("nmos", "1u", "1u", 2.37, 1.20, ng=2)
@@ -139,7 +139,7 @@ slice_.column_to(source_y, 1, slice_.height)
 gate = slice_.gate_contact(tail, "bottom")
 slice_.box("Metal1", gate[0] - 0.145, gate[1] - 0.08, gate[0] + 0.145, vbp_y)
 slice_.rail_stack(gate[0], vbp_y)
-gate = slice_.gate_contact(source_y, "bottom", x=centre(source_y.gates[0]) + 0.06)
+gate = slice_.gate_contact(source_y, "bottom", x=centre(source_y.gates[0]) + 0.01)
 slice_.rail_stack(gate[0], vbp_y)
 
 # join the tail drain to the pair
@@ -149,7 +149,9 @@ slice_.column_to(pair, 1, cs_y + 0.08)
 bar(cs_y, tail.column_x(1) + 0.05, pair.column_x(1) - 0.05)
 
 # run Y down from source_y
+# The drain column lies right of the Y line, so a Metal1 stub carries it over to the via.
 source_y_mid = source_y.activ.center().y
+slice_.box("Metal1", y_x - 0.105, source_y_mid - 0.13, source_y.column(0).right, source_y_mid + 0.13)
 slice_.via1(y_x, source_y_mid)
 slice_.wire("Metal2", y_x, n_y, y_x, source_y_mid, 0.20)
 
