@@ -100,9 +100,17 @@ def worst(points, value):
     return table
 
 
-def rising_with_load(table, name):
-    """Delays and slews must grow with the load along every row."""
-    if np.any(np.diff(table, axis=1) <= 0):
+def rising_with_load(table, name, slews=False):
+    """Delays must grow with the load along every row, and so must slews wherever they exceed the input slew.
+
+    An output that is quicker than its input follows the input ramp through the gate's transfer curve, and a
+    heavier load moves its crossing to where the input has gone further, so such a slew may fall with the load.
+    """
+    falling = np.diff(table, axis=1) <= 0
+    if slews:
+        over_input = np.maximum(table[:, :-1], table[:, 1:]) >= np.array(SLEWS)[:, None]
+        falling &= over_input
+    if np.any(falling):
         raise LibertyError(f"{name} does not rise with the load")
     return table
 
@@ -169,7 +177,7 @@ def output_pin(cell, pin, results):
         makes_rise, makes_fall = ("rise", "fall") if follows else ("fall", "rise")
         table = lambda edge, key: rising_with_load(
             worst(results[(arc.key, edge)], lambda entry: entry["outputs"][pin][key]),
-            f"{cell.name} {pin} {key} from {arc.pin} {edge}{' when ' + arc.when if arc.when else ''}")
+            f"{cell.name} {pin} {key} from {arc.pin} {edge}{' when ' + arc.when if arc.when else ''}", key == "slew")
         timing = (table_text("cell_rise", "delay_5x5", table(makes_rise, "delay"), 1e9, 8, load_axis)
                   + table_text("rise_transition", "delay_5x5", table(makes_rise, "slew"), 1e9, 8, load_axis)
                   + table_text("cell_fall", "delay_5x5", table(makes_fall, "delay"), 1e9, 8, load_axis)

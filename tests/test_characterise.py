@@ -549,3 +549,18 @@ def test_garbled_or_incomplete_configuration_fails(tmp_path, monkeypatch):
     assert characterise.input_levels("dcl_buf", "A") == (0.0, 0.45)
     with pytest.raises(CharacteriseError):
         characterise.input_levels("dcl_buf", "A_N")
+
+
+@pytest.mark.parametrize("below, fails", [(0.99, False), (1.01, True)])
+def test_slew_falling_with_load_only_under_the_input_slew(below, fails):
+    slew = SLEWS[2]
+    table = np.tile(np.array([1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-10, (len(SLEWS), 1))
+    table[2] = [0.5 * slew, 0.4 * slew, below * slew, 0.3 * slew, 0.2 * slew]
+    print(f"slew row at {slew * 1e9:g} ns input slew: {table[2] * 1e9} ns")
+    if fails:
+        with pytest.raises(LibertyError, match="does not rise"):
+            liberty.rising_with_load(table, "probe slew", slews=True)
+    else:
+        liberty.rising_with_load(table, "probe slew", slews=True)
+    with pytest.raises(LibertyError, match="does not rise"):
+        liberty.rising_with_load(table, "probe delay")

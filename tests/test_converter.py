@@ -271,3 +271,46 @@ def test_cmos_arc_against_independent_simulation(tmp_path, corner, arc, rising, 
     independent = float(found.group(1))
     print(f"{arc} {corner}: characteriser {characterised * 1e12:.1f} ps, ngspice .meas {independent * 1e12:.1f} ps")
     assert abs(characterised - independent) <= 0.02 * independent
+
+
+# held outputs in the characteriser
+def fake_runs(folder, out_shape):
+    """Waves of every grid point of the arc PD when !IN, falling: OUT_N rises and OUT is held low."""
+    arc = characterise.find_arc("dcl2cmos.PD_notIN")
+    vdd = characterise.CORNERS["tt"]["vdd"]
+    time = np.linspace(0, 30e-9, 601)
+    columns = {"time": time}
+    for slew_index, (slew, load) in enumerate(characterise.grid(arc.cell)):
+        edges, middle = characterise.pair_edges(arc, False, slew, vdd)
+        columns["v(in)"] = np.zeros_like(time)
+        columns["v(in_n)"] = np.full_like(time, 0.45)
+        columns["v(pd)"] = np.interp(time, edges["PD"][0::2], edges["PD"][1::2])
+        columns["v(out_n)"] = np.interp(time, [0, middle + 1e-9, middle + 2e-9, 30e-9], [0, 0, vdd, vdd])
+        columns["v(out)"] = out_shape(time, middle, vdd)
+        for name in ("i(vvdd)", "i(vvss)", "i(vvlow)", "i(vdrive_in)", "i(vdrive_in_n)", "i(vdrive_pd)"):
+            columns[name] = np.full_like(time, -1e-6)
+        names = list(columns)
+        rows = [" " + " ".join(names)] + [" " + " ".join(f"{columns[name][row]:.9e}" for name in names)
+                                          for row in range(time.size)]
+        (folder / characterise.point_name(0, slew_index)).write_text("\n".join(rows) + "\n")
+    return arc
+
+
+def test_held_output_that_pulses_is_recorded(tmp_path):
+    arc = fake_runs(tmp_path, lambda time, middle, vdd: np.interp(time, [0, middle, middle + 0.5e-9, middle + 1e-9, 30e-9],
+                                                                   [0, 0, vdd, 0, 0]))
+    points = characterise.measure(arc, "tt", False, tmp_path)
+    glitches = {pin: peak for point in points for entry in point["states"] for pin, peak in entry["glitches"].items()}
+    print(f"glitches recorded: {glitches}")
+    assert set(glitches) == {"OUT"} and abs(glitches["OUT"] - 1.2) < 0.01
+
+
+@pytest.mark.parametrize("end, fails", [(0.125, True), (0.115, False)])
+def test_held_output_must_end_where_it_started(tmp_path, end, fails):
+    arc = fake_runs(tmp_path, lambda time, middle, vdd: np.interp(time, [0, middle, middle + 1e-9, 30e-9], [0, 0, end, end]))
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="OUT moves against"):
+            characterise.measure(arc, "tt", False, tmp_path)
+    else:
+        points = characterise.measure(arc, "tt", False, tmp_path)
+        assert all(entry["glitches"] == {} for point in points for entry in point["states"])

@@ -131,3 +131,21 @@ def test_two_gates_each_compared(tmp_path):
     assert result.returncode == 1
     assert {line.split(":")[0] for line in result.stdout.splitlines() if "FAIL" in line} == \
         {"dcl_bias Mref w against dcl_other Mtail"}
+
+
+def test_gate_without_loads_is_compared_on_its_tail(tmp_path):
+    print("a gate outside --loaded is compared on its tail only, and fails once it is said to have loads")
+    folder = assemble(tmp_path, "good")
+    shutil.copy(CASES / "tail_only" / "probe_conv.cdl", folder / "probe_conv.cdl")
+    result = check(folder, gates=("--gates", "dcl_buf", "probe_conv", "--loaded", "dcl_buf"))
+    assert result.returncode == 0
+    assert "dcl_bias Mref w against probe_conv Mtail: pass" in result.stdout
+    assert "probe_conv Mload" not in result.stdout
+    result = check(folder, gates=("--gates", "dcl_buf", "probe_conv", "--loaded", "dcl_buf", "probe_conv"))
+    assert result.returncode == 1 and "probe_conv has no device Mload_p" in result.stdout
+
+
+def test_loaded_gate_outside_the_gates_fails(tmp_path):
+    folder = assemble(tmp_path, "good")
+    result = check(folder, gates=("--gates", "dcl_buf", "--loaded", "dcl_mux2"))
+    assert result.returncode == 1 and "not among the gates" in result.stdout
