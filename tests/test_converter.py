@@ -252,8 +252,9 @@ def test_cmos_arc_against_independent_simulation(tmp_path, corner, arc, rising, 
     high = 0.45 if pin == "in" else vdd
     length = slew / 0.6
     ramp = f"pwl(0 0 0.3n 0 {0.3e-9 + length:g} {high} 30n {high})"
-    drive = {"in": [f"vin in 0 {ramp}", f"vin_n in_n 0 pwl(0 0.45 0.3n 0.45 {0.3e-9 + length:g} 0 30n 0)", "vpd pd 0 0"],
-             "pd": ["vin in 0 0", "vin_n in_n 0 0.45", f"vpd pd 0 {ramp}"]}[pin]
+    drive = {"in": [f"vtest_in in 0 {ramp}", f"vtest_in_n in_n 0 pwl(0 0.45 0.3n 0.45 {0.3e-9 + length:g} 0 30n 0)",
+                    "vtest_pd pd 0 0"],
+             "pd": ["vtest_in in 0 0", "vtest_in_n in_n 0 0.45", f"vtest_pd pd 0 {ramp}"]}[pin]
     sense = "fall" if (pin == "pd") else "rise"
     lines = [
         f"* dcl2cmos {arc}", f".lib cornerMOSlv.lib mos_{settings['process']}", f".temp {settings['temp']}",
@@ -267,7 +268,7 @@ def test_cmos_arc_against_independent_simulation(tmp_path, corner, arc, rising, 
     (folder / "deck.sp").write_text("\n".join(lines))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=spice.environment())
     found = re.search(r"^delay\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)
-    assert found, result.stdout[-2000:]
+    assert found, result.stdout[-2000:] + result.stderr[-2000:]
     independent = float(found.group(1))
     print(f"{arc} {corner}: characteriser {characterised * 1e12:.1f} ps, ngspice .meas {independent * 1e12:.1f} ps")
     assert abs(characterised - independent) <= 0.02 * independent
