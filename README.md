@@ -8,13 +8,16 @@ nibblemux is a library of slices for IHP SG13G2 that serialise detector column d
 | --- | --- | --- |
 | dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 9 |
 | dcl_mux2 | DCL 2-to-1 multiplexer, OUT = A S + B !S, after the seminar's multiplexer (Differential Current Logic, section IV.B) | 10 |
+| dcl2cmos | converter to CMOS levels, OUT = IN and OUT_N = !IN, both low while PD is high | 12 |
 | dcl_bias | bias generator: turns the reference current sunk from IREF into VBP and VBN, and turns every tail and load source off while PD is high | 23 |
 | tap_end | row end with well and substrate taps and a Metal4 strap for each bias rail | 4 |
 | dcl_fill_1, dcl_fill_2, dcl_fill_4 | fill with rails, taps and bias rails | 1, 2, 4 |
 
 dcl_mux2 takes 36.3 um2, twice the 18.14 um2 of the kit's sg13g2_mux2_1. Its select pair S, S_N steers the tail current to the data pair of A or of B, and both data pairs share the output loads. The gates share one sizing: a tail of 1u/1u, pair devices of 0.13 um length (0.5 um wide in dcl_buf, 0.3 um in dcl_mux2), and per output a diode of 0.15u/3u beside a load source of 1u/0.6u.
 
-The other cells of release 1 (dcl2cmos, ebuf_x2) and those of later releases are not built yet. `signoff/pending` lists them.
+dcl2cmos takes its data from a DCL pair and drives CMOS logic. Its first stage is a PMOS pair whose 1u/1u tail is biased from VBP, so it draws I0 like a gate, with an NMOS mirror load. That stage's output X swings from near VSS to the common source node of the pair, 0.65 to 1.07 V over the corners. The second stage is an NMOS switch against a 0.5u/0.4u PMOS source on VBP, so it switches where the switch carries about I0, inside the swing of X at every corner (`studies/converter`). Two NOR gates with PD give OUT and OUT_N at minimum size. While PD is high, X and the second stage's output are pulled to VSS and both outputs are low, so no CMOS gate input floats once the bias is off. Note that when PD falls with IN low, OUT pulses high until the second stage has settled, for about 1.7 ns with the bias running and until VBP settles when the bias wakes with it. Keep the bus driver disabled through wake-up.
+
+ebuf_x2 and the cells of later releases are not built yet. `signoff/pending` lists them.
 
 ## Building
 
@@ -37,12 +40,13 @@ No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl`,
 
 ## Timing views
 
-`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. Every arc of the cell table is one ngspice run per corner and input edge, listed by `python3 -m nibblemux.cells arcs` and written to files such as `build/char/tt/dcl_mux2.S_A_notB_rise.json`, and `make -j` runs them side by side. A run covers every side state that the arc's `when` allows and every point of the table below. The input pair of the arc switches together between the levels that `signoff/nibblemux.toml` states (0 and 0.45 V), and the other pairs hold their side state at those levels. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. The whole characterisation takes about 100 s with `make -j2` and 65 s with `make -j3`.
+`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. Every arc of the cell table is one ngspice run per corner and input edge, listed by `python3 -m nibblemux.cells arcs` and written to files such as `build/char/tt/dcl_mux2.S_A_notB_rise.json`, and `make -j` runs them side by side. A run covers every side state that the arc's `when` allows and every point of the table below. The input pair of the arc switches together between the levels that `signoff/nibblemux.toml` states (0 and 0.45 V), and the other pairs hold their side state at those levels. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. A CMOS input such as PD of dcl2cmos swings from rail to rail. An output that the arc's function holds must end where it started, and a pulse on the way is kept in the run's results and named by the Liberty writer. The whole characterisation takes about 100 s with `make -j2` and 65 s with `make -j3`.
 
 | Table point | Values |
 | --- | --- |
 | input slew (20% to 80%) | 0.05, 0.5, 2, 5, 9 ns |
-| load on each output | 0.5, 1, 2, 4, 8 fF |
+| load on each DCL output | 0.5, 1, 2, 4, 8 fF |
+| load on each CMOS output (dcl2cmos) | 1, 4, 12, 35, 100 fF |
 
 The input-slew axis must reach beyond the largest output slew that the library's own gates produce at ss with 8 fF, because a static timing tool extrapolates past the last index without a warning. That slew is 6.6 ns for dcl_buf and 7.1 ns for dcl_mux2. The delay falls with the input slew up to about 0.5 ns and then rises, and the output slew has its least value near 2 ns, so both bends sit on grid points. `python3 -m nibblemux.slew_axis views/lib/*.lib` fails when a transition table of a file exceeds its last input slew.
 
@@ -54,6 +58,7 @@ The input-slew axis must reach beyond the largest output slew that the library's
 | outputs (OUT, OUT_N) | output, with arcs from both pins of every pair | output, x while any pair is not complementary |
 | VBP, VBN, VLOW | inout, no timing and no capacitance | inout |
 | IREF, PD of dcl_bias | inout and input, with the capacitance that `nibblemux/bias_pins.py` measures | inout and input |
+| PD of dcl2cmos | input with arcs to both outputs, characterised with the bias running | input, in the specify paths; it settles the outputs whatever the pair |
 
 Note that the bias rails appear in every cell that has them, fill and end cells included, so a netlist written from these views carries the bias nets. Because the rails have no timing, your SDC should hold top-level bias ports constant (`set_case_analysis`), as `tests/cases/sta/chain.sdc` does. The fill cells carry dont_touch, dont_use and is_filler_cell, and tap_end carries dont_touch and dont_use, as the kit marks its own fill and physical-only cells.
 
@@ -68,13 +73,14 @@ The studies in `studies/` each have a README with their results and the run that
 | swing_delay | the swing and delay of every DCL gate against the seminar's formulas, from the benches, the Liberty and the characterisation; its README is written by `python3 studies/swing_delay/swing_delay.py` |
 | load_sizing | load, diode and bias unit sizes against the swing, tail, plateau, level and mismatch limits; `python3 studies/load_sizing/load_sizing.py` writes its results table |
 | bias_coupling | the coupling of a full-swing net into the bias rails, and the supply-tied shields; `bash studies/bias_coupling/run.sh` |
+| converter | the switching margin of dcl2cmos at tt, ss and the other processes, and its duty-cycle distortion at the stated rate; `python3 studies/converter/converter.py` |
 
 ## Adding a cell
 
 The cell table `cells/library.toml` is the one list of the library's cells. The Makefile, the LEF, Liberty and Verilog writers, the characteriser, the mirror check and the rated bias load read it, so you add a cell in these steps:
 
 1. Create `cells/CELL/` with the xschem schematic `CELL.sch`, its symbol `CELL.sym` (pin order and directions) and the layout script `layout.py` on the slice template.
-2. Add a `[[cell]]` row to `cells/library.toml` with its kind (gate, bias, end or fill). A gate also names the true pin of each input pair, its true output, the function of that output and its arcs, each with an optional `when` condition on the other pairs.
+2. Add a `[[cell]]` row to `cells/library.toml` with its kind (gate, bias, end or fill). A gate also names the true pin of each input pair, its true output, the function of that output and its arcs, each with an optional `when` condition on the other inputs. A gate with CMOS inputs lists them in `cmos_inputs`, a gate whose outputs are not complements gives each output its function in `outputs`, and `cmos_outputs = true` gives rail-to-rail outputs the CMOS load axis. Only gates without CMOS outputs count for the rated bias load and the load sources of the mirror check.
 3. Add the cell to `[library] cells` in `signoff/nibblemux.toml` with a `[[cell]]` entry that states its `ports` in the symbol's order and, for a gate, its `legal` pairs, input and output `levels` and the dcl_bias `fixture`.
 4. Run `make views` and commit the new files in `views/`.
 
@@ -88,7 +94,9 @@ The benches in `benches/` are ngspice decks that `signoff` runs on the extracted
 | --- | --- |
 | load_iv | plateau_mv and level_err_pct of one load of dcl_buf, from `nibblemux/load_iv.py` |
 | dcl_buf_dc, dcl_mux2_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, and itail_err_pct, the largest error of the tail current against the measured IREF |
-| dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby | idd_pa, the cell's own supply current 1 us after PD is asserted |
+| dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby, dcl2cmos_standby | idd_pa, the cell's own supply current 1 us after PD is asserted (dcl2cmos: the greater of IN high and IN low, each driven by a dcl_buf) |
+| dcl2cmos_margin | margin_mv, the least distance of the second stage's switching point from the high and low level of X, with dcl_buf driving the input |
+| dcl2cmos_dcd | rise_ps, fall_ps and dcd_ps of OUT on PRBS7 (`benches/prbs7.inc`, written by `nibblemux/prbs.py`) at the stated rate, through `nibblemux/duty_cycle.py`; no row uses it, so `signoff run` leaves it to `signoff sim` and the study |
 
 The dc benches and load_iv take IREF and VLOW as the parameters iref and vlow, which the rows of the specification set (for example `--at iref=1u,3u --at vlow=0,0.2`), and `--samples 30` runs the mismatch samples.
 
