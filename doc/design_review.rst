@@ -54,7 +54,7 @@ Findings of the first review
      - Exchanging OUT and OUT_N on the subcircuit line of the exported dcl2cmos netlist changes no device connection, and a rebuilt netlist undoes the patch.
      - moderate
      - Every cell states its port order in ``ports``, and the fault patches the source of the subcircuit line.
-     - The ``ports`` of every cell in ``signoff/nibblemux.toml``, which the lvs item CELL/port_order compares. Pending: ``library:fault:dcl2cmos_ports_swapped``.
+     - The ``ports`` of every cell in ``signoff/nibblemux.toml``, which the lvs item CELL/port_order compares. ``tests/faults/dcl2cmos_ports_swapped.patch`` gives OUT the fifth place and OUT_N the fourth in the symbol, and a trial run on a patched copy failed lvs:dcl2cmos, the check its ``[[fault]]`` names.
    * - R9
      - The kit's tap PCells are at least 0.78 um wide, so a one-site fill overhangs its outline, and two abutted slices put contacts 0.14 um apart.
      - moderate
@@ -148,3 +148,44 @@ The third review read the requirements and the changed plan with the first built
      - serious
      - The bias rails are inout pins without timing in the Liberty and Verilog views of every cell that has them, and both pins of each pair carry arcs, written in pair form so that the arc from X_N is the event of the arc from X with the opposite sense. The fill cells and tap_end carry the kit's fill and physical-only attributes.
      - ``tests/test_sta.py``, which reads three dcl_buf and a dcl_mux2 in a chain with the bias nets into OpenSTA at both corners and fails on any warning, on a bias pin not found and on an unconstrained path from an A_N input; copies of the Liberty without the bias pins or without the A_N arcs must fail it. ``tests/test_openroad_views.py``, in which OpenROAD reads the kit's technology LEF with the library's LEF and Liberty and links the same chain without a warning, while the copy without the bias pins gives ORD-2002. The liberty and arcs checks of ``signoff`` on the arcs of both pins.
+
+Findings of the dcl2cmos build
+------------------------------
+
+These came up while dcl2cmos was designed and drawn (12 sites, 43.5 um2). The figures are from ``signoff run signoff/nibblemux.toml`` on the extracted netlists and from ``python3 studies/converter/converter.py``, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The first stage's output X swings from near VSS to the common source node of the pair, which is 0.65 V at ff, 1.08 V, 125 C and 1 uA and up to 1.07 V elsewhere. A plain inverter at a 1.2 V supply switches near the middle of the supply, outside that range at the low corners.
+     - serious
+     - The second stage is an NMOS switch (0.15u/0.13u) against a PMOS source on VBP (0.5u/0.4u), so it switches where the switch carries about I0, between 0.35 V and 0.61 V over the corners, and tracks the bias.
+     - Row dcl2cmos_switch_margin of ``signoff/nibblemux.toml`` at tt and ss and 1 and 3 uA (least 410 mV, ss and 1 uA). ``studies/converter`` at ff, sf and fs at 1.2 V and 25 C and at 1.08 V and 125 C: least 301 mV, at ff, 1.08 V, 125 C and 1 uA. ``tests/test_converter.py`` compares the study's run with ``signoff sim`` at tt and 1 uA.
+   * - R20
+     - The review of the architecture estimated two kit-sized inverters in dcl2cmos at 137 pA (tt) and 885 pA (ss) in power-down, over the target at ss. A first cut with 0.3 um output devices and a 0.5u/0.5u source drew 732 pA at ss on the schematic.
+     - moderate
+     - Every CMOS device of the converter is 0.15 um wide, the first stage's pair is 0.3 um, and the PD device of the two NOR gates is shared. While PD is high, X and the second stage's output are pulled to VSS, so no gate input floats and every path across the supply holds an off device.
+     - Rows dcl2cmos_standby_tt and _ss at 38.6 pA and 476 pA, under the targets of 103 pA and 489 pA, with little room at ss.
+   * - R21
+     - When PD falls with IN low, OUT pulses high, to 1.2 V for about 1.7 ns at tt with the bias running, because the second stage's output starts from VSS and the PMOS source charges it with about I0. With the bias waking at the same time the pulse lasts until VBP settles.
+     - moderate
+     - None in this release. Holding that node high in power-down moves the pulse to OUT_N with IN high, and a release without any pulse needs a complementary first stage, another I0 of static current. The README tells you to keep the bus driver disabled through wake-up.
+     - The characteriser keeps the pulse in its results and the Liberty writer names it. Pending: ``library:cell:dcl2cmos:release_pulse``.
+   * - R22
+     - The rise of OUT passes two stacked 0.15 um PMOS, which slow down at ss, while its fall waits for the PMOS source to charge the second stage's output with about I0, which slows down at low I0. The duty-cycle distortion therefore changes sign with the corner and grows at 1 uA.
+     - moderate
+     - The source is 0.4 um long rather than 0.5 um, which centres the distortion between tt and ss at 2 uA. Wider output PMOS halve it at ss but take the standby at ss past the target (516 pA on the schematic).
+     - ``studies/converter`` on PRBS7 at the stated rate with 10 fF on each output: -186 ps at tt and +329 ps at ss at 200 Mb/s (6.6% of a bit), and -888 ps at tt and -163 ps at ss at 100 Mb/s (8.9% of a bit). ``tests/test_converter.py`` compares the ss, 200 Mb/s figure with a clock pattern and ngspice's own measures (+341 ps).
+   * - R23
+     - The fixture's PD source was named vpd, which is the name that the logic and arcs checks of ``signoff`` give the source of a PD input, so every run of dcl2cmos failed with "device already exists".
+     - moderate
+     - The fixture's sources carry a _fixture suffix, and the characteriser names its drive sources vdrive_PIN.
+     - The logic and arcs checks of ``signoff`` on dcl2cmos.
+

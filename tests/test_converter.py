@@ -315,3 +315,35 @@ def test_held_output_must_end_where_it_started(tmp_path, end, fails):
     else:
         points = characterise.measure(arc, "tt", False, tmp_path)
         assert all(entry["glitches"] == {} for point in points for entry in point["states"])
+
+
+def test_rated_load_counts_dcl_gates_only():
+    from nibblemux import rated_load
+    lef = ROOT / "build" / "views" / "lef"
+    library = cells.load()
+    print(f"gates {library.names('gate')}, DCL gates {library.dcl_gates()}")
+    assert "dcl2cmos" in library.names("gate") and "dcl2cmos" not in library.dcl_gates()
+    assert rated_load.widest(library.names("gate"), lef)[0] == "dcl2cmos"
+    assert rated_load.widest(library.dcl_gates(), lef)[0] == "dcl_mux2"
+
+
+# study tables
+def margin_row(corner, iref, margin):
+    return (corner, iref, {"x_high": 0.9, "x_low": 0.0, "x_switch": 0.5, "margin_mv": margin})
+
+
+@pytest.mark.parametrize("first, second", [(301.0, 302.0), (302.0, 301.0)])
+def test_study_names_the_least_margin(first, second):
+    text = converter.table([margin_row("tt", "1u", first), margin_row("ss", "3u", second)], [], "ngspice 45")
+    least = "tt and I0 = 1 uA" if first < second else "ss and I0 = 3 uA"
+    print(text.splitlines()[-3])
+    assert f"The least margin is 301 mV, at {least}." in text
+
+
+@pytest.mark.parametrize("content", ["no markers\n", f"{converter.END}\n{converter.BEGIN}\n",
+                                     f"{converter.BEGIN}\n{converter.END}\n{converter.BEGIN}\n"])
+def test_study_readme_without_one_generated_part_fails(tmp_path, content):
+    readme = tmp_path / "README.md"
+    readme.write_text(content)
+    with pytest.raises(converter.StudyError):
+        converter.write("table", readme)

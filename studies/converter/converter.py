@@ -109,12 +109,12 @@ def table(margin_rows, duty_rows, ngspice):
     return "\n".join(lines + ["", END])
 
 
-def write(text):
-    current = README.read_text()
-    if BEGIN not in current or END not in current:
-        raise StudyError(f"{README} has no generated part")
-    head, rest = current.split(BEGIN, 1)
-    README.write_text(head + text + rest.split(END, 1)[1])
+def write(text, readme=README):
+    current = readme.read_text()
+    if current.count(BEGIN) != 1 or current.count(END) != 1 or current.index(BEGIN) > current.index(END):
+        raise StudyError(f"{readme} has no single generated part")
+    head, rest = current.split(BEGIN)
+    readme.write_text(head + text + rest.split(END)[1])
 
 
 def main(argv=None):
