@@ -128,15 +128,27 @@ class Arc:
 
     def sense(self, state, output=None):
         """+1 when an output (the true one unless named) follows the pin in this side state, -1 when it opposes it,
-        0 when it does not move."""
-        function = self.cell.functions[output or self.cell.output]
-        low = evaluate(function, dict(state, **{self.pin: 0}))
-        high = evaluate(function, dict(state, **{self.pin: 1}))
-        return high - low
+        0 when it does not move or is not driven on both sides of the edge."""
+        output = output or self.cell.output
+        low, high = dict(state, **{self.pin: 0}), dict(state, **{self.pin: 1})
+        if not (self.cell.driven(output, low) and self.cell.driven(output, high)):
+            return 0
+        function = self.cell.functions[output]
+        return evaluate(function, high) - evaluate(function, low)
+
+    def enabling(self, state, output):
+        """+1 when a rise of the pin enables a three-state output in this side state, -1 when it disables it, else 0."""
+        low, high = dict(state, **{self.pin: 0}), dict(state, **{self.pin: 1})
+        return int(self.cell.driven(output, high)) - int(self.cell.driven(output, low))
+
+    def value(self, state, output):
+        """The level that an output is driven to in this side state, where the pin does not matter."""
+        return evaluate(self.cell.functions[output], dict(state, **{self.pin: 0}))
 
     def moving(self):
-        """The outputs that switch in some side state of the arc."""
-        return [pin for pin in self.cell.outputs if any(self.sense(state, pin) for state in self.side_states())]
+        """The outputs that switch, or are enabled or disabled, in some side state of the arc."""
+        return [pin for pin in self.cell.outputs
+                if any(self.sense(state, pin) or self.enabling(state, pin) for state in self.side_states())]
 
     def liberty_when(self):
         return pair_form(self.when, self.cell.pairs, self.cell.cmos_inputs) if self.when else ""
@@ -157,29 +169,35 @@ class Cell:
         self.output = entry.get("output")
         self.function = entry.get("function")
         self.functions = {}
+        self.three_state = dict(entry.get("three_state", {}))
         self.arcs = []
         if self.kind != "gate":
             if (self.pairs or self.cmos_inputs or self.cmos_outputs or self.output or self.function or entry.get("outputs")
-                    or entry.get("arcs")):
+                    or entry.get("arcs") or self.three_state):
                 raise CellError(f"{self.name}: only a gate has inputs, outputs, a function and arcs")
             return
-        if not self.pairs or not all(isinstance(pin, str) and NAME.fullmatch(pin) for pin in self.pairs + self.cmos_inputs):
+        if not (self.pairs or self.cmos_inputs) or not all(
+                isinstance(pin, str) and NAME.fullmatch(pin) for pin in self.pairs + self.cmos_inputs):
             raise CellError(f"{self.name}: a gate needs its input pairs, and any CMOS inputs, as upper-case names")
         if not isinstance(self.cmos_outputs, bool):
             raise CellError(f"{self.name}: cmos_outputs is true or false")
         self.functions = self.output_functions(entry)
+        if set(self.three_state) - set(self.functions) or not all(isinstance(value, str) for value in self.three_state.values()):
+            raise CellError(f"{self.name}: three_state maps outputs to the condition that releases them")
+        if self.three_state and not self.cmos_outputs:
+            raise CellError(f"{self.name}: only a CMOS output can be three-state")
         for values in itertools.product((0, 1), repeat=len(self.logic_inputs)):
-            for function in self.functions.values():
+            for function in [*self.functions.values(), *self.three_state.values()]:
                 evaluate(function, dict(zip(self.logic_inputs, values)))
         for arc in entry.get("arcs", []):
             if not isinstance(arc, dict) or arc.get("pin") not in self.logic_inputs or set(arc) - {"pin", "when"}:
                 raise CellError(f"{self.name}: arc {arc!r} is not an input pin with an optional when")
             made = Arc(self, arc["pin"], arc.get("when", ""))
             for state in made.side_states():
-                if not any(made.sense(state, pin) for pin in self.outputs):
+                if not any(made.sense(state, pin) or made.enabling(state, pin) for pin in self.outputs):
                     raise CellError(f"{self.name}: no output follows {made.pin} in the state {state}")
             for pin in self.outputs:
-                if len({bool(made.sense(state, pin)) for state in made.side_states()}) > 1:
+                if len({(bool(made.sense(state, pin)), made.enabling(state, pin)) for state in made.side_states()}) > 1:
                     raise CellError(f"{self.name}: {pin} follows {made.pin} in some states of the arc and not in others")
             self.arcs.append(made)
         if not self.arcs:
@@ -204,6 +222,11 @@ class Cell:
         if not isinstance(self.function, str):
             raise CellError(f"{self.name}: a gate needs a function")
         return {self.output: self.function, self.output + "_N": f"!({self.function})"}
+
+    def driven(self, output, values):
+        """Whether an output is driven for these input values, rather than released by its three-state condition."""
+        condition = self.three_state.get(output)
+        return not (condition and evaluate(condition, values))
 
     def settled(self, output):
         """The states of the CMOS inputs, as a condition, in which an output does not depend on any pair."""
