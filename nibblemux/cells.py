@@ -170,10 +170,11 @@ class Cell:
         self.function = entry.get("function")
         self.functions = {}
         self.three_state = dict(entry.get("three_state", {}))
+        self.loads = entry.get("loads")
         self.arcs = []
         if self.kind != "gate":
             if (self.pairs or self.cmos_inputs or self.cmos_outputs or self.output or self.function or entry.get("outputs")
-                    or entry.get("arcs") or self.three_state):
+                    or entry.get("arcs") or self.three_state or self.loads):
                 raise CellError(f"{self.name}: only a gate has inputs, outputs, a function and arcs")
             return
         if not (self.pairs or self.cmos_inputs) or not all(
@@ -186,6 +187,11 @@ class Cell:
             raise CellError(f"{self.name}: three_state maps outputs to the condition that releases them")
         if self.three_state and not self.cmos_outputs:
             raise CellError(f"{self.name}: only a CMOS output can be three-state")
+        if self.loads is not None and not (
+                self.cmos_outputs and isinstance(self.loads, list) and len(self.loads) == 5
+                and all(isinstance(value, (int, float)) and value > 0 for value in self.loads)
+                and all(low < high for low, high in zip(self.loads, self.loads[1:]))):
+            raise CellError(f"{self.name}: loads are five rising capacitances in fF of CMOS outputs")
         for values in itertools.product((0, 1), repeat=len(self.logic_inputs)):
             for function in [*self.functions.values(), *self.three_state.values()]:
                 evaluate(function, dict(zip(self.logic_inputs, values)))

@@ -1,6 +1,7 @@
 # DCL cell characteriser
 import argparse
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -42,16 +43,31 @@ def configured(cell):
     return found[0]
 
 
+# bias rails that a CMOS cell only passes through, left open as signoff leaves them
+OPEN_RAILS = "ropen_vbp VBP 0 1e15\nropen_vbn VBN 0 1e15"
+
+
 def fixture(cell):
-    """The cell's fixture lines, so that the characteriser and signoff simulate the same surroundings."""
+    """The cell's fixture lines, so that the characteriser and signoff simulate the same surroundings.
+
+    A gate with DCL inputs needs the bias fixture; a CMOS cell without one has its bias rails left open.
+    """
     lines = configured(cell).get("fixture", "").strip()
-    if not lines:
+    if lines:
+        return lines
+    try:
+        needs_bias = cells.load()[cell].pairs
+    except cells.CellError as error:
+        raise CharacteriseError(str(error))
+    if needs_bias:
         raise CharacteriseError(f"{CONFIG.relative_to(ROOT)} has no fixture for {cell}")
-    return lines
+    return OPEN_RAILS
 
 
 def loads(cell):
-    """The load axis of a cell's outputs."""
+    """The load axis of a cell's outputs: its own, or the CMOS or DCL one."""
+    if cell.loads:
+        return [value * 1e-15 for value in cell.loads]
     return CMOS_LOADS if cell.cmos_outputs else LOADS
 
 
@@ -126,6 +142,83 @@ def point_name(state_index, index):
     return f"state{state_index}_point{index}.txt"
 
 
+def hold_name(state_index, slew_index):
+    return f"state{state_index}_hold{slew_index}.txt"
+
+
+def sweep_name(state_index):
+    return f"state{state_index}_sweep.txt"
+
+
+SWEEP_EDGE, SWEEP_HOLD = 1e-9, 2e-9
+
+
+def release_sweep(released_at, vdd):
+    """PWL points that take a released output from mid-supply to VSS, up to VDD and back to VSS, after its release."""
+    start = released_at + SWEEP_HOLD
+    times = [0, start, start + SWEEP_EDGE, start + SWEEP_EDGE + SWEEP_HOLD, start + 3 * SWEEP_EDGE + SWEEP_HOLD,
+             start + 3 * SWEEP_EDGE + 2 * SWEEP_HOLD, start + 5 * SWEEP_EDGE + 2 * SWEEP_HOLD,
+             start + 5 * SWEEP_EDGE + 3 * SWEEP_HOLD]
+    volts = [vdd / 2, vdd / 2, 0, 0, vdd, vdd, 0, 0]
+    return [value for pair in zip(times, volts) for value in pair]
+
+
+def released_capacitance(time, amperes, vdd, released_at):
+    """Charge over swing of a released output as the sweep takes it up and down again, averaged over both edges."""
+    start = released_at + SWEEP_HOLD + SWEEP_EDGE + SWEEP_HOLD
+    middle = start + 2 * SWEEP_EDGE + SWEEP_HOLD
+    end = middle + 2 * SWEEP_EDGE + SWEEP_HOLD
+    if time[-1] < end * 0.999:
+        raise CharacteriseError("the sweep of a released output ended early")
+
+    def moved(first, last):
+        inside = (time >= first) & (time <= last)
+        return abs(float(np.sum((amperes[inside][1:] + amperes[inside][:-1]) / 2 * np.diff(time[inside]))))
+
+    return (moved(start, middle) + moved(middle, end)) / 2 / vdd
+
+
+def released_state(arc, state, rising):
+    """The whole input state on the side of the edge where the arc's three-state outputs are released."""
+    before = dict(state, **{arc.pin: 0 if rising else 1})
+    after = dict(state, **{arc.pin: 1 if rising else 0})
+    return before if any(not arc.cell.driven(pin, before) for pin in arc.cell.three_state) else after
+
+
+def released_standing(folder, state_index):
+    """The standing power that the run printed for the released state of one side state."""
+    try:
+        log = (Path(folder) / "ngspice.log").read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the log in {folder}: {error.strerror}")
+    found = re.findall(rf"^released_{state_index}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise CharacteriseError(f"the run in {folder} printed the released standing power of state {state_index} "
+                                f"{len(found)} times")
+    return float(found[0])
+
+
+def released(arc, rising):
+    """{output: +1 when this edge enables it, -1 when it disables it} for the three-state outputs that the edge moves."""
+    found = {}
+    for pin in arc.cell.three_state:
+        senses = {arc.enabling(state, pin) * (1 if rising else -1) for state in arc.side_states()}
+        if senses - {0}:
+            if len(senses) > 1:
+                raise CharacteriseError(f"{arc.cell.name}: the arc from {arc.pin} does not release {pin} alike "
+                                        "in every side state")
+            found[pin] = senses.pop()
+    return found
+
+
+def enabled_from(arc, pin, vdd):
+    """The rail that an output starts at before this edge enables it: the other one from where it is driven to."""
+    values = {arc.value(state, pin) for state in arc.side_states()}
+    if len(values) != 1:
+        raise CharacteriseError(f"{arc.cell.name}: the arc from {arc.pin} enables {pin} to different levels")
+    return 0.0 if values.pop() else vdd
+
+
 def deck(arc, corner, rising, netlists, fixture_text=None):
     """One ngspice deck that runs every side state, slew and load point of one input edge, in the configured fixture
     unless given other fixture lines."""
@@ -133,6 +226,10 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
     inputs = [pin.lower() for pin in cell.inputs]
     outputs = [pin.lower() for pin in cell.outputs]
     states = arc.side_states()
+    release = released(arc, rising)
+    # An enabled output starts at the other rail; a disabled one is timed by the current it drives into mid-supply.
+    starts = [f".ic v({pin.lower()})={enabled_from(arc, pin, settings['vdd']):.6g}" for pin, way in release.items() if way > 0]
+    holds = [pin.lower() for pin, way in release.items() if way < 0]
     lines = [
         f"* {cell.name} {arc.pin}{' when ' + arc.when if arc.when else ''} {'rise' if rising else 'fall'} at {corner}",
         f".lib cornerMOSlv.lib mos_{settings['process']}",
@@ -147,6 +244,9 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
         fixture(cell.name) if fixture_text is None else fixture_text,
         *(f"vdrive_{pin} {pin} 0 pwl(0 0 1 0)" for pin in inputs),
         *(f"cload_{pin} {pin} 0 1f" for pin in outputs),
+        *starts,
+        *(line for pin in holds for line in (f"rhold_{pin} {pin} hold_{pin} 1e15",
+                                              f"vhold_{pin} hold_{pin} 0 pwl(0 {{vdd/2}} 1 {{vdd/2}})")),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -169,6 +269,50 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
                 f"wrdata {point_name(state_index, index)} {saved}",
                 "destroy all",
             ]
+        for slew_index, slew in enumerate(SLEWS if holds else []):
+            edges, _ = pair_edges(arc, rising, slew, settings["vdd"])
+            end = edges[arc.pin][-2]
+            waves = dict(edges, **{pin: [0, volts, end, volts] for pin, volts in levels.items()})
+            lines += [f"alter @vdrive_{pin.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in waves[pin])} ]"
+                      for pin in cell.inputs]
+            lines += [f"alter rhold_{pin} = 1" for pin in holds]
+            lines += [
+                f"tran {STEP:.3g} {end:.6g} 0 {STEP * 10:.3g}",
+                f"wrdata {hold_name(state_index, slew_index)} time {' '.join(f'i(vhold_{pin})' for pin in holds)}",
+                "destroy all",
+            ]
+            lines += [f"alter rhold_{pin} = 1e15" for pin in holds]
+
+        # sweep each released output from rail to rail and back with its load taken off, for its capacitance
+        if holds:
+            vdd = settings["vdd"]
+            edges, _ = pair_edges(arc, rising, SLEWS[0], vdd)
+            released_at = edges[arc.pin][-4]
+            sweep = release_sweep(released_at, vdd)
+            waves = dict(edges, **{pin: [0, volts, sweep[-2], volts] for pin, volts in levels.items()})
+            waves[arc.pin] = edges[arc.pin][:-2] + [sweep[-2], edges[arc.pin][-1]]
+            lines += [f"alter @vdrive_{pin.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in waves[pin])} ]"
+                      for pin in cell.inputs]
+            lines += [line for pin in holds for line in (
+                f"alter rhold_{pin} = 1", f"alter cload_{pin} = 1e-21",
+                f"alter @vhold_{pin}[pwl] = [ {' '.join(f'{value:.6g}' for value in sweep)} ]")]
+            lines += [
+                f"tran {STEP:.3g} {sweep[-2]:.6g} 0 {STEP * 10:.3g}",
+                f"wrdata {sweep_name(state_index)} time {' '.join(f'i(vhold_{pin})' for pin in holds)}",
+                "destroy all",
+            ]
+            lines += [f"alter rhold_{pin} = 1e15" for pin in holds]
+
+        # take the standing power of the released state at its operating point, the released outputs floating
+        if release:
+            quiet = released_state(arc, state, rising)
+            levels_released = {}
+            for pin, value in quiet.items():
+                levels_released.update(held(cell.name, pin, value, settings["vdd"], pin in cell.pairs))
+            lines += [f"alter @vdrive_{pin.lower()}[pwl] = [ 0 {volts:.6g} 1 {volts:.6g} ]"
+                      for pin, volts in levels_released.items()]
+            lines += ["op", f"let released_{state_index} = {settings['vdd']} * -i(vvdd)", f"print released_{state_index}",
+                      "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -224,6 +368,20 @@ def state_key(state):
     return " ".join(f"{pair}={value}" for pair, value in state.items())
 
 
+RELEASED = 0.1
+
+
+def disable_time(time, amperes, start_time):
+    """When the current that an output drives into mid-supply has fallen to a tenth of what it was before the edge."""
+    before = abs(amperes[0])
+    if before < 1e-6:
+        raise CharacteriseError("a three-state output drives no current before it is disabled")
+    at = crossing(time, np.abs(amperes), RELEASED * before, False)
+    if at is None:
+        raise CharacteriseError("a three-state output still drives at the end of the run")
+    return at - start_time
+
+
 def excursion(volts):
     """The furthest an output that its function holds moved from where it started, and where it ended, in volts."""
     return float(np.max(np.abs(volts - volts[0]))), float(abs(volts[-1] - volts[0]))
@@ -234,16 +392,34 @@ def measure(arc, corner, rising, folder):
     cell, settings = arc.cell, CORNERS[corner]
     vdd = settings["vdd"]
     points = []
+    release = released(arc, rising)
     for index, (slew, load) in enumerate(grid(cell)):
         _, start = pair_edges(arc, rising, slew, vdd)
         found = []
         for state_index, state in enumerate(arc.side_states()):
             wave = read_wave(Path(folder) / point_name(state_index, index))
             time = wave["time"]
-            senses = {pin: arc.sense(state, pin) for pin in cell.outputs}
+            senses = {pin: 0 if pin in release else arc.sense(state, pin) for pin in cell.outputs}
+            capacitance_released = {}
             outputs = {pin: edge(time, wave[f"v({pin.lower()})"], start) for pin in cell.outputs if senses[pin]}
+            for pin, way in release.items():
+                if way > 0:
+                    outputs[pin] = edge(time, wave[f"v({pin.lower()})"], start)
+                    if outputs[pin]["rising"] != bool(arc.value(state, pin)):
+                        raise CharacteriseError(f"{cell.name} at {corner}: {pin} is enabled to the wrong level "
+                                                f"in {state_key(state)} at point {index}")
+                else:
+                    hold = read_wave(Path(folder) / hold_name(state_index, SLEWS.index(slew)))
+                    outputs[pin] = {"rising": not arc.value(state, pin), "released": True,
+                                    "delay": disable_time(hold["time"], hold[f"i(vhold_{pin.lower()})"], start)}
+                    swept = read_wave(Path(folder) / sweep_name(state_index))
+                    edges, _ = pair_edges(arc, rising, SLEWS[0], vdd)
+                    capacitance_released[pin] = released_capacitance(
+                        swept["time"], swept[f"i(vhold_{pin.lower()})"], vdd, edges[arc.pin][-4])
             glitches = {}
             for pin, sense in senses.items():
+                if pin in release:
+                    continue
                 follows = rising if sense > 0 else not rising
                 if sense and outputs[pin]["rising"] != follows:
                     raise CharacteriseError(f"{cell.name} at {corner}: {pin} moves against its function "
@@ -259,7 +435,7 @@ def measure(arc, corner, rising, folder):
 
             # Take energy as the supplies deliver it beyond their standing current, less the loads' C VDD^2 / 2.
             drawn = vdd * -charge(time, wave["i(vvdd)"])
-            energy = drawn - len(outputs) * load * vdd ** 2 / 2
+            energy = drawn - sum(not output.get("released") for output in outputs.values()) * load * vdd ** 2 / 2
             capacitance = {}
             for pin in edge_pins(arc):
                 low, high = input_levels(cell.name, pin, vdd)
@@ -271,6 +447,9 @@ def measure(arc, corner, rising, folder):
             ordered = lambda values: {pin: values[pin] for pin in cell.logic_inputs}
             standing = {state_key(ordered(before)): float(-vdd * wave["i(vvdd)"][0]),
                         state_key(ordered(after)): float(-vdd * wave["i(vvdd)"][-1])}
+            # A released output floats, so its state's power is the operating point the run took apart.
+            if release:
+                standing[state_key(ordered(released_state(arc, state, rising)))] = released_standing(folder, state_index)
 
             # find where a complementary pair of outputs cross, for the datasheet and the delay study
             crossed = None
@@ -283,7 +462,8 @@ def measure(arc, corner, rising, folder):
                                             f"at point {index}")
                 crossed -= start
             found.append({"state": state, "outputs": outputs, "energy": energy, "crossing": crossed,
-                          "capacitance": capacitance, "standing": standing, "glitches": glitches})
+                          "capacitance": capacitance, "standing": standing, "glitches": glitches,
+                          "released_capacitance": capacitance_released})
         points.append({"slew": slew, "load": load, "states": found})
     return points
 

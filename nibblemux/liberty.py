@@ -51,7 +51,7 @@ def check_state(entry, arc, what):
     """A measured side state must hold every figure that the tables take from it."""
     try:
         for pin in arc.moving():
-            for key in ("delay", "slew"):
+            for key in ("delay",) if entry["outputs"][pin].get("released") else ("delay", "slew"):
                 number(entry["outputs"][pin][key], f"{what}: {pin} {key}")
         number(entry["energy"], f"{what}: energy")
         for pin in edge_pins(arc):
@@ -163,15 +163,80 @@ def sense(arc, pin):
     return found.pop()
 
 
+def released_pin_capacitance(cell, pin, results):
+    """The capacitance of a three-state output with its driver off, the largest over the runs that released it."""
+    found = [entry["released_capacitance"][pin] for points in results.values() for point in points
+             for entry in point["states"] if pin in entry.get("released_capacitance", {})]
+    if not found:
+        raise LibertyError(f"{cell.name}: no run released {pin}, so it has no capacitance")
+    return number(max(found), f"{cell.name}: capacitance of {pin}")
+
+
+def released_timing(cell, pin, results):
+    """The enable and disable groups of a three-state output, and the power of the pin that releases it.
+
+    Each group gathers the arcs of one pin in every side state: the enable tables rise where the output is driven
+    high and fall where it is driven low, and the disable tables time a low output (rise) and a high one (fall).
+    """
+    load_axis = loads(cell)
+    by_pin = {}
+    for arc in cell.arcs:
+        if pin in arc.moving() and not any(arc.sense(state, pin) for state in arc.side_states()):
+            by_pin.setdefault(arc.pin, []).append(arc)
+    lines, power = [], []
+    for related, arcs in by_pin.items():
+        found = {}
+        for arc in arcs:
+            for edge in EDGES:
+                way = {state_key(state): arc.enabling(state, pin) * (1 if edge == "rise" else -1)
+                       for state in arc.side_states()}
+                kind = "enable" if set(way.values()) == {1} else "disable"
+                high = {arc.value(state, pin) for state in arc.side_states()} == {1}
+                found[(kind, high)] = (arc, edge)
+        if set(found) != {(kind, high) for kind in ("enable", "disable") for high in (True, False)}:
+            raise LibertyError(f"{cell.name}: the arcs from {related} do not enable and disable {pin} at both levels")
+        edges = {kind: {found[(kind, True)][1], found[(kind, False)][1]} for kind in ("enable", "disable")}
+        if any(len(value) != 1 for value in edges.values()):
+            raise LibertyError(f"{cell.name}: {related} enables or disables {pin} on both of its edges")
+        table = lambda kind, high, key: worst(results[(found[(kind, high)][0].key, found[(kind, high)][1])],
+                                              lambda entry: entry["outputs"][pin][key])
+        enable_sense = "positive_unate" if edges["enable"] == {"rise"} else "negative_unate"
+        disable_sense = "negative_unate" if edges["enable"] == {"rise"} else "positive_unate"
+        lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {enable_sense};",
+                  "        timing_type : three_state_enable;",
+                  *table_text("cell_rise", "delay_5x5", rising_with_load(table("enable", True, "delay"),
+                              f"{cell.name} {pin} enable delay from {related}"), 1e9, 8, load_axis),
+                  *table_text("rise_transition", "delay_5x5", table("enable", True, "slew"), 1e9, 8, load_axis),
+                  *table_text("cell_fall", "delay_5x5", rising_with_load(table("enable", False, "delay"),
+                              f"{cell.name} {pin} enable delay from {related}"), 1e9, 8, load_axis),
+                  *table_text("fall_transition", "delay_5x5", table("enable", False, "slew"), 1e9, 8, load_axis),
+                  "      }"]
+        # The disable time is that of the driver letting go, so it does not depend on the load.
+        lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {disable_sense};",
+                  "        timing_type : three_state_disable;",
+                  *table_text("cell_rise", "delay_5x5", table("disable", False, "delay"), 1e9, 8, load_axis),
+                  *table_text("cell_fall", "delay_5x5", table("disable", True, "delay"), 1e9, 8, load_axis),
+                  "      }"]
+        energy = {edge: np.maximum(*(worst(results[(arc.key, edge)], lambda entry: entry["energy"]) for arc in arcs))
+                  if len(arcs) > 1 else worst(results[(arcs[0].key, edge)], lambda entry: entry["energy"]) for edge in EDGES}
+        power += ["      internal_power () {", f'        related_pin : "{related}";',
+                  *table_text("rise_power", "energy_5x5", energy["rise"], 1e12, 8, load_axis),
+                  *table_text("fall_power", "energy_5x5", energy["fall"], 1e12, 8, load_axis), "      }"]
+    return lines, power
+
+
 def output_pin(cell, pin, results):
     function = cells.pair_form(cell.functions[pin], cell.pairs, cell.cmos_inputs)
     load_axis = loads(cell)
     lines = [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
              f"      max_capacitance : {load_axis[-1] * 1e12:.6g};"]
+    if pin in cell.three_state:
+        lines.append(f'      three_state : "{cells.pair_form(cell.three_state[pin], cell.pairs, cell.cmos_inputs)}";')
+        lines.append(f"      capacitance : {released_pin_capacitance(cell, pin, results) * 1e12:.6g};")
     power = []
     for arc in cell.arcs:
         moving = arc.moving()
-        if pin not in moving:
+        if pin not in moving or not any(arc.sense(state, pin) for state in arc.side_states()):
             continue
         follows = sense(arc, pin) > 0
         makes_rise, makes_fall = ("rise", "fall") if follows else ("fall", "rise")
@@ -196,7 +261,8 @@ def output_pin(cell, pin, results):
                       "        timing_type : combinational;", *timing, "      }"]
             power += ["      internal_power () {", f'        related_pin : "{related}";', *when, *energy[0], *energy[1],
                       "      }"]
-    return lines + power + ["    }"]
+    released, released_power = released_timing(cell, pin, results)
+    return lines + released + power + released_power + ["    }"]
 
 
 def report_glitches(cell, results):

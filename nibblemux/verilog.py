@@ -76,8 +76,14 @@ def module(cell, body, table):
         settled = entry.settled(name) if name in entry.outputs else ""
         allowed = f"({legal}) | {verilog_expression(settled)}" if settled else legal
         guard = f"({allowed}) ? ({verilog_expression(function)}) : 1'bx" if entry.pairs else verilog_expression(function)
+        released = attribute(inner, "three_state")
+        if released:
+            guard = f"({verilog_expression(released)}) ? 1'bz : ({guard})"
         lines.append(f"  assign {name} = {guard};")
         for _, timing in groups(inner, "timing"):
+            # The path from an enable carries its enable delays; a release has no level to time in Verilog.
+            if attribute(timing, "timing_type") == "three_state_disable":
+                continue
             related = attribute(timing, "related_pin")
             when = attribute(timing, "when")
             condition = f"if ({verilog_expression(when)}) " if when else ""
