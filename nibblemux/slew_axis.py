@@ -4,11 +4,13 @@ import re
 import sys
 from pathlib import Path
 
+from . import cells as cell_table
 from .verilog import VerilogError, attribute, groups
 
 SLEW_VARIABLE = "input_net_transition"
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
+BUS_LOAD = 1.0
 
 
 class AxisError(Exception):
@@ -89,6 +91,66 @@ def check(path):
     return largest, last, f"{cell} {pin} {kind}"
 
 
+def load_axes(text):
+    """{(cell, output): (first load index, last load index)} and {(cell, input): capacitance} of a Liberty text."""
+    axes, capacitance = {}, {}
+    for cell, cell_body in groups(text, "cell"):
+        for pin, pin_body in groups(cell_body, "pin"):
+            direction = attribute(pin_body, "direction")
+            if direction == "input":
+                value = attribute(pin_body, "capacitance")
+                if value is None:
+                    raise AxisError(f"{cell} {pin} has no capacitance")
+                capacitance[(cell, pin)] = numbers(value, f"{cell} {pin} capacitance")[0]
+            for _, timing in groups(pin_body, "timing"):
+                for kind in DELAY_TABLES:
+                    for _, body in groups(timing, kind):
+                        own = index(body, 2)
+                        if not own:
+                            raise AxisError(f"{cell} {pin} {kind} has no load index")
+                        load = numbers(own, f"{cell} {pin} {kind}")
+                        first, last = axes.get((cell, pin), (load[0], load[-1]))
+                        axes[(cell, pin)] = (max(first, load[0]), min(last, load[-1]))
+    return axes, capacitance
+
+
+def check_loads(path, table=None):
+    """Every output's load axis must start at or under the least input it can drive, and a three-state output's,
+    which drives a bus rather than one input, must reach the bus load. DCL outputs drive the pins of pairs, CMOS
+    outputs the CMOS inputs."""
+    path = Path(path)
+    try:
+        axes, capacitance = load_axes(path.read_text())
+        table = table or cell_table.load()
+        gates = [cell for cell in table.cells if cell.kind == "gate"]
+    except OSError as error:
+        raise AxisError(f"cannot read {path}: {error.strerror}")
+    except (VerilogError, cell_table.CellError) as error:
+        raise AxisError(f"{path}: {error}")
+    least = {}
+    for cell in gates:
+        for pin in cell.inputs:
+            if (cell.name, pin) not in capacitance:
+                raise AxisError(f"{path.name}: {cell.name} {pin} is not an input of the file")
+            kind = "cmos" if pin in cell.cmos_inputs else "dcl"
+            least[kind] = min(least.get(kind, capacitance[(cell.name, pin)]), capacitance[(cell.name, pin)])
+    checked = []
+    for cell in gates:
+        kind = "cmos" if cell.cmos_outputs else "dcl"
+        for pin in cell.outputs:
+            if (cell.name, pin) not in axes:
+                raise AxisError(f"{path.name}: {cell.name} {pin} has no timing table")
+            first, last = axes[(cell.name, pin)]
+            if kind in least and first > least[kind] and pin not in cell.three_state:
+                raise AxisError(f"{path.name}: {cell.name} {pin} starts its load axis at {first:g}, over the least "
+                                f"{kind.upper()} input of {least[kind]:g}")
+            if pin in cell.three_state and last < BUS_LOAD:
+                raise AxisError(f"{path.name}: {cell.name} {pin} ends its load axis at {last:g}, under the bus load "
+                                f"of {BUS_LOAD:g}")
+            checked.append(f"{cell.name} {pin}")
+    return checked
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="check that the input-slew axis covers every output slew of a Liberty file")
     parser.add_argument("liberty", nargs="+")
@@ -98,6 +160,8 @@ def main(argv=None):
         try:
             largest, last, where = check(path)
             print(f"slew_axis: {Path(path).name}: largest output slew {largest:g} ({where}), last input slew {last:g}: pass")
+            checked = check_loads(path)
+            print(f"slew_axis: {Path(path).name}: load axes of {len(checked)} outputs cover their inputs: pass")
         except AxisError as error:
             print(f"slew_axis: {error}", file=sys.stderr)
             failed = True
