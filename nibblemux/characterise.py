@@ -178,22 +178,23 @@ def released_capacitance(time, amperes, vdd, released_at):
     return (moved(start, middle) + moved(middle, end)) / 2 / vdd
 
 
-def released_state(arc, state, rising):
-    """The whole input state on the side of the edge where the arc's three-state outputs are released."""
-    before = dict(state, **{arc.pin: 0 if rising else 1})
-    after = dict(state, **{arc.pin: 1 if rising else 0})
-    return before if any(not arc.cell.driven(pin, before) for pin in arc.cell.three_state) else after
+SIDES = ("before", "after")
 
 
-def released_standing(folder, state_index):
-    """The standing power that the run printed for the released state of one side state."""
+def edge_states(arc, state, rising):
+    """The whole input state before and after the edge."""
+    return dict(state, **{arc.pin: 0 if rising else 1}), dict(state, **{arc.pin: 1 if rising else 0})
+
+
+def standing_power(folder, state_index, side):
+    """The standing power that the run printed for one whole input state at its operating point."""
     try:
         log = (Path(folder) / "ngspice.log").read_text()
     except OSError as error:
         raise CharacteriseError(f"cannot read the log in {folder}: {error.strerror}")
-    found = re.findall(rf"^released_{state_index}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    found = re.findall(rf"^standing_{state_index}_{side}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
     if len(found) != 1:
-        raise CharacteriseError(f"the run in {folder} printed the released standing power of state {state_index} "
+        raise CharacteriseError(f"the run in {folder} printed the standing power {side} the edge in state {state_index} "
                                 f"{len(found)} times")
     return float(found[0])
 
@@ -303,16 +304,16 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
             ]
             lines += [f"alter rhold_{pin} = 1e15" for pin in holds]
 
-        # take the standing power of the released state at its operating point, the released outputs floating
-        if release:
-            quiet = released_state(arc, state, rising)
-            levels_released = {}
-            for pin, value in quiet.items():
-                levels_released.update(held(cell.name, pin, value, settings["vdd"], pin in cell.pairs))
+        # take the standing power of the whole input state before and after the edge at its operating point,
+        # because a heavy load may still be charging at the end of a run and a released output floats
+        for side, whole in zip(SIDES, edge_states(arc, state, rising)):
+            levels_whole = {}
+            for pin, value in whole.items():
+                levels_whole.update(held(cell.name, pin, value, settings["vdd"], pin in cell.pairs))
             lines += [f"alter @vdrive_{pin.lower()}[pwl] = [ 0 {volts:.6g} 1 {volts:.6g} ]"
-                      for pin, volts in levels_released.items()]
-            lines += ["op", f"let released_{state_index} = {settings['vdd']} * -i(vvdd)", f"print released_{state_index}",
-                      "destroy all"]
+                      for pin, volts in levels_whole.items()]
+            lines += ["op", f"let standing_{state_index}_{side} = {settings['vdd']} * -i(vvdd)",
+                      f"print standing_{state_index}_{side}", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -442,14 +443,9 @@ def measure(arc, corner, rising, folder):
                 capacitance[pin] = abs(charge(time, wave[f"i(vdrive_{pin.lower()})"])) / (high - low)
 
             # Record the standing power before and after the edge under the whole input state.
-            before = dict(state, **{arc.pin: 0 if rising else 1})
-            after = dict(state, **{arc.pin: 1 if rising else 0})
             ordered = lambda values: {pin: values[pin] for pin in cell.logic_inputs}
-            standing = {state_key(ordered(before)): float(-vdd * wave["i(vvdd)"][0]),
-                        state_key(ordered(after)): float(-vdd * wave["i(vvdd)"][-1])}
-            # A released output floats, so its state's power is the operating point the run took apart.
-            if release:
-                standing[state_key(ordered(released_state(arc, state, rising)))] = released_standing(folder, state_index)
+            standing = {state_key(ordered(whole)): standing_power(folder, state_index, side)
+                        for side, whole in zip(SIDES, edge_states(arc, state, rising))}
 
             # find where a complementary pair of outputs cross, for the datasheet and the delay study
             crossed = None

@@ -373,7 +373,7 @@ def test_good_wave_reads(tmp_path):
 
 def test_measure_with_missing_point_fails(tmp_path):
     arc = characterise.find_arc("dcl_buf.A")
-    for path in (RESULTS / "tt" / "dcl_buf.A_rise").glob("*point*.txt"):
+    for path in [*(RESULTS / "tt" / "dcl_buf.A_rise").glob("*point*.txt"), RESULTS / "tt" / "dcl_buf.A_rise" / "ngspice.log"]:
         shutil.copy(path, tmp_path)
     points = characterise.measure(arc, "tt", True, tmp_path)
     recorded = json.loads((RESULTS / "tt" / "dcl_buf.A_rise.json").read_text())["points"]
@@ -564,3 +564,18 @@ def test_slew_falling_with_load_only_under_the_input_slew(below, fails):
         liberty.rising_with_load(table, "probe slew", slews=True)
     with pytest.raises(LibertyError, match="does not rise"):
         liberty.rising_with_load(table, "probe delay")
+
+
+@pytest.mark.parametrize("log", [None, "standing_0_before = 1e-6\n", "standing_0_before = 1e-6\nstanding_0_after = lots\n",
+                                 "standing_0_before = 1e-6\nstanding_0_after = 2e-6\nstanding_0_after = 2e-6\n"])
+def test_standing_power_missing_or_garbled_fails(tmp_path, log):
+    if log is not None:
+        (tmp_path / "ngspice.log").write_text(log)
+    print(f"log {log!r}")
+    with pytest.raises(CharacteriseError, match="standing power|cannot read"):
+        characterise.standing_power(tmp_path, 0, "after")
+
+
+def test_standing_power_reads_its_state(tmp_path):
+    (tmp_path / "ngspice.log").write_text("standing_1_after = 3e-6\nstanding_0_after = 2.5e-06\n")
+    assert characterise.standing_power(tmp_path, 0, "after") == 2.5e-6

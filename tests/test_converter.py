@@ -294,6 +294,7 @@ def fake_runs(folder, out_shape):
         rows = [" " + " ".join(names)] + [" " + " ".join(f"{columns[name][row]:.9e}" for name in names)
                                           for row in range(time.size)]
         (folder / characterise.point_name(0, slew_index)).write_text("\n".join(rows) + "\n")
+    (folder / "ngspice.log").write_text("standing_0_before = 2.4e-06\nstanding_0_after = 4.7e-06\n")
     return arc
 
 
