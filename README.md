@@ -9,6 +9,7 @@ nibblemux is a library of slices for IHP SG13G2 that serialise detector column d
 | dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 9 |
 | dcl_mux2 | DCL 2-to-1 multiplexer, OUT = A S + B !S, after the seminar's multiplexer (Differential Current Logic, section IV.B) | 10 |
 | dcl2cmos | converter to CMOS levels, OUT = IN and OUT_N = !IN, both low while PD is high | 12 |
+| ebuf_x2 | CMOS three-state bus driver, Z = A while OE is high, else high impedance | SITES_EBUF |
 | dcl_bias | bias generator: turns the reference current sunk from IREF into VBP and VBN, and turns every tail and load source off while PD is high | 23 |
 | tap_end | row end with well and substrate taps and a Metal4 strap for each bias rail | 4 |
 | dcl_fill_1, dcl_fill_2, dcl_fill_4 | fill with rails, taps and bias rails | 1, 2, 4 |
@@ -17,7 +18,9 @@ dcl_mux2 takes 36.3 um2, twice the 18.14 um2 of the kit's sg13g2_mux2_1. Its sel
 
 dcl2cmos takes its data from a DCL pair and drives CMOS logic. Its first stage is a PMOS pair whose 1u/1u tail is biased from VBP, so it draws I0 like a gate, with an NMOS mirror load. That stage's output X swings from near VSS to the common source node of the pair, 0.65 to 1.07 V over the corners. The second stage is an NMOS switch against a 0.5u/0.4u PMOS source on VBP, so it switches where the switch carries about I0, inside the swing of X at every corner (`studies/converter`). Two NOR gates with PD give OUT and OUT_N at minimum size. While PD is high, X and the second stage's output are pulled to VSS and both outputs are low, so no CMOS gate input floats once the bias is off. Note that when PD falls with IN low, OUT pulses high until the second stage has settled, for about 1.7 ns with the bias running and until VBP settles when the bias wakes with it. Keep the bus driver disabled through wake-up.
 
-ebuf_x2 and the cells of later releases are not built yet. `signoff/pending` lists them.
+ebuf_x2 drives the shared bus with a stack of two 2.24 um PMOS and a stack of two 1.48 um NMOS, the output sizes of the kit's sg13g2_ebufn_2. A NAND and a NOR of A and OE drive the data devices of the stacks, so that while OE is low every device of both stacks is off, where the kit's cell keeps one device of a stack on. The bias rails pass through the slice unconnected. Its leakage while disabled is its figure of merit; `studies/bus_driver` compares its drive with sg13g2_ebufn_2.
+
+The cells of later releases are not built yet. `signoff/pending` lists them.
 
 ## Building
 
@@ -40,15 +43,16 @@ No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl`,
 
 ## Timing views
 
-`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. Every arc of the cell table is one ngspice run per corner and input edge, listed by `python3 -m nibblemux.cells arcs` and written to files such as `build/char/tt/dcl_mux2.S_A_notB_rise.json`, and `make -j` runs them side by side. A run covers every side state that the arc's `when` allows and every point of the table below. The input pair of the arc switches together between the levels that `signoff/nibblemux.toml` states (0 and 0.45 V), and the other pairs hold their side state at those levels. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. A CMOS input such as PD of dcl2cmos swings from rail to rail. An output that the arc's function holds must end where it started, and a pulse on the way is kept in the run's results and named by the Liberty writer. The whole characterisation takes about 100 s with `make -j2` and 65 s with `make -j3`.
+`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. Every arc of the cell table is one ngspice run per corner and input edge, listed by `python3 -m nibblemux.cells arcs` and written to files such as `build/char/tt/dcl_mux2.S_A_notB_rise.json`, and `make -j` runs them side by side. A run covers every side state that the arc's `when` allows and every point of the table below. The input pair of the arc switches together between the levels that `signoff/nibblemux.toml` states (0 and 0.45 V), and the other pairs hold their side state at those levels. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. A CMOS input such as PD of dcl2cmos swings from rail to rail. An output that the arc's function holds must end where it started, and a pulse on the way is kept in the run's results and named by the Liberty writer. A three-state output that an edge enables starts at the other rail. One that an edge disables is timed by the current it drives into a source at half the supply, until that current has fallen to a tenth, so its disable delay does not depend on the load. Its capacitance is the charge over swing of a sweep from rail to rail with the driver off. The standing power of every input state is taken at its operating point, where a released output floats. The whole characterisation takes about 100 s with `make -j2` and 65 s with `make -j3`.
 
 | Table point | Values |
 | --- | --- |
 | input slew (20% to 80%) | 0.05, 0.5, 2, 5, 9 ns |
 | load on each DCL output | 0.5, 1, 2, 4, 8 fF |
 | load on each CMOS output (dcl2cmos) | 1, 4, 12, 35, 100 fF |
+| load on the bus output of ebuf_x2 | 4, 23, 100, 330, 1000 fF |
 
-The input-slew axis must reach beyond the largest output slew that the library's own gates produce at ss with 8 fF, because a static timing tool extrapolates past the last index without a warning. That slew is 6.6 ns for dcl_buf and 7.1 ns for dcl_mux2. The delay falls with the input slew up to about 0.5 ns and then rises, and the output slew has its least value near 2 ns, so both bends sit on grid points. `python3 -m nibblemux.slew_axis views/lib/*.lib` fails when a transition table of a file exceeds its last input slew.
+The input-slew axis must reach beyond the largest output slew that the library's own gates produce at ss with 8 fF, because a static timing tool extrapolates past the last index without a warning. That slew is 6.6 ns for dcl_buf and 7.1 ns for dcl_mux2. The delay falls with the input slew up to about 0.5 ns and then rises, and the output slew has its least value near 2 ns, so both bends sit on grid points. `python3 -m nibblemux.slew_axis views/lib/*.lib` fails when a transition table of a file exceeds its last input slew. It also fails when the load axis of an output starts over the least input capacitance that the output can drive (pins of pairs for a DCL output, CMOS inputs for a CMOS one), or when a three-state output's axis ends under the 1 pF bus load. Delays must rise with the load along every row of a table, and so must slews wherever they exceed the input slew. A slew under the input slew may fall with the load, because the output then follows the input ramp. The disable delay of a three-state output does not depend on the load.
 
 `nibblemux/liberty.py` writes the Liberty files from these runs. Each table entry is the slowest side state at that point. Both pins of a pair carry arcs, so that a timing tool finds a path through A_N as well as through A. Functions and `when` conditions are written in pair form, in which X stands for X&!X_N, and the arc from X_N has the tables of the arc from X with the opposite sense. The pins of each cell follow its symbol, besides VDD and VSS.
 
@@ -59,6 +63,7 @@ The input-slew axis must reach beyond the largest output slew that the library's
 | VBP, VBN, VLOW | inout, no timing and no capacitance | inout |
 | IREF, PD of dcl_bias | inout and input, with the capacitance that `nibblemux/bias_pins.py` measures | inout and input |
 | PD of dcl2cmos | input with arcs to both outputs, characterised with the bias running | input, in the specify paths; it settles the outputs whatever the pair |
+| Z of ebuf_x2 | three-state output with `three_state : "!OE"`, its capacitance with the driver off, an arc from A and the enable and disable arcs from OE | output, `1'bz` while OE is low; the path from OE carries the enable delays |
 
 Note that the bias rails appear in every cell that has them, fill and end cells included, so a netlist written from these views carries the bias nets. Because the rails have no timing, your SDC should hold top-level bias ports constant (`set_case_analysis`), as `tests/cases/sta/chain.sdc` does. The fill cells carry dont_touch, dont_use and is_filler_cell, and tap_end carries dont_touch and dont_use, as the kit marks its own fill and physical-only cells.
 
@@ -73,6 +78,7 @@ The studies in `studies/` each have a README with their results and the run that
 | swing_delay | the swing and delay of every DCL gate against the seminar's formulas, from the benches, the Liberty and the characterisation; its README is written by `python3 studies/swing_delay/swing_delay.py` |
 | load_sizing | load, diode and bias unit sizes against the swing, tail, plateau, level and mismatch limits; `python3 studies/load_sizing/load_sizing.py` writes its results table |
 | bias_coupling | the coupling of a full-swing net into the bias rails, and the supply-tied shields; `bash studies/bias_coupling/run.sh` |
+| bus_driver | the delay and slew of ebuf_x2 beside the kit's sg13g2_ebufn_2 at 23 fF and 1 pF; `python3 studies/bus_driver/bus_driver.py` |
 | converter | the switching margin of dcl2cmos at tt, ss and the other processes, and its duty-cycle distortion at the stated rate; `python3 studies/converter/converter.py` |
 
 ## Adding a cell
@@ -95,6 +101,7 @@ The benches in `benches/` are ngspice decks that `signoff` runs on the extracted
 | load_iv | plateau_mv and level_err_pct of one load of dcl_buf, from `nibblemux/load_iv.py` |
 | dcl_buf_dc, dcl_mux2_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, and itail_err_pct, the largest error of the tail current against the measured IREF |
 | dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby, dcl2cmos_standby | idd_pa, the cell's own supply current 1 us after PD is asserted (dcl2cmos: the greater of IN high and IN low, each driven by a dcl_buf) |
+| ebuf_x2_standby | idd_pa, the greatest supply current of ebuf_x2 1 us after OE falls, over A low and high and the bus held low and high |
 | dcl2cmos_margin | margin_mv, the least distance of the second stage's switching point from the high and low level of X, with dcl_buf driving the input |
 | dcl2cmos_dcd | rise_ps, fall_ps and dcd_ps of OUT on PRBS7 (`benches/prbs7.inc`, written by `nibblemux/prbs.py`) at the stated rate, through `nibblemux/duty_cycle.py`; no row uses it, so `signoff run` leaves it to `signoff sim` and the study |
 
