@@ -112,3 +112,97 @@ def test_released_capacitance_of_a_short_sweep_fails():
     time = np.linspace(0, 3e-9, 101)
     with pytest.raises(CharacteriseError, match="ended early"):
         characterise.released_capacitance(time, np.zeros_like(time), 1.2, 1e-9)
+
+
+# study of the drive
+def test_study_table_lists_every_run():
+    found = {(cell, corner, load): {"rise_delay": 1e-10, "fall_delay": 2e-10, "rise_slew": 3e-10, "fall_slew": 4e-10}
+             for cell in bus_driver.CELLS for corner in ("tt", "ss") for load in bus_driver.LOADS}
+    text = bus_driver.table(found, "ngspice 45")
+    rows = [line for line in text.splitlines() if line.startswith("| tt") or line.startswith("| ss")]
+    print("\n".join(rows))
+    assert len(rows) == 8 and "| tt | 1000 fF | sg13g2_ebufn_2 | 100 | 200 | 300 | 400 |" in rows
+
+
+@pytest.mark.parametrize("content", ["no markers\n", f"{bus_driver.END}\n{bus_driver.BEGIN}\n"])
+def test_study_readme_without_one_generated_part_fails(tmp_path, content):
+    readme = tmp_path / "README.md"
+    readme.write_text(content)
+    with pytest.raises(bus_driver.StudyError):
+        bus_driver.write("table", readme)
+
+
+# second simulations on the extracted netlist
+def need_build():
+    for path in (EXTRACTED / "ebuf_x2.spice", LIBERTY / "nibblemux_tt_1p20V_25C.lib"):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make all first")
+
+
+def liberty_entry(corner, related, table_name, timing_type, slew, load):
+    """One grid entry of a table of Z in the built Liberty file of a corner."""
+    name = characterise.CORNERS[corner]["library"]
+    text = (LIBERTY / f"{name}.lib").read_text()
+    body = next(inner for cell, inner in verilog.groups(text, "cell") if cell == "ebuf_x2")
+    pin = next(inner for name, inner in verilog.groups(body, "pin") if name == "Z")
+    for _, timing in verilog.groups(pin, "timing"):
+        if verilog.attribute(timing, "related_pin") == related and verilog.attribute(timing, "timing_type") == timing_type:
+            values = verilog.groups(timing, table_name)[0][1].split("values", 1)[1]
+            rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+            return rows[characterise.SLEWS.index(slew)][characterise.loads(cells.load()["ebuf_x2"]).index(load)] * 1e-9
+    raise AssertionError(f"no {timing_type} {table_name} from {related}")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_drive_study_against_the_liberty(tmp_path, corner):
+    need_build()
+    load = 23e-15
+    found = bus_driver.run("ebuf_x2", corner, load, tmp_path)
+    for key, table_name in (("rise_delay", "cell_rise"), ("fall_delay", "cell_fall")):
+        table_value = liberty_entry(corner, "A", table_name, "combinational", bus_driver.SLEW, load)
+        print(f"{corner} {key}: study {found[key] * 1e12:.1f} ps, Liberty {table_value * 1e12:.1f} ps")
+        assert abs(found[key] - table_value) <= 0.05 * table_value
+
+
+def enable_deck(corner, rising_output, disable):
+    """OE rises (enable) or falls (disable) with A held, at the characteriser's 0.5 ns ramp, with ngspice's own measures."""
+    settings = characterise.CORNERS[corner]
+    vdd = settings["vdd"]
+    slew = characterise.SLEWS[1]
+    length = slew / 0.6
+    a = vdd if rising_output else 0
+    if disable:
+        oe = f"pwl(0 {vdd} 0.3n {vdd} {0.3e-9 + length:g} 0 30n 0)"
+        load = ["vhold hold 0 {vdd/2}", "rhold z hold 1"]
+        measure = ["meas tran i0 find i(vhold) at=0.2n", "let magnitude = abs(i(vhold))", "let tenth = 0.1 * abs(i0)",
+                   f"meas tran t_in when v(oe)={vdd / 2} fall=1", "meas tran t_out when magnitude=$&tenth fall=1",
+                   "let delay = t_out - t_in", "print delay"]
+    else:
+        oe = f"pwl(0 0 0.3n 0 {0.3e-9 + length:g} {vdd} 30n {vdd})"
+        load = ["cz z 0 23f", f".ic v(z)={vdd - a}"]
+        sense = "rise" if rising_output else "fall"
+        measure = [f"meas tran delay trig v(oe) val={vdd / 2} rise=1 targ v(z) val={vdd / 2} {sense}=1", "print delay"]
+    return "\n".join([
+        f"* ebuf_x2 OE at {corner}", f".lib cornerMOSlv.lib mos_{settings['process']}", f".temp {settings['temp']}",
+        f".param vdd={vdd}", f'.include "{EXTRACTED / "ebuf_x2.spice"}"', f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
+        "rvbp vbp 0 1e15", "rvbn vbn 0 1e15", f"va a 0 {a}", f"voe oe 0 {oe}", "xdut a oe z vbp vbn vss vdd vss ebuf_x2",
+        *load, ".option method=gear reltol=1e-4", ".control", "tran 1p 30n 0 5p", *measure, ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("disable, rising_output", [(False, True), (False, False), (True, True), (True, False)])
+def test_enable_and_disable_against_independent_simulation(tmp_path, disable, rising_output):
+    need_build()
+    corner, load = "tt", 23e-15
+    folder = tmp_path / "run"
+    spice.prepare(folder)
+    (folder / "deck.sp").write_text(enable_deck(corner, rising_output, disable))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=spice.environment())
+    found = re.search(r"^delay\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)
+    assert found, result.stdout[-2000:] + result.stderr[-2000:]
+    independent = float(found.group(1))
+    # the disable tables time a low output in cell_rise (0 to Z) and a high one in cell_fall (1 to Z)
+    table_name = ("cell_fall" if rising_output else "cell_rise") if disable else ("cell_rise" if rising_output else "cell_fall")
+    kind = "three_state_disable" if disable else "three_state_enable"
+    table_value = liberty_entry(corner, "OE", table_name, kind, characterise.SLEWS[1], load)
+    print(f"{kind} {table_name}: Liberty {table_value * 1e12:.1f} ps, ngspice .meas {independent * 1e12:.1f} ps")
+    assert abs(table_value - independent) <= max(0.05 * abs(independent), 2e-12)
