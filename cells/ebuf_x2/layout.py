@@ -36,20 +36,21 @@ def bar(y, x1, x2):
 
 # place the logic rows on shared gates
 # The PMOS row holds nor_p_oe, nor_p_a, nand_p_oe, nand_p_a and oe_p on NG, NP, VDD, PG, VDD and
-# OE_N. The NMOS row under its first four gates holds the NOR and NAND devices on VSS, NG, VSS, NM and PG.
+# OE_N. The NMOS row under its first four gates holds the NOR and NAND devices on VSS, NG, VSS, NM
+# and PG.
 row_p = slice_.device("pmos", "0.75u", "0.13u", 0.31, 4.51, ng=5)
 row_n = slice_.device("nmos", "0.6u", "0.13u", 0.31, 3.05, ng=4)
 col = row_p.column_x
 gate_x = [centre(gate) for gate in row_p.gates]
 oe_gate = row_p.gates[4]
 
-# place oe_n under the NMOS row, on the gate of oe_p
+# place oe_n on the oe_p gate
 oe_n = slice_.device("nmos", "0.15u", "0.13u", gate_x[4] - 0.435, 2.52)
 
 # place the output stacks
 # Each stack is one diffusion with Z in its middle (VDD, up_en, PU, up_data, Z, up_data, PU, up_en,
-# VDD above, the same with down_data and down_en below), so both Z fingers share one drain of the
-# least contacted width. That junction leaks into Z in standby.
+# VDD above, and the same with the NMOS below), so both Z fingers share one drain of the least
+# contacted width, because that junction leaks into Z in standby.
 up = slice_.device("pmos", "4.48u", "0.13u", gate_x[0] - 0.405, 5.66, ng=4)
 down = slice_.device("nmos", "2.96u", "0.13u", z_x - 1.17, 0.78, ng=4)
 up_en = up.gates[0], up.gates[3]
@@ -78,7 +79,7 @@ contact(side_x, inverter_y)
 slice_.column_to(row_p, 5, inverter_y)
 slice_.column_to(oe_n, 1, inverter_y)
 
-# run OE in poly from oe_p, oe_n and nand_oe down into down_en
+# run OE in poly to down_en
 oe_x, oe_y = track(OE_TRACK), 2.195
 nand_oe = row_n.gates[2]
 poly(nand_oe.left, oe_y - 0.065, oe_x, oe_y + 0.065)
@@ -98,7 +99,7 @@ for finger in down_en:
     poly(finger.left, bar_top, finger.right, finger.bottom)
 poly(down_en[0].left, bar_top - 0.13, down_en[1].right, bar_top)
 
-# join the up_data fingers and contact them below the stack
+# contact up_data below the stack
 pg_y = 5.40
 poly(up.gates[1].left, pg_y - 0.15, up.gates[2].right, pg_y + 0.15)
 contact(up.column_x(2), pg_y)
@@ -110,7 +111,7 @@ slice_.column_to(row_p, 3, PG_LEVEL)
 slice_.column_to(row_n, 4, PG_LEVEL)
 bar(PG_LEVEL, col(3), col(4))
 
-# join the down_data fingers and contact them above the stack
+# contact down_data above the stack
 ng_y = 1.78
 poly(down.gates[1].left, down.gates[1].top, down.gates[2].right, ng_y + 0.15)
 ng_pad = contact(centre(down.gates[1]), ng_y)
@@ -120,7 +121,7 @@ slice_.column_to(row_p, 0, NG_LEVEL)
 slice_.column_to(row_n, 1, NG_LEVEL)
 bar(NG_LEVEL, col(0), col(1))
 
-# run NG down to down_data on Metal2, clear of the Z track
+# run NG down on Metal2, clear of the Z track
 ng_x, row_n_y, ng_via_y = 1.00, row_n.activ.center().y, ng_y + 0.08
 slice_.via1(ng_x, row_n_y)
 slice_.via1(ng_x, ng_via_y)
@@ -138,7 +139,7 @@ bar(A_LEVEL, a_left[0] + 0.05, a_right[0] - 0.05)
 a_x, a_y = track(A_TRACK), A_LEVEL - 0.025
 slice_.via1(a_x, a_y)
 
-# strap the VSS columns of the NMOS row under it, and down to down_en
+# strap the NMOS VSS columns to down_en
 strap_y = 2.79
 for index in (0, 2):
     slice_.column_to(row_n, index, strap_y - 0.08)
@@ -149,11 +150,11 @@ slice_.box("Metal1", down.column(4).left, 1.30, oe_n.column(0).right, down.colum
 for index in (0, 4):
     slice_.column_to(down, index, 0)
 
-# grow the NP and NM columns to meet the Metal1 area rule
+# grow NP and NM for the area rule
 slice_.column_to(row_p, 1, 4.22)
 slice_.column_to(row_n, 3, 2.74)
 
-# tie the VDD columns of the PMOS row to those of the stack
+# tie the PMOS row to VDD
 vdd_y = 5.05
 slice_.column_to(row_p, 2, vdd_y + 0.08)
 slice_.column_to(up, 0, vdd_y - 0.08)
