@@ -289,6 +289,10 @@ class Library:
     def names(self, kind=None):
         return [cell.name for cell in self.cells if kind is None or cell.kind == kind]
 
+    def tailed_gates(self):
+        """The gates with DCL input pairs, each of which has a tail on VBP."""
+        return [cell.name for cell in self.cells if cell.kind == "gate" and cell.pairs]
+
     def dcl_gates(self):
         """The gates whose outputs are DCL pairs, which load the bias rails with a tail and two load sources."""
         return [cell.name for cell in self.cells if cell.kind == "gate" and not cell.cmos_outputs]

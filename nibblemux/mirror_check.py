@@ -101,13 +101,14 @@ def comparisons(gates, loaded=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sizes of the dcl_bias mirrors against the DCL gates")
     parser.add_argument("--cdl", default="views/cdl", help="folder of dcl_bias.cdl and the gates' netlists")
-    parser.add_argument("--gates", nargs="+", help="gates to compare (default: every gate of cells/library.toml)")
+    parser.add_argument("--gates", nargs="+", help="gates to compare (default: every gate of cells/library.toml with "
+                                                   "DCL inputs)")
     parser.add_argument("--loaded", nargs="+", help="gates with DCL loads (default: every DCL gate of the table, "
                                                     "or all of --gates when given)")
     args = parser.parse_args(argv)
     try:
         table = None if args.gates else library.load()
-        gates = args.gates or table.names("gate")
+        gates = args.gates or table.tailed_gates()
         loaded = args.loaded or (args.gates if args.gates else table.dcl_gates())
         if set(loaded) - set(gates):
             raise CheckError(f"loaded gates {', '.join(sorted(set(loaded) - set(gates)))} are not among the gates")

@@ -206,3 +206,10 @@ def test_enable_and_disable_against_independent_simulation(tmp_path, disable, ri
     table_value = liberty_entry(corner, "OE", table_name, kind, characterise.SLEWS[1], load)
     print(f"{kind} {table_name}: Liberty {table_value * 1e12:.1f} ps, ngspice .meas {independent * 1e12:.1f} ps")
     assert abs(table_value - independent) <= max(0.05 * abs(independent), 2e-12)
+
+
+def test_mirror_check_compares_tails_of_gates_with_pairs_only():
+    library = cells.load()
+    print(f"gates with tails {library.tailed_gates()}, with DCL loads {library.dcl_gates()}")
+    assert "ebuf_x2" in library.names("gate") and "ebuf_x2" not in library.tailed_gates()
+    assert "dcl2cmos" in library.tailed_gates() and "dcl2cmos" not in library.dcl_gates()

@@ -9,7 +9,7 @@ nibblemux is a library of slices for IHP SG13G2 that serialise detector column d
 | dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 9 |
 | dcl_mux2 | DCL 2-to-1 multiplexer, OUT = A S + B !S, after the seminar's multiplexer (Differential Current Logic, section IV.B) | 10 |
 | dcl2cmos | converter to CMOS levels, OUT = IN and OUT_N = !IN, both low while PD is high | 12 |
-| ebuf_x2 | CMOS three-state bus driver, Z = A while OE is high, else high impedance | SITES_EBUF |
+| ebuf_x2 | CMOS three-state bus driver, Z = A while OE is high, else high impedance | 8 |
 | dcl_bias | bias generator: turns the reference current sunk from IREF into VBP and VBN, and turns every tail and load source off while PD is high | 23 |
 | tap_end | row end with well and substrate taps and a Metal4 strap for each bias rail | 4 |
 | dcl_fill_1, dcl_fill_2, dcl_fill_4 | fill with rails, taps and bias rails | 1, 2, 4 |
