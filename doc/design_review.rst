@@ -189,3 +189,43 @@ These came up while dcl2cmos was designed and drawn (12 sites, 43.5 um2). The fi
      - The fixture's sources carry a _fixture suffix, and the characteriser names its drive sources vdrive_PIN.
      - The logic and arcs checks of ``signoff`` on dcl2cmos.
 
+Findings of the ebuf_x2 build
+-----------------------------
+
+ebuf_x2 is 8 sites (29.0 um2). The figures are from ``signoff run signoff/nibblemux.toml`` on the extracted netlists and from ``python3 studies/bus_driver/bus_driver.py``, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The kit's sg13g2_ebufn_2 keeps one device of an output stack on while disabled, so its disabled leakage is that of one off 2.24 um PMOS or 1.48 um NMOS with the full supply across it: 945 pA and 1.9 nA at ss with the bus held low, on the schematic with A low and high.
+     - serious
+     - A NAND and a NOR of A and OE drive the data devices, so every device of both stacks is off while OE is low, with the enable devices at the rails. The output sizes are the kit's, and at 1 pF the delays are within 2% (tt) and 8% (ss) of sg13g2_ebufn_2. At 23 fF the fall is 60% to 80% slower, because the NOR of 0.15 um devices drives the NMOS stack's gate.
+     - Rows ebuf_x2_standby_tt and _ss, the greatest of A low and high with the bus held low and high: 99.3 pA and 531.6 pA, under the limits of 205 pA and 979 pA. ``studies/bus_driver`` for the drive, and ``tests/test_bus_driver.py``, which compares the study's delays at 23 fF with the Liberty tables within 5%.
+   * - R25
+     - With the bus held low, ebuf_x2 still draws 531.6 pA at ss, over the target of 489 pA. The helper's trial on the extracted netlist showed the junction of the Z drains to be small, and removing the four output PMOS fingers took the figure to 77 pA. On the schematic a longer PMOS channel did not lower it (506 pA at 0.13 um, 517 pA at 0.15 and 0.18 um), while a wider one raised it.
+     - moderate
+     - None in this release. The current grows with the width of the off PMOS that has the full supply from gate to drain, so only a narrower stack, with less drive than the kit's cell, would meet the target.
+     - The stretch row ebuf_x2_standby_target_ss. Pending: ``library:stretch:standby_target``.
+   * - R26
+     - One microsecond after OE falls, the floating node between the NMOS stack's devices is still 52 mV under VSS, pulled there through the gate of the enable device, and the supply current at tt is three times its settled value (109 pA against 36 pA on the schematic with the bus held low).
+     - moderate
+     - The bench measures as the specification asks, 1 us after the driver is disabled from normal operation, so the figure includes this settling.
+     - Row ebuf_x2_standby_tt (99.3 pA against a target of 103 pA).
+   * - R27
+     - A disabled three-state output has no transition to time, and the kit's tables for sg13g2_ebufn_2 give disable delays that do not change with the load.
+     - moderate
+     - The characteriser times a disable by the current that the driver pushes into a source at half the supply, from the enable's 50% point until the current has fallen to a tenth, and gives the time from nine tenths to a tenth as its transition. The tables therefore do not depend on the load either. The capacitance of Z with the driver off is the charge over swing of a sweep from rail to rail. An enable starts from the other rail, as ``signoff`` simulates it.
+     - The arcs check of ``signoff`` on the enable arcs. ``tests/test_bus_driver.py`` compares an enable to each level and a disable from each level with ngspice's own measures, within 5%.
+   * - R28
+     - The mirror check took every gate to have a tail and DCL loads, so it failed on dcl2cmos, which has a tail and no loads, and on ebuf_x2, which has neither.
+     - moderate
+     - The check compares the tail of every gate with DCL inputs and the load sources of every gate with DCL outputs.
+     - ``make check-mirror`` and ``tests/test_mirror_check.py``.
+

@@ -373,14 +373,16 @@ RELEASED = 0.1
 
 
 def disable_time(time, amperes, start_time):
-    """When the current that an output drives into mid-supply has fallen to a tenth of what it was before the edge."""
+    """When the current that an output drives into mid-supply has fallen to a tenth of what it was before the edge,
+    and how long it took to fall from nine tenths to one tenth."""
     before = abs(amperes[0])
     if before < 1e-6:
         raise CharacteriseError("a three-state output drives no current before it is disabled")
     at = crossing(time, np.abs(amperes), RELEASED * before, False)
-    if at is None:
+    began = crossing(time, np.abs(amperes), (1 - RELEASED) * before, False)
+    if at is None or began is None:
         raise CharacteriseError("a three-state output still drives at the end of the run")
-    return at - start_time
+    return at - start_time, at - began
 
 
 def excursion(volts):
@@ -411,8 +413,9 @@ def measure(arc, corner, rising, folder):
                                                 f"in {state_key(state)} at point {index}")
                 else:
                     hold = read_wave(Path(folder) / hold_name(state_index, SLEWS.index(slew)))
-                    outputs[pin] = {"rising": not arc.value(state, pin), "released": True,
-                                    "delay": disable_time(hold["time"], hold[f"i(vhold_{pin.lower()})"], start)}
+                    delay, letting_go = disable_time(hold["time"], hold[f"i(vhold_{pin.lower()})"], start)
+                    outputs[pin] = {"rising": not arc.value(state, pin), "released": True, "delay": delay,
+                                    "slew": letting_go}
                     swept = read_wave(Path(folder) / sweep_name(state_index))
                     edges, _ = pair_edges(arc, rising, SLEWS[0], vdd)
                     capacitance_released[pin] = released_capacitance(

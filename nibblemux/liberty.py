@@ -51,7 +51,7 @@ def check_state(entry, arc, what):
     """A measured side state must hold every figure that the tables take from it."""
     try:
         for pin in arc.moving():
-            for key in ("delay",) if entry["outputs"][pin].get("released") else ("delay", "slew"):
+            for key in ("delay", "slew"):
                 number(entry["outputs"][pin][key], f"{what}: {pin} {key}")
         number(entry["energy"], f"{what}: energy")
         for pin in edge_pins(arc):
@@ -211,11 +211,13 @@ def released_timing(cell, pin, results):
                               f"{cell.name} {pin} enable delay from {related}"), 1e9, 8, load_axis),
                   *table_text("fall_transition", "delay_5x5", table("enable", False, "slew"), 1e9, 8, load_axis),
                   "      }"]
-        # The disable time is that of the driver letting go, so it does not depend on the load.
+        # The driver letting go does not depend on the load; its transition is the fall of its current.
         lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {disable_sense};",
                   "        timing_type : three_state_disable;",
                   *table_text("cell_rise", "delay_5x5", table("disable", False, "delay"), 1e9, 8, load_axis),
+                  *table_text("rise_transition", "delay_5x5", table("disable", False, "slew"), 1e9, 8, load_axis),
                   *table_text("cell_fall", "delay_5x5", table("disable", True, "delay"), 1e9, 8, load_axis),
+                  *table_text("fall_transition", "delay_5x5", table("disable", True, "slew"), 1e9, 8, load_axis),
                   "      }"]
         energy = {edge: np.maximum(*(worst(results[(arc.key, edge)], lambda entry: entry["energy"]) for arc in arcs))
                   if len(arcs) > 1 else worst(results[(arcs[0].key, edge)], lambda entry: entry["energy"]) for edge in EDGES}

@@ -83,10 +83,12 @@ def test_verilog_releases_the_output_and_times_the_enable_only():
 def test_disable_time_at_a_tenth_of_the_current():
     time = np.linspace(0, 10e-9, 1001)
     amperes = np.where(time < 3e-9, 1e-3, 1e-3 * np.exp(-(time - 3e-9) / 1e-9))
-    found = characterise.disable_time(time, amperes, 1e-9)
+    found, fall = characterise.disable_time(time, amperes, 1e-9)
     expected = 3e-9 + 1e-9 * np.log(10) - 1e-9
-    print(f"released after {found * 1e12:.1f} ps, expected {expected * 1e12:.1f} ps")
-    assert abs(found - expected) < 20e-12
+    expected_fall = 1e-9 * np.log(9)
+    print(f"released after {found * 1e12:.1f} ps, expected {expected * 1e12:.1f} ps; "
+          f"current fell in {fall * 1e12:.1f} ps, expected {expected_fall * 1e12:.1f} ps")
+    assert abs(found - expected) < 20e-12 and abs(fall - expected_fall) < 20e-12
 
 
 @pytest.mark.parametrize("amperes, message", [(1e-7, "drives no current"), (1e-3, "still drives")])
