@@ -151,7 +151,9 @@ def liberty_entry(corner, related, table_name, timing_type, slew, load):
         if verilog.attribute(timing, "related_pin") == related and verilog.attribute(timing, "timing_type") == timing_type:
             values = verilog.groups(timing, table_name)[0][1].split("values", 1)[1]
             rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
-            return rows[characterise.SLEWS.index(slew)][characterise.loads(cells.load()["ebuf_x2"]).index(load)] * 1e-9
+            axis = characterise.loads(cells.load()["ebuf_x2"])
+            column = next(number for number, value in enumerate(axis) if np.isclose(value, load, rtol=1e-9, atol=0))
+            return rows[characterise.SLEWS.index(slew)][column] * 1e-9
     raise AssertionError(f"no {timing_type} {table_name} from {related}")
 
 
