@@ -43,7 +43,7 @@ No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl`,
 
 ## Timing views
 
-`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. Every arc of the cell table is one ngspice run per corner and input edge, listed by `python3 -m nibblemux.cells arcs` and written to files such as `build/char/tt/dcl_mux2.S_A_notB_rise.json`, and `make -j` runs them side by side. A run covers every side state that the arc's `when` allows and every point of the table below. The input pair of the arc switches together between the levels that `signoff/nibblemux.toml` states (0 and 0.45 V), and the other pairs hold their side state at those levels. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. A CMOS input such as PD of dcl2cmos swings from rail to rail. An output that the arc's function holds must end where it started, and a pulse on the way is kept in the run's results and named by the Liberty writer. A three-state output that an edge enables starts at the other rail. One that an edge disables is timed by the current it drives into a source at half the supply, until that current has fallen to a tenth, so its disable delay does not depend on the load. Its capacitance is the charge over swing of a sweep from rail to rail with the driver off. The standing power of every input state is taken at its operating point, where a released output floats. The whole characterisation takes about 100 s with `make -j2` and 65 s with `make -j3`.
+`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. Every arc of the cell table is one ngspice run per corner and input edge, listed by `python3 -m nibblemux.cells arcs` and written to files such as `build/char/tt/dcl_mux2.S_A_notB_rise.json`, and `make -j` runs them side by side. A run covers every side state that the arc's `when` allows and every point of the table below. The input pair of the arc switches together between the levels that `signoff/nibblemux.toml` states (0 and 0.45 V), and the other pairs hold their side state at those levels. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. A CMOS input such as PD of dcl2cmos swings from rail to rail. An output that the arc's function holds must end where it started, and a pulse on the way is kept in the run's results and named by the Liberty writer. A three-state output that an edge enables starts at the other rail. One that an edge disables is timed by the current it drives into a source at half the supply, until that current has fallen to a tenth, so its disable delay does not depend on the load. Its capacitance is the charge over swing of a sweep from rail to rail with the driver off. The standing power of every input state is taken at its operating point, where a released output floats. The whole characterisation of release 1, 44 runs and the bias pins, took 233 s with `make -j2 lib` (a run on 2026-12-20, eight cores idle otherwise).
 
 | Table point | Values |
 | --- | --- |
