@@ -220,6 +220,19 @@ def enabled_from(arc, pin, vdd):
     return 0.0 if values.pop() else vdd
 
 
+def drive_lines(cell, waves):
+    """alter lines that give every input source of the deck its PWL points."""
+    return [f"alter @vdrive_{pin.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in waves[pin])} ]"
+            for pin in cell.inputs]
+
+
+def edge_lines(arc, rising, slew, vdd, levels):
+    """The end of one input edge and the alter lines that drive it, the other inputs held at their levels."""
+    edges, _ = pair_edges(arc, rising, slew, vdd)
+    end = edges[arc.pin][-2]
+    return end, drive_lines(arc.cell, dict(edges, **{pin: [0, volts, end, volts] for pin, volts in levels.items()}))
+
+
 def deck(arc, corner, rising, netlists, fixture_text=None):
     """One ngspice deck that runs every side state, slew and load point of one input edge, in the configured fixture
     unless given other fixture lines."""
@@ -259,11 +272,8 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
         for pin, value in state.items():
             levels.update(held(cell.name, pin, value, settings["vdd"], pin in cell.pairs))
         for index, (slew, load) in enumerate(grid(cell)):
-            edges, _ = pair_edges(arc, rising, slew, settings["vdd"])
-            end = edges[arc.pin][-2]
-            waves = dict(edges, **{pin: [0, volts, end, volts] for pin, volts in levels.items()})
-            lines += [f"alter @vdrive_{pin.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in waves[pin])} ]"
-                      for pin in cell.inputs]
+            end, drive = edge_lines(arc, rising, slew, settings["vdd"], levels)
+            lines += drive
             lines += [f"alter cload_{pin} = {load:.6g}" for pin in outputs]
             lines += [
                 f"tran {STEP:.3g} {end:.6g} 0 {STEP * 10:.3g}",
@@ -271,11 +281,8 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
                 "destroy all",
             ]
         for slew_index, slew in enumerate(SLEWS if holds else []):
-            edges, _ = pair_edges(arc, rising, slew, settings["vdd"])
-            end = edges[arc.pin][-2]
-            waves = dict(edges, **{pin: [0, volts, end, volts] for pin, volts in levels.items()})
-            lines += [f"alter @vdrive_{pin.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in waves[pin])} ]"
-                      for pin in cell.inputs]
+            end, drive = edge_lines(arc, rising, slew, settings["vdd"], levels)
+            lines += drive
             lines += [f"alter rhold_{pin} = 1" for pin in holds]
             lines += [
                 f"tran {STEP:.3g} {end:.6g} 0 {STEP * 10:.3g}",
@@ -292,8 +299,7 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
             sweep = release_sweep(released_at, vdd)
             waves = dict(edges, **{pin: [0, volts, sweep[-2], volts] for pin, volts in levels.items()})
             waves[arc.pin] = edges[arc.pin][:-2] + [sweep[-2], edges[arc.pin][-1]]
-            lines += [f"alter @vdrive_{pin.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in waves[pin])} ]"
-                      for pin in cell.inputs]
+            lines += drive_lines(cell, waves)
             lines += [line for pin in holds for line in (
                 f"alter rhold_{pin} = 1", f"alter cload_{pin} = 1e-21",
                 f"alter @vhold_{pin}[pwl] = [ {' '.join(f'{value:.6g}' for value in sweep)} ]")]

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from nibblemux import characterise, spice  # noqa: E402
+from nibblemux import characterise, report, spice  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -90,11 +90,10 @@ def table(found, ngspice):
 
 
 def write(text, readme=README):
-    current = readme.read_text()
-    if current.count(BEGIN) != 1 or current.count(END) != 1 or current.index(BEGIN) > current.index(END):
-        raise StudyError(f"{readme} has no single generated part")
-    head, rest = current.split(BEGIN)
-    readme.write_text(head + text + rest.split(END)[1])
+    try:
+        report.replace_generated(readme, BEGIN, END, text)
+    except report.ReportError as error:
+        raise StudyError(str(error))
 
 
 def main(argv=None):

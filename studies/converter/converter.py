@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from nibblemux import duty_cycle, spice  # noqa: E402
+from nibblemux import duty_cycle, report, spice  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
 NETLISTS = ("dcl_bias", "dcl_buf", "dcl2cmos")
@@ -110,11 +110,10 @@ def table(margin_rows, duty_rows, ngspice):
 
 
 def write(text, readme=README):
-    current = readme.read_text()
-    if current.count(BEGIN) != 1 or current.count(END) != 1 or current.index(BEGIN) > current.index(END):
-        raise StudyError(f"{readme} has no single generated part")
-    head, rest = current.split(BEGIN)
-    readme.write_text(head + text + rest.split(END)[1])
+    try:
+        report.replace_generated(readme, BEGIN, END, text)
+    except report.ReportError as error:
+        raise StudyError(str(error))
 
 
 def main(argv=None):

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from nibblemux import characterise, load_iv, spice  # noqa: E402
+from nibblemux import characterise, load_iv, report, spice  # noqa: E402
 
 CDL = ROOT / "build" / "views" / "cdl"
 README = Path(__file__).resolve().parent / "README.md"
@@ -439,11 +439,10 @@ def table(results, contributed, samples, group_samples):
 
 
 def write_table(path, text):
-    content = Path(path).read_text()
-    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
-        raise StudyError(f"{path} needs exactly one generated part between its markers")
-    head, rest = content.split(BEGIN)
-    Path(path).write_text(head + text + rest.split(END, 1)[1])
+    try:
+        report.replace_generated(path, BEGIN, END, text)
+    except report.ReportError as error:
+        raise StudyError(str(error))
 
 
 def main(argv=None):
