@@ -29,7 +29,7 @@ Findings of the first review
      - At I0 = 1 uA VBP is pulled from VDD by IREF alone and VBN is charged by I0/2, so a block of 30 slices misses 500 ns while the four-slice chain bench hides it.
      - serious
      - dcl_bias is rated for 32 gate slices, every bench with dcl_bias carries that load, the wake-up limit is 1 us and 300 ns is a stretch row.
-     - Rows chain_wake and chain_wake_target, pending until dcl2cmos exists. Every bench with dcl_bias carries the rated load of R13, which includes the shields of C1.
+     - Rows chain_wake and chain_wake_target: 127.7 ns and 128.1 ns at 2 uA and 224.3 ns and 224.9 ns at 1 uA (tt and ss), under the stretch target of 300 ns without a start-up boost. Every bench with dcl_bias carries the rated load of R13, which includes the shields of C1.
    * - R4
      - With the DAC kept on as an ideal 2 uA sink and only a series switch, the IREF pin falls below VSS and the DAC current flows from VDD through the VBP pull-up.
      - serious
@@ -92,7 +92,7 @@ Cases of the second review
      - With data held at 1 the wake-up bench can pass once VBP has settled, while VBN is still charging and a switching branch is not pulled to VLOW. With data held at 0, OUT reads as valid at once.
      - serious
      - chain_wake measures with data toggling at the stated rate throughout wake-up, from PD release to the point after which every bit is correct and the DCL swing stays at least 0.30 V.
-     - Pending: ``nibblemux:spec:chain_wake``, whose reason states this definition.
+     - ``benches/chain_wake.sp`` with ``nibblemux/chain_wake.py``, which samples the converter output and both DCL nets at mid-bit, each shifted by its own settled delay. ``tests/test_chain_wake.py`` measures the same waveform a second way (cross-correlated shifts, a window around mid-bit): 123.5 ns against 127.7 ns at tt and 2 uA.
 
 Findings of the third review
 ----------------------------
@@ -122,7 +122,7 @@ The third review read the requirements and the changed plan with the first built
      - Thirty-two dcl_buf slices of 9.6 um were estimated to present 449 fF on VBN and 513 fF on VBP, more than the fixture's 0.4 pF and 0.5 pF, and wider dcl_mux2 slices would add more.
      - serious
      - ``make rated-load`` (``nibblemux/rated_load.py``) takes the widest gate slice of the cell table, ties its shields as a row does, and measures its capacitance on each rail by AC at the operating point of dcl_bias, at tt and ss. It writes 32 times the greater figure to ``benches/rated_load.inc``, which every bench with dcl_bias includes and both fixtures hold. For the old 9.6 um dcl_buf this gave 410 fF on VBP and 418 fF on VBN, under the review's estimate. The gates are now narrower, and dcl_mux2 (4.8 um) is the widest, so the rated load is 0.357 pF on VBP and 0.349 pF on VBN.
-     - ``tests/test_rated_load.py``, which compares the AC figure with the charge that a 10 mV step draws (within 5%) and holds the fixtures and benches to the generated values. The ``rebuilt`` check compares the committed include with the one just built. The wake-up row is pending with dcl2cmos.
+     - ``tests/test_rated_load.py``, which compares the AC figure with the charge that a 10 mV step draws (within 5%) and holds the fixtures and benches to the generated values. The ``rebuilt`` check compares the committed include with the one just built. The wake-up rows run on this load.
    * - R14
      - dcl_bias drew 457 pA at ss but 3.1 nA at tt and 125 C, 5.9 nA at sf and 18 nA at ff and 1.32 V, mostly through its 0.13 um IREF switches, so standby was not judged where it is worst.
      - moderate

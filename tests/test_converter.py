@@ -104,9 +104,10 @@ def test_prbs_too_few_bits_fails(tmp_path):
     assert not (tmp_path / "p.inc").exists()
 
 
-def test_committed_prbs_include_is_current(tmp_path):
-    assert prbs.main(["--out", str(tmp_path / "prbs7.inc")]) == 0
-    assert (tmp_path / "prbs7.inc").read_text() == (ROOT / "benches" / "prbs7.inc").read_text()
+@pytest.mark.parametrize("name, bits", [("prbs7.inc", []), ("prbs7_long.inc", ["--bits", "520"])])
+def test_committed_prbs_include_is_current(tmp_path, name, bits):
+    assert prbs.main([*bits, "--out", str(tmp_path / name)]) == 0
+    assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text()
 
 
 # duty-cycle measure

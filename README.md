@@ -103,6 +103,7 @@ The benches in `benches/` are ngspice decks that `signoff` runs on the extracted
 | dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby, dcl2cmos_standby | idd_pa, the cell's own supply current 1 us after PD is asserted (dcl2cmos: the greater of IN high and IN low, each driven by a dcl_buf) |
 | ebuf_x2_standby | idd_pa, the greatest supply current of ebuf_x2 1 us after OE falls, over A low and high and the bus held low and high |
 | dcl2cmos_margin | margin_mv, the least distance of the second stage's switching point from the high and low level of X, with dcl_buf driving the input |
+| chain_wake | t_ns, the time from the release of PD to the point after which every bit at the dcl2cmos output is right and both DCL nets hold at least 0.30 V at mid-bit, with dcl_bias, dcl_mux2, dcl_buf and dcl2cmos carrying PRBS7 (`benches/prbs7_long.inc`) at the stated rate, through `nibblemux/chain_wake.py`; bits_ns, mux_ns and buf_ns give each criterion alone |
 | dcl2cmos_dcd | rise_ps, fall_ps and dcd_ps of OUT on PRBS7 (`benches/prbs7.inc`, written by `nibblemux/prbs.py`) at the stated rate, through `nibblemux/duty_cycle.py`; no row uses it, so `signoff run` leaves it to `signoff sim` and the study |
 
 The dc benches and load_iv take IREF and VLOW as the parameters iref and vlow, which the rows of the specification set (for example `--at iref=1u,3u --at vlow=0,0.2`), and `--samples 30` runs the mismatch samples.
