@@ -18,7 +18,7 @@ ARCS := $(shell $(PYTHON) -m nibblemux.cells arcs)
 BIAS_CELLS := $(shell $(PYTHON) -m nibblemux.cells bias)
 CHARACTERISER := nibblemux/characterise.py nibblemux/cells.py cells/library.toml signoff/nibblemux.toml build/extracted/stamp
 
-.PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror test clean
+.PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror block test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -85,6 +85,15 @@ views: cdl lef lib verilog rated-load
 	cp build/views/lib/*.lib views/lib/
 	cp build/views/verilog/*.v views/verilog/
 	cp build/rated_load.inc benches/rated_load.inc
+
+# place and route the demonstration block, then stream it out with the slices' layouts
+BLOCK := build/block/mux2_bus
+block: $(BLOCK).gds
+$(BLOCK).odb $(BLOCK).def &: blocks/mux2_bus/flow.tcl blocks/mux2_bus/mux2_bus.v $(LEF) $(LIB)
+	@mkdir -p $(dir $@)
+	openroad -no_init -exit -threads 2 -log $(BLOCK).log blocks/mux2_bus/flow.tcl
+$(BLOCK).gds: $(BLOCK).def blocks/mux2_bus/stream.py $(GDS)
+	$(PYTHON) blocks/mux2_bus/stream.py --def $(BLOCK).def --out $@
 
 check-slices: gds
 	$(PYTHON) -m nibblemux.check_slices $(GDS)
