@@ -101,7 +101,7 @@ check-slices: gds
 check-mirror: cdl
 	$(PYTHON) -m nibblemux.mirror_check --cdl build/views/cdl
 
-test: all check-slices check-mirror
+test: all check-slices check-mirror block
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/nibblemux.toml
 

@@ -24,14 +24,15 @@ The cells of later releases are not built yet. `signoff/pending` lists them.
 
 ## Building
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python module for Python 3.11, Magic, netgen, ngspice, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Install the Python packages with `python3 -m pip install -r requirements.txt`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python module for Python 3.11, OpenROAD, Magic, netgen, ngspice, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Install the Python packages with `python3 -m pip install -r requirements.txt`.
 
 | Command | What it does |
 | --- | --- |
 | `make` | builds every view from source into `build/`: layouts (`build/gds`), netlists exported from the schematics, LEF, Liberty for tt and ss, and Verilog |
 | `make views` | copies the built netlists and LEF over the committed ones in `views/` |
 | `make check-slices` | checks every built slice against the template rules in `rules/slice.toml` |
-| `make test` | builds, runs the tests with pytest, then runs `signoff run signoff/nibblemux.toml` |
+| `make block` | places and routes the demonstration block `blocks/mux2_bus` into `build/block` |
+| `make test` | builds, places and routes the block, runs the tests with pytest, then runs `signoff run signoff/nibblemux.toml` |
 
 `make test` is the test command, and CI runs it through `.ci/run`. A run is signed off only when the last line that `signoff` prints is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, each with its reason. That file holds every figure not yet met and every cell, view and fault of the requirements not built yet, so no release is cut while it has a row.
 
