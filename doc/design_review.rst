@@ -44,7 +44,7 @@ Findings of the first review
      - OpenROAD alternates rows, so the VDD rails of rows 0 and 2 are separate shapes, and a grid that follows only the Metal1 rails leaves rows without VDD.
      - serious
      - The block's power grid adds vertical stripes joined to every rail.
-     - The routed check of ``signoff`` on a block of at least three rows. Pending: ``nibblemux:routed``.
+     - The routed check of ``signoff`` on blocks/mux2_bus, three rows with one VDD and one VSS stripe on Metal4 joined to every rail: PASS, 11 of 11 items, with LVS matching 60 devices.
    * - R7
      - At 2 uA and 5 fF the outputs cross after 0.97 ns, while the single-ended rise takes 1.10 ns and the fall 0.85 ns, so a crossing delay misses the 5% of the arcs check.
      - serious
@@ -137,7 +137,7 @@ The third review read the requirements and the changed plan with the first built
      - OpenROAD places the right-hand tap_end mirrored, and a stripe pitch of 14.4 um put Metal4 stripes on its VBP and VLOW straps, shorting them to the supplies without a word from pdngen, the router or the kit's DRC.
      - serious
      - The block flow blocks stripes and routes over every tap_end column.
-     - The routed check's LVS on the block. Pending: ``nibblemux:routed``.
+     - The flow blocks Metal4 and up over every tap_end column. The routed check's LVS on blocks/mux2_bus passes, so no stripe shorts a strap.
    * - R17
      - A dcl_buf output has a slew of 2.0 to 2.8 ns, but the input-slew axis of the Liberty tables stopped at 1 ns, so OpenSTA extrapolated every DCL-to-DCL arc without a warning, and in a chain of three dcl_buf the extrapolated delay fell as the input slew rose.
      - serious
@@ -228,4 +228,34 @@ ebuf_x2 is 8 sites (29.0 um2). The figures are from ``signoff run signoff/nibble
      - moderate
      - The check compares the tail of every gate with DCL inputs and the load sources of every gate with DCL outputs.
      - ``make check-mirror`` and ``tests/test_mirror_check.py``.
+
+Findings of the block build
+---------------------------
+
+blocks/mux2_bus was placed and routed by ``make block`` (three rows, 37.44 um by 37.80 um) and judged by ``signoff run signoff/nibblemux.toml --only routed``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The kit's density deck, which the routed check does not run, reports the global minimum densities on the unfilled block (Activ 4.8% against 35%, GatPoly 2.9% against 15%), and the kit's fill macros fill only inside a seal ring.
+     - moderate
+     - None yet. Activ alone would need about seven times what the slices draw.
+     - Pending: ``library:block:density``.
+   * - R30
+     - The block's pin list has no enable for ebuf_x2, and the library has no tie cell, so the driver cannot be enabled from inside the block.
+     - moderate
+     - The block has one more input pin, OE. Its README tells you to hold it low while PD is high and until the bias has settled, because dcl2cmos can pulse its output on release (R21).
+     - The routed check and the block's netlist.
+   * - R31
+     - The path from a data input to BUS has no register, so a clocked STA constraint of one bit (5 ns) reads as a violation of 3 to 6 ns, which is latency, not a limit on the rate.
+     - minor
+     - ``blocks/mux2_bus/sta.tcl`` reports the path unconstrained, and the README states the latency in bits.
+     - ``tests/test_block_sta.py``, which compares the OpenSTA arrival with a transistor-level run of the same path within 10% (4% at tt, 7% at ss).
 
