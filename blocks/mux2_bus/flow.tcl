@@ -158,7 +158,7 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 
 # placement
 step "placing the slices"
-global_placement -skip_io -density 0.6
+global_placement -density 0.6
 detailed_placement
 filler_placement dcl_fill_*
 check_placement -verbose

@@ -10,7 +10,9 @@ TOP = "mux2_bus"
 
 
 def arguments():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("stream: PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     parser = argparse.ArgumentParser(description="Write the GDS of the routed block with the slices' own layouts.")
     parser.add_argument("--def", dest="def_file", type=Path, default=Path(f"build/block/{TOP}.def"))
     parser.add_argument("--out", type=Path, default=Path(f"build/block/{TOP}.gds"))
@@ -28,6 +30,7 @@ def read_def(args):
     # KLayout takes a relative LEF path from the folder of the DEF
     config.lef_files = [str(path.resolve()) for path in [args.tech_lef, *sorted(args.lef.glob("*.lef"))]]
     config.read_lef_with_def = False
+    # The tap_end blockages have no GDS layer. KLayout still warns of their purpose BLK.
     config.produce_blockages = False
     # Leave every slice as an empty cell of its own name, to be filled from its GDS below.
     config.macro_resolution_mode = 2

@@ -26,7 +26,7 @@ The netlist is `mux2_bus.v`. The flow adds tap_end at both ends of every row and
 | VLOW | inout | Metal4 | low rail of every gate, on the upper end of the left-hand tap_end strap |
 | VDD, VSS | inout | Metal4 | supplies, on the power stripes at the upper and lower die edges |
 
-The library has no tie cell, so the bus driver's enable is a pin of its own. Keep OE low while PD is high and until the bias has settled after PD falls, because dcl2cmos can pulse its output on release.
+The signal pins lie on the right-hand die edge, where place_pins puts them. The library has no tie cell, so the bus driver's enable is a pin of its own. Keep OE low while PD is high and until the bias has settled after PD falls, because dcl2cmos can pulse its output on release.
 
 ## Building
 
@@ -61,12 +61,12 @@ These figures are from the last run of `make block` and `signoff run signoff/nib
 | rows | 3 |
 | die | 37.44 um by 37.80 um (1415 um2) |
 | core | 27.84 um by 22.68 um (631 um2) |
-| slices | 5 logic, 6 tap_end, 25 fill |
+| slices | 5 logic, 6 tap_end, 26 fill |
 | utilisation of the core | 35.6% by the logic slices, 49.4% with tap_end |
-| wire length | 370 um (120 um on Metal2, 250 um on Metal3) |
+| wire length | 303 um (123 um on Metal2, 180 um on Metal3) |
 | detailed routing violations | 0 |
 | antenna violations | 0 |
-| run time of `make block` | 9 s |
+| run time of `make block` | 9 s on two cores, with the views built |
 | routed check | PASS, 11 of 11 items: every row cell as drawn, KLayout DRC with no violation, LVS with 60 devices matching |
 
 The routed check runs the kit's DRC deck without its density rules and does not judge timing or antennas. The block has no fill, and the kit's density deck run on its own reports the global minimum densities (AFil.g, GFil.g, M1.j to M5.j, TM1.c and TM2.c). The kit's KLayout fill macros fill only inside a seal ring, so they add nothing to a block. `signoff/pending` lists this.
