@@ -1,5 +1,6 @@
 dcl2cmos standby current
 .option method=gear abstol=1e-15
+.csparam vdd_settled={vdd}
 
 * bias and drivers on a supply of their own, with the DAC sink on in power-down
 vdd_bias vdd_bias 0 {vdd}
@@ -37,5 +38,13 @@ if idd_zero_pa > idd_one_pa
   let idd_pa = idd_zero_pa
 end
 print idd_pa
+* settled leakage, with PD held asserted from the start
+alter @vpd[pwl] = [ 0 $&vdd_settled 1 $&vdd_settled ]
+op
+let idd_settled_pa = -1e12 * i(vdd_one)
+if -1e12 * i(vdd_zero) > idd_settled_pa
+  let idd_settled_pa = -1e12 * i(vdd_zero)
+end
+print idd_settled_pa
 .endc
 .end

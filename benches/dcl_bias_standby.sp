@@ -1,5 +1,6 @@
 dcl_bias standby current
 .option method=gear abstol=1e-15
+.csparam vdd_settled={vdd}
 
 * supplies and the DAC sink, which stays on in power-down
 vdd vdd 0 {vdd}
@@ -19,5 +20,10 @@ tran 1n 1.2u
 meas tran idd find i(vdd) at=1.101u
 let idd_pa = -1e12 * idd
 print idd_pa
+* settled leakage, with PD held asserted from the start
+alter @vpd[pwl] = [ 0 $&vdd_settled 1 $&vdd_settled ]
+op
+let idd_settled_pa = -1e12 * i(vdd)
+print idd_settled_pa
 .endc
 .end

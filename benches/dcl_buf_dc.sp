@@ -53,5 +53,17 @@ if swing_out_n < swing_out
 end
 print swing_out swing_out_n
 print swing_v
+
+* levels: the lower high and the higher low of the two outputs
+let high_v = op1.out_one
+if v(out_n) < high_v
+  let high_v = v(out_n)
+end
+let low_v = v(out)
+if op1.out_n_one > low_v
+  let low_v = op1.out_n_one
+end
+print high_v
+print low_v
 .endc
 .end

@@ -147,5 +147,17 @@ if swing_out_n < swing_out
 end
 print swing_out swing_out_n
 print swing_v
+
+* levels: the lower high and the higher low of the two outputs
+let high_v = vecmin(out_high)
+if vecmin(out_n_high) < high_v
+  let high_v = vecmin(out_n_high)
+end
+let low_v = vecmax(out_low)
+if vecmax(out_n_low) > low_v
+  let low_v = vecmax(out_n_low)
+end
+print high_v
+print low_v
 .endc
 .end

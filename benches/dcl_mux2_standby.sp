@@ -1,5 +1,6 @@
 dcl_mux2 standby current
 .option method=gear abstol=1e-15
+.csparam vdd_settled={vdd}
 
 * bias on a supply of its own, with the DAC sink on in power-down
 vdd_bias vdd_bias 0 {vdd}
@@ -29,5 +30,10 @@ tran 1n 1.2u
 meas tran idd find i(vdd) at=1.101u
 let idd_pa = -1e12 * idd
 print idd_pa
+* settled leakage, with PD held asserted from the start
+alter @vpd[pwl] = [ 0 $&vdd_settled 1 $&vdd_settled ]
+op
+let idd_settled_pa = -1e12 * i(vdd)
+print idd_settled_pa
 .endc
 .end

@@ -45,5 +45,19 @@ if a_high_bus_high_pa > idd_pa
   let idd_pa = a_high_bus_high_pa
 end
 print idd_pa
+* settled leakage, with OE held low from the start
+alter @voe[pwl] = [ 0 0 1 0 ]
+op
+let idd_settled_pa = -1e12 * i(vdd_00)
+if -1e12 * i(vdd_01) > idd_settled_pa
+  let idd_settled_pa = -1e12 * i(vdd_01)
+end
+if -1e12 * i(vdd_10) > idd_settled_pa
+  let idd_settled_pa = -1e12 * i(vdd_10)
+end
+if -1e12 * i(vdd_11) > idd_settled_pa
+  let idd_settled_pa = -1e12 * i(vdd_11)
+end
+print idd_settled_pa
 .endc
 .end

@@ -67,6 +67,32 @@ def flattest_point(voltage, current):
     return 1 + candidates[np.argmin(slope[candidates])]
 
 
+def figures(data, iref):
+    """Plateau width and level error of one swept curve, with the notes that lead to them."""
+    voltage, current = read_curve(data)
+    level = iref / 2
+    notes = [f"* {len(voltage)} points from {data}, I0/2 = {level:.6g} A"]
+
+    # find the widest run inside the band
+    plateau = widest_plateau(voltage, current, level)
+    if plateau is None:
+        width = 0.0
+        notes.append("* plateau none")
+    else:
+        width = 1000 * (voltage[plateau[1]] - voltage[plateau[0]])
+        notes.append(f"* plateau from {voltage[plateau[0]]:.6g} to {voltage[plateau[1]]:.6g} V")
+
+    # take the level at the least slope
+    flat = flattest_point(voltage, current)
+    notes.append(f"* flattest at {voltage[flat]:.6g} V, {current[flat]:.6g} A")
+    return {"plateau_mv": width, "level_err_pct": 100 * abs(current[flat] - level) / level}, notes
+
+
+def report(data, iref):
+    found, notes = figures(data, iref)
+    return notes + [f"{name} = {value:.6g}" for name, value in found.items()]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plateau width and level of a DCL load curve")
     parser.add_argument("--data", help="wrdata file of the sweep (default $SIGNOFF_DIR/load_iv.txt)")
@@ -81,24 +107,8 @@ def main(argv=None):
         iref = spice_number(iref_text)
         if iref <= 0:
             raise LoadError(f"I0 of {iref_text} is not positive")
-        voltage, current = read_curve(data)
-        level = iref / 2
-        print(f"* {len(voltage)} points from {data}, I0/2 = {level:.6g} A")
-
-        # find the widest run inside the band
-        plateau = widest_plateau(voltage, current, level)
-        if plateau is None:
-            width = 0.0
-            print("* plateau none")
-        else:
-            width = 1000 * (voltage[plateau[1]] - voltage[plateau[0]])
-            print(f"* plateau from {voltage[plateau[0]]:.6g} to {voltage[plateau[1]]:.6g} V")
-
-        # take the level at the least slope
-        flat = flattest_point(voltage, current)
-        print(f"* flattest at {voltage[flat]:.6g} V, {current[flat]:.6g} A")
-        print(f"plateau_mv = {width:.6g}")
-        print(f"level_err_pct = {100 * abs(current[flat] - level) / level:.6g}")
+        for line in report(data, iref):
+            print(line)
     except LoadError as error:
         print(f"load_iv: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 # dcl2cmos margin and duty-cycle study
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,7 +23,6 @@ CORNERS = [("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125)] + [
 MARGIN_CURRENTS = ("1u", "3u")
 # the stated rate is 200 Mb/s at 2 uA and 100 Mb/s at 1 uA; the deck takes its bit time from I0
 DUTY_CURRENTS = ("2u", "1u")
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 class StudyError(Exception):
@@ -33,34 +31,22 @@ class StudyError(Exception):
 
 def deck(bench, process, vdd, temp, iref, extracted=EXTRACTED):
     """A bench deck with the models, corner and extracted netlists in front, as signoff sim builds it."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
-    title, body = text.split("\n", 1)
-    body = re.sub(r"^\.param iref=\S+", f".param iref={iref}", body, flags=re.M)
-    netlists = [Path(extracted) / f"{name}.spice" for name in NETLISTS]
-    for path in netlists:
-        if not path.is_file():
-            raise StudyError(f"{path} is missing; run make all first")
-    return "\n".join([title, f".lib cornerMOSlv.lib mos_{process}", f".temp {temp}", f".param vdd={vdd}",
-                      *(f'.include "{path}"' for path in netlists), body])
+    try:
+        return spice.corner_deck(ROOT / "benches" / f"{bench}.sp", process, vdd, temp,
+                                 [Path(extracted) / f"{name}.spice" for name in NETLISTS], {"iref": iref}, ROOT)
+    except spice.RunError as error:
+        raise StudyError(str(error))
 
 
 def run(bench, corner, iref, work, extracted=EXTRACTED):
     """Run one bench at one corner and I0 in a folder of its own; return its printed figures."""
     name, process, vdd, temp = corner
     folder = Path(work) / bench / f"{re.sub(r'[^a-z0-9]+', '_', name)}_{iref}"
-    spice.prepare(folder)
-    (folder / "deck.sp").write_text(deck(bench, process, vdd, temp, iref, extracted))
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env=spice.environment(), timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice ran out of time in {folder}")
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = [line for line in log.splitlines() if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise StudyError(f"ngspice failed in {folder}: {(errors or ['exit ' + str(result.returncode)])[0]}")
-    figures = {key: float(value) for key, value in FIGURE.findall(log)}
+        log = spice.run_deck(folder, deck(bench, process, vdd, temp, iref, extracted), TIME_LIMIT)
+    except spice.RunError as error:
+        raise StudyError(str(error))
+    figures = {name: values[-1] for name, values in spice.printed(log).items()}
     if bench == "dcl2cmos_dcd":
         try:
             figures.update(duty_cycle.report(folder / "dcd.txt"))
