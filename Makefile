@@ -18,7 +18,7 @@ ARCS := $(shell $(PYTHON) -m nibblemux.cells arcs)
 BIAS_CELLS := $(shell $(PYTHON) -m nibblemux.cells bias)
 CHARACTERISER := nibblemux/characterise.py nibblemux/cells.py cells/library.toml signoff/nibblemux.toml build/extracted/stamp
 
-.PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror block test clean
+.PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror block datasheets test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -94,6 +94,15 @@ $(BLOCK).odb $(BLOCK).def &: blocks/mux2_bus/flow.tcl blocks/mux2_bus/mux2_bus.v
 	openroad -no_init -exit -threads 2 -log $(BLOCK).log blocks/mux2_bus/flow.tcl
 $(BLOCK).gds: $(BLOCK).def blocks/mux2_bus/stream.py $(GDS)
 	$(PYTHON) blocks/mux2_bus/stream.py --def $(BLOCK).def --out $@
+
+# datasheet pages of every cell from the committed views, the corner figures and the kit's Liberty
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+DATASHEET_INPUTS := nibblemux/datasheet.py nibblemux/libread.py nibblemux/cells.py nibblemux/characterise.py \
+	cells/library.toml signoff/nibblemux.toml rules/slice.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sym) \
+	$(CELLS:%=views/lef/%.lef) $(CORNERS:%=views/lib/nibblemux_%.lib) doc/corners/figures.csv doc/corners/load_curve.csv \
+	$(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,$(KIT_LIB)/sg13g2_stdcell_$(corner).lib)
+datasheets: $(DATASHEET_INPUTS)
+	$(PYTHON) -m nibblemux.datasheet --out doc/datasheets
 
 check-slices: gds
 	$(PYTHON) -m nibblemux.check_slices $(GDS)

@@ -32,6 +32,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python m
 | `make views` | copies the built netlists and LEF over the committed ones in `views/` |
 | `make check-slices` | checks every built slice against the template rules in `rules/slice.toml` |
 | `make block` | places and routes the demonstration block `blocks/mux2_bus` into `build/block` |
+| `make datasheets` | writes the datasheet page of every cell into `doc/datasheets` from the committed views, the corner figures in `doc/corners` and the kit's Liberty |
 | `make test` | builds, places and routes the block, runs the tests with pytest, then runs `signoff run signoff/nibblemux.toml` |
 
 `make test` is the test command, and CI runs it through `.ci/run`. A run is signed off only when the last line that `signoff` prints is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, each with its reason. That file holds every figure not yet met and every cell, view and fault of the requirements not built yet, so no release is cut while it has a row.
@@ -81,6 +82,10 @@ The studies in `studies/` each have a README with their results and the run that
 | bias_coupling | the coupling of a full-swing net into the bias rails, and the supply-tied shields; `bash studies/bias_coupling/run.sh` |
 | bus_driver | the delay and slew of ebuf_x2 beside the kit's sg13g2_ebufn_2 at 23 fF and 1 pF; `python3 studies/bus_driver/bus_driver.py` |
 | converter | the switching margin of dcl2cmos at tt, ss and the other processes, and its duty-cycle distortion at the stated rate; `python3 studies/converter/converter.py` |
+
+## Datasheets
+
+`doc/datasheets` holds one page per cell, written by `nibblemux/datasheet.py` (`make datasheets`) and committed with its plots. A page gives the function and pins of the cell, its area beside the kit cell, the delay and slew of every arc at tt and ss read from the committed Liberty files at one grid point, the swing and tail current of a DCL gate, and its standby current at every corner of `make corners` against half the leakage of the kit's sg13g2_mux2_1. The kit's delays are interpolated in the kit's own tables at the same point and are never extrapolated, so a point beyond the kit's index is marked as such. `nibblemux/libread.py` reads both our Liberty files and the kit's, only the cells asked for. `tests/test_datasheet.py` writes the pages again and fails when a committed page differs.
 
 ## Adding a cell
 
