@@ -18,7 +18,7 @@ ARCS := $(shell $(PYTHON) -m nibblemux.cells arcs)
 BIAS_CELLS := $(shell $(PYTHON) -m nibblemux.cells bias)
 CHARACTERISER := nibblemux/characterise.py nibblemux/cells.py cells/library.toml signoff/nibblemux.toml build/extracted/stamp
 
-.PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror block test clean
+.PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror block corners test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -94,6 +94,11 @@ $(BLOCK).odb $(BLOCK).def &: blocks/mux2_bus/flow.tcl blocks/mux2_bus/mux2_bus.v
 	openroad -no_init -exit -threads 2 -log $(BLOCK).log blocks/mux2_bus/flow.tcl
 $(BLOCK).gds: $(BLOCK).def blocks/mux2_bus/stream.py $(GDS)
 	$(PYTHON) blocks/mux2_bus/stream.py --def $(BLOCK).def --out $@
+
+# run the benches at every process corner and temperature, one ngspice thread a run
+CORES ?= 2
+corners: build/extracted/stamp
+	$(PYTHON) -m nibblemux.corners --cores $(CORES)
 
 check-slices: gds
 	$(PYTHON) -m nibblemux.check_slices $(GDS)

@@ -200,7 +200,7 @@ def kit_liberty_rows(corner_list, read=None):
             continue
         library = read(KIT / "lib" / f"sg13g2_stdcell_{KIT_LIBERTY[corner.name]}.lib", cells=KIT_CELLS)
         mux = library.cells["sg13g2_mux2_1"].cell_leakage_power
-        states = [value for when, value in library.cells["sg13g2_ebufn_2"].leakage_states
+        states = [value for when, value in library.cells["sg13g2_ebufn_2"].leakage_power
                   if when.replace(" ", "") == "!A&TE_B"]
         if mux is None or len(states) != 1:
             raise CornerError(f"the kit's Liberty at {corner.name} lacks the standby leakage of mux2_1 or of ebufn_2 (!A&TE_B)")
@@ -296,22 +296,35 @@ def spec_rows(configs=CONFIGS):
     return rows
 
 
-def judge(spec, rows):
-    """Each value of a row's figure, at its at points, outside the row's bounds: (spec, row) pairs."""
+def points(spec, rows):
+    """The rows of make corners that a row of the specification bounds: its figure at its at points."""
     at = {name: [str(value) for value in values] for name, values in spec.get("at", {}).items()}
     wanted = {name: at.get(name, DEFAULTS[name]) for name in DEFAULTS}
-    misses, seen = [], 0
-    for row in rows:
-        if row["bench"] != spec["bench"] or row["figure"] != spec["figure_name"]:
-            continue
-        if row["iref"] not in wanted["iref"] or (row["vlow"] or "0") not in wanted["vlow"]:
-            continue
-        seen += 1
-        if ("min" in spec and row["value"] < spec["min"]) or ("max" in spec and row["value"] > spec["max"]):
-            misses.append((spec, row))
-    if seen == 0:
+    found = [row for row in rows if row["bench"] == spec["bench"] and row["figure"] == spec["figure_name"]
+             and row["iref"] in wanted["iref"] and (row["vlow"] or "0") in wanted["vlow"]]
+    if not found:
         raise CornerError(f"no figure of make corners holds the row {spec['name']}")
-    return misses
+    return found
+
+
+def margin(spec, value):
+    """Distance of a value inside the nearer bound of a row, negative outside."""
+    distances = []
+    if "min" in spec:
+        distances.append(value - spec["min"])
+    if "max" in spec:
+        distances.append(spec["max"] - value)
+    return min(distances)
+
+
+def judge(spec, rows):
+    """Each value of a row's figure, at its at points, outside the row's bounds: (spec, row) pairs."""
+    return [(spec, row) for row in points(spec, rows) if margin(spec, row["value"]) < 0]
+
+
+def worst(spec, rows):
+    """The point of a row nearest to, or farthest past, one of its bounds."""
+    return min(points(spec, rows), key=lambda row: margin(spec, row["value"]))
 
 
 def standby_table(rows, corner_list, figure="idd_pa"):
@@ -469,7 +482,6 @@ def standby_page(rows, corner_list, run_line):
 
 
 def report_page(rows, corner_list, specs, run_line, extra_notes=()):
-    misses = [miss for spec in specs for miss in judge(spec, rows)]
     table = standby_table(rows, corner_list)
     over_limit, over_target = standby_misses(table)
     lines = heading("Corner runs", "=") + generated_note(run_line) + [
@@ -479,22 +491,23 @@ def report_page(rows, corner_list, specs, run_line, extra_notes=()):
         "build/corners/tables holds one table per figure.", ""]
     lines += list_table("Corners", ["Process", "Supply", "Temperatures"],
                         [[process, f"{SUPPLY[process]:.2f} V", ", ".join(f"{temp} C" for temp in TEMPERATURES)] for process in SUPPLY])
-    lines += heading("Rows missed", "-")
-    hard = [miss for miss in misses if not miss[0].get("stretch")]
-    stretch = [miss for miss in misses if miss[0].get("stretch")]
-    for title, group in (("Rows of the specification missed at some corner", hard), ("Stretch rows missed", stretch)):
-        lines += [f"{title}:", ""]
-        if not group:
-            lines += ["- none", ""]
-            continue
-        for spec, row in group:
-            bound = f"min {spec['min']:g}" if "min" in spec and row["value"] < spec["min"] else f"max {spec['max']:g}"
-            params = ", ".join(f"{name} {row[name]}" for name in ("iref", "vlow") if row[name])
-            lines.append(f"- {spec['name']} at {row['corner']}{', ' + params if params else ''}: {row['value']:.4g} {spec.get('unit', '')} "
-                         f"({bound})")
-        lines.append("")
-    lines += [f"Standby over the limit at {len(over_limit)} and over the target at {len(over_target)} of "
-              f"{len(table) * len(STANDBY)} points (cell and corner).", ""]
+    lines += heading("Rows of the specification", "-") + [
+        "Each row is judged at its own I0 and VLOW points at every corner. The worst point is the one nearest to a "
+        "bound, or farthest past it. build/corners/tables lists every point.", ""]
+    body = []
+    for spec in specs:
+        point = worst(spec, rows)
+        bounds = " to ".join(f"{spec[key]:g}" for key in ("min", "max") if key in spec)
+        bounds = bounds if "min" in spec and "max" in spec else f"{'at least' if 'min' in spec else 'at most'} {bounds}"
+        params = ", ".join(f"{name} {point[name]}" for name in ("iref", "vlow") if point[name])
+        body.append([spec["name"] + (" (stretch)" if spec.get("stretch") else ""), f"{bounds} {spec.get('unit', '')}".strip(),
+                     f"{point['value']:.4g} at {point['corner']}{', ' + params if params else ''}",
+                     f"{len(judge(spec, rows))} of {len(points(spec, rows))}"])
+    lines += list_table("Worst point of each row over the corners", ["Row", "Bound", "Worst point", "Points missed"], body)
+    settled_limit, settled_target = standby_misses(standby_table(rows, corner_list, "idd_settled_pa"))
+    lines += [f"Standby 1 us after PD is over the limit at {len(over_limit)} and over the target at {len(over_target)} "
+              f"of {len(table) * len(STANDBY)} points (cell and corner). Settled, it is over the limit at "
+              f"{len(settled_limit)} and over the target at {len(settled_target)}.", ""]
     lines += heading("Not run here", "-") + [
         "The mismatch rows run at tt only, in signoff. The chain wake-up bench and the dcl2cmos duty-cycle bench are "
         "not part of make corners. The extracted netlists hold the capacitances of one extraction, used at every corner.",
