@@ -127,7 +127,7 @@ The third review read the requirements and the changed plan with the first built
      - dcl_bias drew 457 pA at ss but 3.1 nA at tt and 125 C, 5.9 nA at sf and 18 nA at ff and 1.32 V, mostly through its 0.13 um IREF switches, so standby was not judged where it is worst.
      - moderate
      - The IREF switches and the PMOS of the PD inverter are now 0.15 um wide, which took dcl_bias at ss from 707 pA (with four half mirror units) to 419 pA. A longer channel leaked more in a trial on the schematic (1.5 nA at ss with L = 0.3 um). The table of every corner is the work of ``make corners``.
-     - Rows dcl_bias_standby_tt and _ss at 16 pA and 419 pA, under the targets. Pending: ``library:make:corners`` for the standby table at every corner and temperature.
+     - Rows dcl_bias_standby_tt and _ss at 16 pA and 419 pA, under the targets. The standby table of ``make corners`` (Standby table) gives dcl_bias 1.55 nA at tt 125 C, 2.88 nA at sf 125 C and 10.4 nA at ff 1.32 V 125 C, each under half the kit's sg13g2_mux2_1 simulated at that corner (3.30, 5.82 and 17.8 nA), so no change was made.
    * - R15
      - The budget gave a swing floor of 0.37 V at ss, but every swing row binds 0.30 V.
      - moderate
@@ -259,3 +259,28 @@ blocks/mux2_bus was placed and routed by ``make block`` (three rows, 37.44 um by
      - ``blocks/mux2_bus/sta.tcl`` reports the path unconstrained, and the README states the latency in bits.
      - ``tests/test_block_sta.py``, which compares the OpenSTA arrival with a transistor-level run of the same path within 10% (4% at tt, 7% at ss).
 
+
+Findings of the corner runs
+---------------------------
+
+``make corners`` ran the specification's benches at tt, ss, ff, sf and fs, each at -40, 25 and 125 C (Corner runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - At ss 25 C the kit's sg13g2_mux2_1 draws 16.6 pA at its operating point, but dcl_mux2 reads 40.2 pA and ebuf_x2 75.6 pA 1 us after PD. Settled, they draw under 1 pA. At -40 C and 25 C the leakage is too small to discharge the outputs, the common source nodes and the floating stack nodes of ebuf_x2 within 1 us, so the figure at 1 us is mostly that discharge.
+     - moderate
+     - None in the cells, because a gate has no PD input to clamp its nodes. The standby benches now also print the settled current, and the standby table gives both, so that you can see the current of a long idle period.
+     - The standby table of ``make corners``. Pending: ``library:corners:standby_limit``.
+   * - R33
+     - The load plateau and level that hold at tt and ss fail elsewhere. At ff 1.32 V 125 C and 1 uA the plateau is 30 mV and the level is 28.7% off I0/2, and at ss -40 C and 1 uA the level is 22.7% off.
+     - serious
+     - None yet. The load was sized at tt and ss only (studies/load_sizing), and the swing at those points still holds, 0.303 V at least (ff 125 C, 1 uA).
+     - The corner report of ``make corners``. Pending: ``library:corners:load_plateau`` and ``library:corners:load_level``.
