@@ -22,6 +22,37 @@ ebuf_x2 drives the shared bus with a stack of two 2.24 um PMOS and a stack of tw
 
 The cells of later releases are not built yet. `signoff/pending` lists them.
 
+## Pin levels
+
+A DCL pair carries one bit as two complementary nets. The true net is high when the bit is 1, and a gate reads the difference, so you route both nets of a pair side by side and never tie one of them. The low level of a gate output is VLOW and its high level is VLOW plus the swing, which the load diode sets from I0. CMOS pins swing from rail to rail.
+
+| Pins | Kind | Levels |
+| --- | --- | --- |
+| A, A_N, B, B_N, S, S_N of the gates, IN, IN_N of dcl2cmos | DCL input pair | driven by a gate output; characterised at 0 and 0.45 V |
+| OUT, OUT_N of dcl_buf and dcl_mux2 | DCL output pair | low at VLOW, high at VLOW plus the swing (0.50 V at tt, I0 = 2 uA, VLOW = 0) |
+| PD of dcl2cmos and dcl_bias, A and OE of ebuf_x2 | CMOS input | VSS to VDD |
+| OUT, OUT_N of dcl2cmos, Z of ebuf_x2 | CMOS output | VSS to VDD; Z is released while OE is low |
+| IREF of dcl_bias | current input | sink I0 (1 to 3 uA, 2 uA nominal) from the pin; the pin sits near VDD less a PMOS threshold |
+| VBP, VBN | bias rails | written by dcl_bias only; connect nothing else to them |
+| VLOW | bias rail | 0 to 0.2 V from outside; it raises the low level of every gate and trims the swing |
+| VDD, VSS | supplies | 1.2 V nominal, 1.08 to 1.32 V over the corners |
+
+Set I0 and VLOW from the operating window in `doc/corners/operating_window.rst`. It gives the least swing of dcl_buf and dcl_mux2 at every corner for I0 of 1, 2 and 3 uA and VLOW of 0, 0.1 and 0.2 V, with the points outside 0.30 to 0.60 V marked, and the highest VLOW that keeps every I0 inside that range at each corner.
+
+## Datasheets
+
+`doc/datasheets/CELL.rst` holds one page for each cell of release 1, with its function, pins and levels, area, delay and slew at tt and ss, swing, tail current and standby current at every corner. Each page puts the kit cell it compares with beside it, sg13g2_mux2_1 for the DCL gates and sg13g2_ebufn_2 for ebuf_x2. `make datasheets` writes the pages and their plots from the committed Liberty and LEF views, the corner figures in `doc/corners` and the kit's Liberty.
+
+## Viewing a layout
+
+`make gds` draws every cell into `build/gds`. Open one in KLayout with the kit's layer properties, so that the layers carry the kit's names and colours:
+
+```
+klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/dcl_mux2.gds
+```
+
+Add `-nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt` to load the kit's technology as well, which the kit's DRC and LVS menus need. The routed demonstration block is `build/block/mux2_bus.gds` after `make block`.
+
 ## Building
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python module for Python 3.11, OpenROAD, Magic, netgen, ngspice, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Install the Python packages with `python3 -m pip install -r requirements.txt`.
@@ -32,6 +63,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python m
 | `make views` | copies the built netlists and LEF over the committed ones in `views/` |
 | `make check-slices` | checks every built slice against the template rules in `rules/slice.toml` |
 | `make block` | places and routes the demonstration block `blocks/mux2_bus` into `build/block` |
+| `make corners` | runs the benches at ff, sf and fs and at -40 C and 125 C besides tt and ss, on two cores unless you set `CORES`, and writes `doc/corners` (below) |
+| `make datasheets` | writes `doc/datasheets` from the committed views and corner figures |
 | `make test` | builds, places and routes the block, runs the tests with pytest, then runs `signoff run signoff/nibblemux.toml` |
 
 `make test` is the test command, and CI runs it through `.ci/run`. A run is signed off only when the last line that `signoff` prints is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, each with its reason. That file holds every figure not yet met and every cell, view and fault of the requirements not built yet, so no release is cut while it has a row.
@@ -100,9 +133,9 @@ The benches in `benches/` are ngspice decks that `signoff` runs on the extracted
 | Bench | Figures |
 | --- | --- |
 | load_iv | plateau_mv and level_err_pct of one load of dcl_buf, from `nibblemux/load_iv.py` |
-| dcl_buf_dc, dcl_mux2_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, and itail_err_pct, the largest error of the tail current against the measured IREF |
-| dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby, dcl2cmos_standby | idd_pa, the cell's own supply current 1 us after PD is asserted (dcl2cmos: the greater of IN high and IN low, each driven by a dcl_buf) |
-| ebuf_x2_standby | idd_pa, the greatest supply current of ebuf_x2 1 us after OE falls, over A low and high and the bus held low and high |
+| dcl_buf_dc, dcl_mux2_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, itail_err_pct, the largest error of the tail current against the measured IREF, and high_v and low_v, the lower high level and the higher low level of the two outputs |
+| dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby, dcl2cmos_standby | idd_pa, the cell's own supply current 1 us after PD is asserted (dcl2cmos: the greater of IN high and IN low, each driven by a dcl_buf), and idd_settled_pa, the same current at an operating point with PD asserted throughout |
+| ebuf_x2_standby | idd_pa, the greatest supply current of ebuf_x2 1 us after OE falls, over A low and high and the bus held low and high, and idd_settled_pa, the greatest at an operating point with OE low |
 | dcl2cmos_margin | margin_mv, the least distance of the second stage's switching point from the high and low level of X, with dcl_buf driving the input |
 | chain_wake | t_ns, the time from the release of PD to the point after which every bit at the dcl2cmos output is right and both DCL nets hold at least 0.30 V at mid-bit, with dcl_bias, dcl_mux2, dcl_buf and dcl2cmos carrying PRBS7 (`benches/prbs7_long.inc`) at the stated rate, through `nibblemux/chain_wake.py`; bits_ns, mux_ns and buf_ns give each criterion alone |
 | dcl2cmos_dcd | rise_ps, fall_ps and dcd_ps of OUT on PRBS7 (`benches/prbs7.inc`, written by `nibblemux/prbs.py`) at the stated rate, through `nibblemux/duty_cycle.py`; no row uses it, so `signoff run` leaves it to `signoff sim` and the study |
@@ -110,6 +143,22 @@ The benches in `benches/` are ngspice decks that `signoff` runs on the extracted
 The dc benches and load_iv take IREF and VLOW as the parameters iref and vlow, which the rows of the specification set (for example `--at iref=1u,3u --at vlow=0,0.2`), and `--samples 30` runs the mismatch samples.
 
 You can run one bench while designing with `signoff sim signoff/nibblemux.toml BENCH --corner tt`.
+
+## Corners
+
+The sign-off corners are tt (1.2 V, 25 C) and ss (1.08 V, 125 C). `make corners` runs the benches of the specification (dcl_buf_dc, dcl_mux2_dc, load_iv and the standby benches) and dcl2cmos_margin on the extracted netlists at tt, ss, ff, sf and fs, each at -40, 25 and 125 C. ff runs at 1.32 V and ss at 1.08 V, the supplies of the kit's fast and slow Liberty, and sf and fs run at 1.2 V. The dc benches run at I0 of 1, 2 and 3 uA and VLOW of 0, 0.1 and 0.2 V, and load_iv at VLOW of 0 and 0.2 V. `nibblemux/corners.py` runs each deck in its own folder under `build/corners/runs` with one ngspice thread, on `CORES` workers (two by default), and also simulates the kit's sg13g2_mux2_1 and sg13g2_ebufn_2 in standby at every corner.
+
+| File | Contents |
+| --- | --- |
+| `build/corners/figures.csv`, `build/corners/tables/CELL.FIGURE.md` | every figure of every run, and one table per figure |
+| `doc/corners/report.rst` | the run that made the figures, and the worst point of each row of the specification over the corners |
+| `doc/corners/operating_window.rst` | the least swing of dcl_buf and dcl_mux2 against I0, VLOW and corner |
+| `doc/corners/standby.rst` | the standby current of every cell of release 1 beside the kit cells, with the limit, the target and the cells that miss them |
+| `doc/corners/figures.csv`, `doc/corners/load_curve.csv` | the figures and the load curves at tt and ss, which the datasheets read |
+
+The committed pages are generated, and `python3 -m nibblemux.corners --pages` writes them again from the committed figures. The rows of the specification bind at tt and ss. Elsewhere `make corners` judges them as information, and the rows they miss are listed in `signoff/pending` under `library:corners:`. The standby limit at each corner is the kit's sg13g2_mux2_1 figure at that corner, from its Liberty at tt 1.2 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C and otherwise simulated, and the target is half of it.
+
+Note that the specification reads standby 1 us after PD, to catch a bias line that is left floating. At -40 C and 25 C the inner nodes of a cell are still discharging then, so that figure is mostly the discharge and several cells miss the kit's operating-point leakage. The standby table therefore also gives the settled current, which is what a chain draws through a long idle period.
 
 ## Tests
 
