@@ -97,8 +97,9 @@ $(BLOCK).gds: $(BLOCK).def blocks/mux2_bus/stream.py $(GDS)
 
 # run the benches at every process corner and temperature, one ngspice thread a run
 CORES ?= 2
+MAKE_START := $(shell date +%s)
 corners: build/extracted/stamp
-	$(PYTHON) -m nibblemux.corners --cores $(CORES)
+	$(PYTHON) -m nibblemux.corners --cores $(CORES) --since $(MAKE_START)
 
 check-slices: gds
 	$(PYTHON) -m nibblemux.check_slices $(GDS)
