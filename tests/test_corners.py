@@ -275,7 +275,8 @@ def test_committed_figures_match_a_fresh_run(tmp_path):
 
 def test_runner_against_signoff_sim_at_a_corner_signoff_leaves_out(tmp_path):
     needs_netlists()
-    jobs = [corners.Job("dcl_buf", "dcl_buf_dc", "dc", FF_HOT, "3u", "0.1"), corners.Job("dcl_buf", "dcl_buf_standby", "standby", FF_HOT)]
+    jobs = [corners.Job("dcl_buf", "dcl_buf_dc", "dc", FF_HOT, "3u", "0.1"), corners.Job("dcl_buf", "dcl_buf_standby", "standby", FF_HOT),
+            corners.Job("dcl_buf", "load_iv", "load_iv", FF_HOT, "2u", "0.2"), corners.Job("dcl2cmos", "dcl2cmos_margin", "margin", FF_HOT, "1u")]
     for job in jobs:
         mine = corners.run(job, tmp_path / "runner")
         at = [f"{name}={value}" for name, value in (("iref", job.iref), ("vlow", job.vlow)) if value]

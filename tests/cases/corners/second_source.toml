@@ -22,13 +22,17 @@ vdd = 1.32
 temp = 125
 
 [library]
-cells = ["dcl_buf", "dcl_bias"]
+cells = ["dcl_buf", "dcl2cmos", "dcl_bias"]
 layout = "build/gds/{cell}.gds"
 schematic = "build/views/cdl/{cell}.cdl"
 
 [[cell]]
 name = "dcl_buf"
 ports = "A A_N OUT OUT_N VBP VBN VLOW VDD VSS"
+
+[[cell]]
+name = "dcl2cmos"
+ports = "IN IN_N PD OUT OUT_N VBP VBN VLOW VDD VSS"
 
 [[cell]]
 name = "dcl_bias"
@@ -41,3 +45,12 @@ deck = "benches/dcl_buf_dc.sp"
 [[bench]]
 name = "dcl_buf_standby"
 deck = "benches/dcl_buf_standby.sp"
+
+[[bench]]
+name = "load_iv"
+deck = "benches/load_iv.sp"
+post = "python3 -m nibblemux.load_iv"
+
+[[bench]]
+name = "dcl2cmos_margin"
+deck = "benches/dcl2cmos_margin.sp"
