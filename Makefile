@@ -18,7 +18,7 @@ ARCS := $(shell $(PYTHON) -m nibblemux.cells arcs)
 BIAS_CELLS := $(shell $(PYTHON) -m nibblemux.cells bias)
 CHARACTERISER := nibblemux/characterise.py nibblemux/cells.py cells/library.toml signoff/nibblemux.toml build/extracted/stamp
 
-.PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror block datasheets test clean
+.PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror block corners datasheets test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -94,6 +94,12 @@ $(BLOCK).odb $(BLOCK).def &: blocks/mux2_bus/flow.tcl blocks/mux2_bus/mux2_bus.v
 	openroad -no_init -exit -threads 2 -log $(BLOCK).log blocks/mux2_bus/flow.tcl
 $(BLOCK).gds: $(BLOCK).def blocks/mux2_bus/stream.py $(GDS)
 	$(PYTHON) blocks/mux2_bus/stream.py --def $(BLOCK).def --out $@
+
+# run the benches at every process corner and temperature, one ngspice thread a run
+CORES ?= 2
+MAKE_START := $(shell date +%s)
+corners: build/extracted/stamp
+	$(PYTHON) -m nibblemux.corners --cores $(CORES) --since $(MAKE_START)
 
 # datasheet pages of every cell from the committed views, the corner figures and the kit's Liberty
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
