@@ -379,15 +379,18 @@ def pin_rows(cell, sources):
     for pin, direction in pins:
         if pin in ("VDD", "VSS"):
             kind = "supply"
-            level = "1.2 V (1.08 V at ss)" if pin == "VDD" else "0 V"
+            level = "1.2 V nominal, 1.08 to 1.32 V over the corners" if pin == "VDD" else "0 V"
         elif pin in ("VBP", "VBN"):
             kind = "bias rail"
-            level = "set by dcl_bias" if cell.kind != "bias" else "driven for I0 (VBP) or I0/2 (VBN)"
+            if cell.kind != "bias":
+                level = "written by dcl_bias only"
+            else:
+                level = "written here, for I0 in every tail" if pin == "VBP" else "written here, for I0/2 in every load source"
         elif pin == "VLOW":
             kind = "bias rail"
             level = f"{VLOW_RANGE[0]:g} to {VLOW_RANGE[1]:g} V, supplied from outside"
         elif pin == "IREF":
-            kind = "reference current"
+            kind = "current input"
             level = f"sinks I0, {IREF_RANGE[0] * 1e6:g} to {IREF_RANGE[1] * 1e6:g} uA ({IREF * 1e6:g} uA nominal)"
         elif pin in cell.inputs and pin.removesuffix("_N") in cell.pairs:
             kind = "DCL pair"
@@ -501,7 +504,8 @@ def timing_text(cell, sources):
         words.append("A DCL output is timed on its own levels.")
     if cell.three_state:
         words.append("The disable arc is timed until the driver's current has fallen to a tenth, so it does not "
-                     "depend on the load; its rise releases a low output and its fall a high one.")
+                     "depend on the load. Its rise releases a low output and its fall a high one, and a delay near zero "
+                     "or below it means that the current has fallen to a tenth before OE crosses half the supply.")
     if cell.name in KIT_ARCS:
         kit, arcs = KIT_ARCS[cell.name]
         words.append(f"The rows of {kit} are interpolated in the kit's own tables at the same point, and a point "
@@ -531,9 +535,9 @@ def swing_text(cell, sources, folder):
     bench = f"{cell.name}_dc"
     lines = heading("Swing and tail current")
     lines += [f"The figures are those of the dc bench at I0 = {IREF * 1e6:g} uA and VLOW = {VLOW:g}. The swing is the "
-              "high level less the low level of one output, and the least of both outputs over every input state "
-              f"must lie between {SWING_LIMITS[0]:.2f} V and {SWING_LIMITS[1]:.2f} V. The tail error is the largest "
-              "difference of the tail current from the measured IREF.", ""]
+              "high level less the low level of one output, and the specification holds the least of both outputs "
+              f"over every input state between {SWING_LIMITS[0]:.2f} V and {SWING_LIMITS[1]:.2f} V. The tail error is "
+              "the largest difference of the tail current from the measured IREF.", ""]
     rows = []
     for corner in ("tt", "ss"):
         name = corner_of(corner)
@@ -549,7 +553,8 @@ def swing_text(cell, sources, folder):
     name = f"{cell.name}_swing_vlow.png"
     swing_plot(series, Path(folder) / name, cell.name)
     lines += [f"Raising VLOW lifts the low level and so trims the swing. The plot shows how far you can raise it at "
-              f"I0 = {IREF * 1e6:g} uA before the swing falls under {SWING_LIMITS[0]:.2f} V, at every corner of the run.",
+              f"I0 = {IREF * 1e6:g} uA before the swing falls under {SWING_LIMITS[0]:.2f} V, at every corner of the run. "
+              "The operating window of the corner run gives the same at I0 of 1 and 3 uA.",
               "", f".. image:: {name}", f"   :alt: swing of {cell.name} against VLOW at every corner", ""]
     return lines
 
@@ -574,28 +579,30 @@ def standby_text(cell, sources):
     figures = sources.figures
     what = STANDBY.get(cell.name, f"the supply current of {cell.name} 1 us after PD is asserted")
     beside = STANDBY_BESIDE.get(cell.name)
-    lines = heading("Standby")
-    lines += [f"The standby figure is {what}. The target is half the leakage current of the kit's {STANDBY_KIT} at the "
-              "same corner, which is taken from the kit's Liberty (leakage over VDD) where the kit has a Liberty file "
-              "for the corner and is simulated elsewhere."]
+    kits = [STANDBY_KIT] + ([beside] if beside else [])
+    words = [f"The standby figure is {what}. The specification's target is half the leakage current of the kit's "
+             f"{STANDBY_KIT} at the same corner. A kit figure comes from the kit's Liberty (leakage over VDD) where the "
+             "kit has a Liberty file for the corner, and is simulated elsewhere, marked (sim)."]
     if beside:
-        lines[-1] += (f" The kit's {beside} is given beside it, disabled with A low, from the same sources, and a kit "
-                      "figure marked (sim) is simulated.")
-    lines.append("")
+        words.append(f"The kit's {beside} is given beside it, disabled with A low.")
+    words.append("Note that at -40 C and 25 C the figure 1 us after the cell is turned off holds the settling of inner "
+                 "nodes as well as the leakage, so the settled current, with the cell off throughout, is given too. "
+                 "The target is judged on the figure at 1 us.")
+    lines = heading("Standby") + [" ".join(words), ""]
+
+    # judge each corner of the run against half the kit figure there
     rows, missed = [], []
     for corner in figures.corners:
         value = figures.value(cell.name, f"{cell.name}_standby", corner, "idd_pa")
-        kit, source = figures.kit(STANDBY_KIT, corner)
-        target, met = standby_limit(value, kit)
-        row = [corner, f"{value:.1f}", f"{kit:.1f}", "Liberty" if source == "liberty" else "simulated"]
-        if beside:
-            other, other_source = figures.kit(beside, corner)
-            row.append(f"{other:.1f}" + (" (sim)" if other_source == "simulated" else ""))
-        rows.append(row + [f"{target:.1f}", "yes" if met else "no"])
+        settled = figures.value(cell.name, f"{cell.name}_standby", corner, "idd_settled_pa")
+        found = {kit: figures.kit(kit, corner) for kit in kits}
+        target, met = standby_limit(value, found[STANDBY_KIT][0])
+        marks = [f"{number:.1f}" + (" (sim)" if source == "simulated" else "") for number, source in found.values()]
+        rows.append([corner, f"{value:.1f}", f"{settled:.1f}", *marks, f"{target:.1f}", "yes" if met else "no"])
         if not met:
             missed.append(corner)
-    header = ["Corner", f"{cell.name} (pA)", f"{STANDBY_KIT} (pA)", "Kit figure"]
-    lines += table(header + ([f"{beside} (pA)"] if beside else []) + ["Target (pA)", "Met"], rows)
+    lines += table(["Corner", f"{cell.name} at 1 us (pA)", "settled (pA)", *(f"{kit} (pA)" for kit in kits),
+                    "Target (pA)", "Met"], rows)
     if missed:
         lines += [f"{cell.name} misses the target at {', '.join(missed)}.", ""]
     else:
@@ -618,6 +625,8 @@ def swing_plot(series, path, cell):
                   color=colours[corner.split("_")[0]], linestyle=dashes[corner.rsplit("_", 1)[1]], linewidth=1)
     for limit in SWING_LIMITS:
         axes.axhline(limit, color="black", linewidth=1.5, alpha=0.5)
+    values = [value for points in series.values() for _, value in points]
+    axes.set_ylim(min(min(values), SWING_LIMITS[0]) - 0.03, max(max(values), SWING_LIMITS[1]) + 0.03)
     handles = [matplotlib.lines.Line2D([], [], color=colour, label=process) for process, colour in colours.items()]
     handles += [matplotlib.lines.Line2D([], [], color="grey", linestyle=style, label=temp.replace("m", "-").replace("C", " C"))
                 for temp, style in dashes.items()]
@@ -640,10 +649,14 @@ def load_curve_plot(curves, path):
             points = curves.curve(corner, iref, vlow)
             axes.plot([v for v, _ in points], [current for _, current in points], color=colours[iref],
                       linestyle="-" if vlow == 0 else "--", label=f"{iref * 1e6:g} uA, VLOW {vlow:g} V")
+        axes.axhline(iref * 1e6 / 2, color=colours[iref], linestyle=":", linewidth=0.8)
+
+    # show the plateaus; below VLOW the load source sinks far more than I0 and would squash them
+    axes.set_ylim(-0.5, max(CURVE_IREFS) * 1e6)
     axes.set_xlabel("output voltage (V)")
     axes.set_ylabel("load current (uA)")
-    axes.set_title(f"dcl_buf load at {corner}", fontsize=9)
-    axes.legend(fontsize=6, ncol=2)
+    axes.set_title(f"dcl_buf load at {corner}, I0/2 dotted", fontsize=9)
+    axes.legend(fontsize=6, ncol=2, loc="upper left")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": None})
