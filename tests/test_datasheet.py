@@ -244,3 +244,17 @@ def test_kit_delay_against_ngspice(sources, tmp_path):
     assert (liberty["fall_delay"] > liberty["rise_delay"]) == (simulated["fall_delay"] > simulated["rise_delay"])
     assert (liberty["fall_slew"] > liberty["rise_slew"]) == (simulated["fall_slew"] > simulated["rise_slew"])
 
+
+# committed pages
+def test_committed_pages_are_current(tmp_path):
+    inputs = [ROOT / "doc" / "corners" / "figures.csv", ROOT / "doc" / "corners" / "load_curve.csv"]
+    print(f"writing the pages again from {', '.join(str(path.relative_to(ROOT)) for path in inputs)}")
+    written = datasheet.write(tmp_path, datasheet.Sources(*inputs))
+    for path in written:
+        committed = COMMITTED / path.name
+        assert committed.is_file(), f"{committed.relative_to(ROOT)} is not committed"
+        assert committed.read_text() == path.read_text(), f"{committed.relative_to(ROOT)} is stale; run make datasheets"
+    for name in PLOTS:
+        assert (COMMITTED / name).is_file() and (COMMITTED / name).stat().st_size > 0, name
+    stray = sorted(path.name for path in COMMITTED.glob("*.rst") if path.name not in {item.name for item in written})
+    assert not stray, f"pages of no cell: {stray}"
