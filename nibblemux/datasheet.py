@@ -487,6 +487,23 @@ def kit_rows(cell, sources, corner, load):
     return rows
 
 
+def kit_load_note(sources):
+    """Where the kit's load index of sg13g2_ebufn_2 starts, against the cell's own output capacitance."""
+    pin = sources.kits["tt"]["sg13g2_ebufn_2"].pins["Z"]
+    timing = sources.kits["tt"]["sg13g2_ebufn_2"].arc("Z", "A")
+    starts = [timing[name].index_2[0] for name in ("cell_rise", "cell_fall")]
+    own = [pin.rise_capacitance, pin.fall_capacitance]
+    if None in own:
+        raise DatasheetError(f"{sources.kits['tt'].path}: sg13g2_ebufn_2 Z has no rise and fall capacitance")
+    above = {round((start - capacitance) * 1e3, 3) for start, capacitance in zip(starts, own)}
+    if len(above) != 1:
+        return []
+    return [f"Note that the kit's load index starts at {starts[0] * 1e3:.1f} fF for rise and {starts[1] * 1e3:.1f} fF "
+            f"for fall, {above.pop():g} fF above the rise and fall capacitance of its own output, so the kit appears "
+            "to count its own pin in the load, and its rows at 23 fF stand for a smaller external load than ours. The "
+            "bus driver study simulates both cells at the same external load."]
+
+
 def timing_text(cell, sources):
     if cell.kind != "gate":
         return []
@@ -515,6 +532,7 @@ def timing_text(cell, sources):
                      "requirements name.")
     if cell.name == "ebuf_x2":
         words.append("The kit's TE_B is an active-low enable, the counterpart of OE.")
+        words += kit_load_note(sources)
     if cell.name not in KIT_ARCS:
         words.append("The kit has no cell of this function, so no kit row is given.")
     lines += [" ".join(words), ""]

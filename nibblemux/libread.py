@@ -95,10 +95,13 @@ class Timing:
 
 
 class Pin:
-    def __init__(self, name, direction, capacitance, function, three_state, timing):
+    def __init__(self, name, direction, capacitance, function, three_state, timing, rise_capacitance=None,
+                 fall_capacitance=None):
         self.name = name
         self.direction = direction
         self.capacitance = capacitance
+        self.rise_capacitance = rise_capacitance
+        self.fall_capacitance = fall_capacitance
         self.function = function
         self.three_state = three_state
         self.timing = timing
@@ -397,8 +400,11 @@ def cell(parser, group, template_table, scales):
                 timings.append(Timing(related, timing_group.attributes.get("timing_sense"),
                                       timing_group.attributes.get("timing_type", "combinational"),
                                       timing_group.attributes.get("when", ""), tables))
+            edges = [attribute_number(parser, pin_group, f"{edge}_capacitance", f"{name} pin {pin_name}: {edge}_capacitance",
+                                      load_scale) for edge in ("rise", "fall")]
             pins[pin_name] = Pin(pin_name, pin_group.attributes.get("direction"), capacitance,
-                                 pin_group.attributes.get("function"), pin_group.attributes.get("three_state"), timings)
+                                 pin_group.attributes.get("function"), pin_group.attributes.get("three_state"), timings,
+                                 *edges)
     return Cell(name, area, leakage, states, pins)
 
 

@@ -117,9 +117,14 @@ def test_garbled_table_value_fails(tmp_path):
 
 def test_kit_mux2_1_at_tt():
     path = KIT / "sg13g2_stdcell_typ_1p20V_25C.lib"
-    library = libread.read(path, cells=["sg13g2_mux2_1"])
+    library = libread.read(path, cells=["sg13g2_mux2_1", "sg13g2_ebufn_2"])
     cell = library["sg13g2_mux2_1"]
     print(f"{path.name}: sg13g2_mux2_1 area {cell.area}, cell_leakage_power {cell.cell_leakage_power} pW")
     assert cell.area == 18.144
     assert cell.cell_leakage_power == pytest.approx(246.339, abs=1e-9)
     assert cell.arc("X", "A0")["cell_rise"].lookup(0.0186, 0.001) == 0.0777625
+    driver = library["sg13g2_ebufn_2"].pins["Z"]
+    print(f"sg13g2_ebufn_2 Z: three_state {driver.three_state}, capacitance {driver.capacitance}, "
+          f"rise {driver.rise_capacitance}, fall {driver.fall_capacitance} pF")
+    assert (driver.three_state, driver.rise_capacitance, driver.fall_capacitance) == ("TE_B", 0.0044993, 0.00740361)
+    assert cell.pins["X"].rise_capacitance is None
