@@ -440,7 +440,7 @@ def area_text(cell, sources):
         if kit == "sg13g2_mux2_1" and cell.name not in ("dcl_mux2", "dcl_buf"):
             words.append(f"The kit has no cell of this function, so its {kit} is given because its leakage sets the "
                          "standby limit.")
-    return [" ".join(words), ""], area
+    return [" ".join(words), ""]
 
 
 def timing_rows(cell, library, load):
@@ -711,7 +711,7 @@ def page(cell, sources, folder):
         sites = round(lef_size(cell.name, sources.lef)[0] / sources.rules.site_width)
         lines += [note.format(name=cell.name, sites=f"{sites} site" + ("s" if sites > 1 else "")), ""]
     lines += heading("Pins") + table(["Pin", "Direction", "Kind", "Level"], pin_rows(cell, sources))
-    area_lines, _ = area_text(cell, sources)
+    area_lines = area_text(cell, sources)
     lines += heading("Area") + area_lines
 
     # add the figures, and the plots beside the page

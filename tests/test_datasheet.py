@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from nibblemux import cells, datasheet, libread, spice
+from nibblemux import cells, datasheet, spice
 from nibblemux.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parent.parent
