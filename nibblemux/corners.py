@@ -376,18 +376,17 @@ def window(rows, cell, corner_list):
                 if (corner.name, iref, vlow) not in grid:
                     raise CornerError(f"no swing of {cell} at {corner.name}, I0 = {iref}, VLOW = {vlow}")
                 swings[(iref, vlow)] = grid[(corner.name, iref, vlow)]
-        table.append({"corner": corner, "swings": swings, "reach": reach(swings)})
+        table.append({"corner": corner, "swings": swings, "inside": inside(swings)})
     return table
 
 
-def reach(swings):
-    """The highest VLOW up to which the swing stays inside the window at every I0, or None."""
-    found = None
+def inside(swings):
+    """The VLOW points at which the swing stays inside the window at every I0."""
+    found = []
     for vlow in sorted({vlow for _, vlow in swings}, key=float):
         currents = [iref for iref, other in swings if other == vlow]
-        if not all(WINDOW[0] <= swings[(iref, vlow)] <= WINDOW[1] for iref in currents):
-            break
-        found = vlow
+        if all(WINDOW[0] <= swings[(iref, vlow)] <= WINDOW[1] for iref in currents):
+            found.append(vlow)
     return found
 
 
@@ -420,15 +419,16 @@ def window_page(rows, corner_list, run_line):
     lines = heading("Operating window", "=") + generated_note(run_line) + [
         "The table gives the least single-ended swing of each gate over its input states, in volts, with dcl_bias and its "
         "rated load at each I0 and VLOW. A mark (*) flags a swing outside 0.30 to 0.60 V. VLOW trims the swing down by "
-        "design, so the last column gives the highest VLOW up to which the swing stays inside that range at every "
-        "I0.", ""]
+        "design, and the last column gives the VLOW points at which the swing stays inside that range at every I0. "
+        "Note that at ss the swing at 3 uA and VLOW = 0 lies over 0.60 V, which the rows of the specification allow "
+        "(at most 0.70 V at the ends of the rated range of I0).", ""]
     for cell in WINDOW_CELLS:
-        header = ["Corner"] + [f"{current_label(iref)}, {vlow} V" for iref in WINDOW_CURRENTS for vlow in WINDOW_VLOW] + ["Highest VLOW"]
+        header = ["Corner"] + [f"{current_label(iref)}, {vlow} V" for iref in WINDOW_CURRENTS for vlow in WINDOW_VLOW] + ["VLOW inside at every I0"]
         body = []
         for entry in window(rows, cell, corner_list):
             marks = [f"{value:.3f}{'' if WINDOW[0] <= value <= WINDOW[1] else ' *'}"
                      for value in (entry["swings"][(iref, vlow)] for iref in WINDOW_CURRENTS for vlow in WINDOW_VLOW)]
-            body.append([entry["corner"].name] + marks + [f"{entry['reach']} V" if entry["reach"] is not None else "none"])
+            body.append([entry["corner"].name] + marks + [", ".join(f"{vlow} V" for vlow in entry["inside"]) or "none"])
         lines += heading(cell, "-") + list_table(f"Least swing of {cell} (V) at I0 and VLOW", header, body)
     return "\n".join(lines)
 

@@ -181,22 +181,22 @@ def test_standby_missing_cell_fails():
 # Operating window
 
 @pytest.mark.parametrize("swings, expected", [
-    ({"0": 0.5, "0.1": 0.4, "0.2": 0.31}, "0.2"),
-    ({"0": 0.5, "0.1": 0.4, "0.2": 0.29}, "0.1"),
-    ({"0": 0.5, "0.1": 0.29, "0.2": 0.35}, "0"),
-    ({"0": 0.61, "0.1": 0.5, "0.2": 0.4}, None),
+    ({"0": 0.5, "0.1": 0.4, "0.2": 0.31}, ["0", "0.1", "0.2"]),
+    ({"0": 0.5, "0.1": 0.4, "0.2": 0.29}, ["0", "0.1"]),
+    ({"0": 0.61, "0.1": 0.5, "0.2": 0.4}, ["0.1", "0.2"]),
+    ({"0": 0.61, "0.1": 0.29, "0.2": 0.2}, []),
 ])
-def test_window_reach_stops_at_the_first_vlow_outside(swings, expected):
+def test_window_keeps_the_vlow_points_inside(swings, expected):
     grid = {(iref, vlow): value for iref in corners.WINDOW_CURRENTS for vlow, value in swings.items()}
-    assert corners.reach(grid) == expected
+    assert corners.inside(grid) == expected
 
 
-def test_window_reach_needs_every_current():
+def test_window_needs_every_current():
     grid = {(iref, vlow): 0.45 for iref in corners.WINDOW_CURRENTS for vlow in corners.WINDOW_VLOW}
     grid[("3u", "0.2")] = 0.28
-    assert corners.reach(grid) == "0.1"
-    grid[("1u", "0.1")] = 0.62
-    assert corners.reach(grid) == "0"
+    assert corners.inside(grid) == ["0", "0.1"]
+    grid[("1u", "0")] = 0.62
+    assert corners.inside(grid) == ["0.1"]
 
 
 def test_window_missing_point_fails():
