@@ -100,10 +100,11 @@ CORES ?= 2
 MAKE_START := $(shell date +%s)
 corners: build/extracted/stamp
 	$(PYTHON) -m nibblemux.corners --cores $(CORES) --since $(MAKE_START)
+	$(MAKE) datasheets
 
 # datasheet pages of every cell from the committed views, the corner figures and the kit's Liberty
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
-DATASHEET_INPUTS := nibblemux/datasheet.py nibblemux/libread.py nibblemux/cells.py nibblemux/characterise.py \
+DATASHEET_INPUTS := nibblemux/datasheet.py nibblemux/libread.py nibblemux/liberty.py nibblemux/cells.py nibblemux/characterise.py \
 	cells/library.toml signoff/nibblemux.toml rules/slice.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sym) \
 	$(CELLS:%=views/lef/%.lef) $(CORNERS:%=views/lib/nibblemux_%.lib) doc/corners/figures.csv doc/corners/load_curve.csv \
 	$(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,$(KIT_LIB)/sg13g2_stdcell_$(corner).lib)

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.lines  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import cells, characterise, libread  # noqa: E402
+from . import cells, characterise, libread, liberty  # noqa: E402
 from .characterise import CharacteriseError  # noqa: E402
 from .rules import RuleError, load as load_rules  # noqa: E402
 
@@ -227,14 +227,10 @@ class LoadCurve:
 
 
 def lef_size(cell, folder=LEF):
-    path = Path(folder) / f"{cell}.lef"
     try:
-        match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}")
-    if not match:
-        raise DatasheetError(f"{path} has no SIZE")
-    return real(match.group(1), f"{path} SIZE"), real(match.group(2), f"{path} SIZE")
+        return liberty.size(cell, folder)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error))
 
 
 def kit_liberty(corner):

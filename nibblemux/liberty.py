@@ -27,7 +27,8 @@ class LibertyError(Exception):
     pass
 
 
-def area(cell, lef_folder):
+def size(cell, lef_folder):
+    """Width and height of a cell from the SIZE of its LEF, in um."""
     path = Path(lef_folder) / f"{cell}.lef"
     try:
         match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
@@ -36,9 +37,14 @@ def area(cell, lef_folder):
     if not match:
         raise LibertyError(f"{path} has no SIZE")
     try:
-        return float(match.group(1)) * float(match.group(2))
+        return float(match.group(1)), float(match.group(2))
     except ValueError:
         raise LibertyError(f"{path} has a SIZE that is not a number")
+
+
+def area(cell, lef_folder):
+    width, height = size(cell, lef_folder)
+    return width * height
 
 
 def number(value, what):
