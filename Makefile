@@ -109,7 +109,7 @@ DATASHEET_INPUTS := nibblemux/datasheet.py nibblemux/libread.py nibblemux/libert
 	$(CELLS:%=views/lef/%.lef) $(CORNERS:%=views/lib/nibblemux_%.lib) doc/corners/figures.csv doc/corners/load_curve.csv \
 	$(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,$(KIT_LIB)/sg13g2_stdcell_$(corner).lib)
 datasheets: $(DATASHEET_INPUTS)
-	$(PYTHON) -m nibblemux.datasheet --out doc/datasheets
+	$(PYTHON) -m nibblemux.datasheet --out doc/datasheets --readme README.md
 
 check-slices: gds
 	$(PYTHON) -m nibblemux.check_slices $(GDS)

@@ -258,3 +258,29 @@ def test_committed_pages_are_current(tmp_path):
         assert (COMMITTED / name).is_file() and (COMMITTED / name).stat().st_size > 0, name
     stray = sorted(path.name for path in COMMITTED.glob("*.rst") if path.name not in {item.name for item in written})
     assert not stray, f"pages of no cell: {stray}"
+
+
+# release figures of the README
+def test_committed_readme_table_is_current(tmp_path):
+    inputs = [ROOT / "doc" / "corners" / "figures.csv", ROOT / "doc" / "corners" / "load_curve.csv"]
+    readme = tmp_path / "README.md"
+    readme.write_text((ROOT / "README.md").read_text())
+    print("writing the release figures of README.md again")
+    datasheet.write_readme(datasheet.Sources(*inputs), readme)
+    assert readme.read_text() == (ROOT / "README.md").read_text(), "README.md is stale; run make datasheets"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_delay_in_either_order(monkeypatch, order):
+    found = [["A to OUT", "", "2 fF", "1.500", "1.400", "3.0", "2.0"], ["S to OUT", "", "2 fF", "1.300", "1.900", "3.0", "2.0"],
+             ["OE to Z (disable)", "", "2 fF", "5.000", "5.000", "0.1", "0.1"]]
+    monkeypatch.setattr(datasheet, "timing_rows", lambda cell, library, load: found[::order])
+    assert datasheet.slowest(None, None, 0.002) == (1.9, "S to OUT")
+
+
+def test_readme_without_its_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# no generated part\n")
+    sources = datasheet.Sources(ROOT / "doc" / "corners" / "figures.csv", ROOT / "doc" / "corners" / "load_curve.csv")
+    with pytest.raises(DatasheetError, match="exactly one generated part"):
+        datasheet.write_readme(sources, readme)
