@@ -318,3 +318,15 @@ def test_worst_point_of_a_lone_minimum_is_the_least(values, expected):
     spec = dict(name="plateau", bench="load_iv", figure_name="plateau_mv", min=100, at={"iref": ["1u"], "vlow": [0]})
     assert corners.worst(spec, rows)["value"] == expected
     assert len(corners.judge(spec, rows)) == 2
+
+
+@pytest.mark.parametrize("iref, amps", [("1u", 0.5), ("2u", 1.0), ("3u", 1.5)])
+def test_committed_load_curve_against_half_of_i0(iref, amps):
+    # At 0.2 V the idle output is on the plateau, where the load source sinks I0/2 by design.
+    lines = [line.split(",") for line in (DOC / "load_curve.csv").read_text().splitlines() if not line.startswith("#")]
+    assert lines[0] == ["corner", "iref", "vlow", "v", "i_ua"]
+    points = {float(volts): float(current) for corner, current_ref, vlow, volts, current in lines[1:]
+              if (corner, current_ref, vlow) == ("tt_1p20V_25C", iref, "0")}
+    nearest = min(points, key=lambda volts: abs(volts - 0.2))
+    print(f"I0 = {iref}: {points[nearest]:.4g} uA at {nearest} V against {amps} uA")
+    assert points[nearest] == pytest.approx(amps, rel=0.1)
