@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from nibblemux import load_iv, spice
+from nibblemux import load_iv, report, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -224,22 +224,15 @@ def write_csv(path, rows, notes):
 def read_csv(path):
     """The rows of a figures file, and its comment lines; a garbled row is an error."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CornerError(f"cannot read {path}: {error.strerror}")
-    notes = [line[2:] for line in lines if line.startswith("#")]
-    body = [line for line in lines if not line.startswith("#")]
-    reader = csv.DictReader(body)
-    if tuple(reader.fieldnames or ()) != COLUMNS:
-        raise CornerError(f"{path}: the header is not {','.join(COLUMNS)}")
+        notes, numbered = report.read_table(path, COLUMNS)
+    except report.ReportError as error:
+        raise CornerError(str(error))
     rows = []
-    for number, row in enumerate(reader, 2):
-        if None in row or None in row.values():
-            raise CornerError(f"{path}: row {number} has not {len(COLUMNS)} fields")
+    for number, row in numbered:
         try:
             row["value"] = float(row["value"])
         except ValueError:
-            raise CornerError(f"{path}: row {number} has the value {row['value']!r}")
+            raise CornerError(f"{path}:{number}: the value {row['value']!r} is not a number")
         rows.append(row)
     return rows, notes
 

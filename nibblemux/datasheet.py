@@ -1,6 +1,5 @@
 # Datasheet writer
 import argparse
-import csv
 import math
 import os
 import re
@@ -112,28 +111,10 @@ def corner_name(process, vdd, temp):
 
 def read_csv(path, header):
     """The run line of a figures file and its rows, each with its line number."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such file; make corners writes it")
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read it ({error.strerror})")
-    comments = []
-    while lines and lines[0].startswith("#"):
-        comments.append(lines.pop(0).lstrip("#").strip())
-    start = len(comments) + 1
-    if not lines or next(csv.reader([lines[0]])) != header:
-        raise DatasheetError(f"{path}:{start}: the header is not {','.join(header)}")
-    rows = []
-    for number, fields in enumerate(csv.reader(lines[1:]), start + 1):
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, not {len(header)}")
-        rows.append((number, dict(zip(header, (field.strip() for field in fields)))))
-    if not rows:
-        raise DatasheetError(f"{path} has no rows")
+        comments, rows = report.read_table(path, header)
+    except report.ReportError as error:
+        raise DatasheetError(str(error))
     runs = [line for line in comments if line.startswith("Made by")]
     if len(runs) != 1:
         raise DatasheetError(f"{path} does not name the one run that made it (Made by ...) in its first comment lines")

@@ -216,7 +216,7 @@ def test_figures_file_round_trip(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("cell,bench\n", "header"),
-    (",".join(corners.COLUMNS) + "\ndcl_buf,dcl_buf_dc,tt_1p20V_25C,tt,1.2,25,2u,0,swing_v,half,simulated\n", "value 'half'"),
+    (",".join(corners.COLUMNS) + "\ndcl_buf,dcl_buf_dc,tt_1p20V_25C,tt,1.2,25,2u,0,swing_v,half,simulated\n", ":2: the value 'half'"),
     (",".join(corners.COLUMNS) + "\ndcl_buf,dcl_buf_dc,tt_1p20V_25C,tt,1.2,25,2u,0,swing_v\n", "fields"),
 ])
 def test_garbled_figures_file_fails(tmp_path, text, message):
@@ -226,7 +226,7 @@ def test_garbled_figures_file_fails(tmp_path, text, message):
 
 
 def test_missing_figures_file_fails(tmp_path):
-    with pytest.raises(corners.CornerError, match="cannot read"):
+    with pytest.raises(corners.CornerError, match="no such file"):
         corners.read_csv(tmp_path / "figures.csv")
 
 
