@@ -2,7 +2,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -63,17 +62,15 @@ def deck(cell, corner, load, extracted=EXTRACTED):
 
 def run(cell, corner, load, work, extracted=EXTRACTED):
     folder = Path(work) / f"{cell}_{corner}_{load * 1e15:g}f"
-    spice.prepare(folder)
-    (folder / "deck.sp").write_text(deck(cell, corner, load, extracted))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=spice.environment())
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
+    try:
+        log = spice.run_deck(folder, deck(cell, corner, load, extracted))
+    except spice.RunError as error:
+        raise StudyError(f"{cell} at {corner} into {load * 1e15:g} fF: {error}")
     names = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
     figures = {name: float(value) for name, value in FIGURE.findall(log) if name in names}
     missing = set(names) - set(figures)
-    if result.returncode != 0 or missing:
-        raise StudyError(f"{cell} at {corner} into {load * 1e15:g} fF: ngspice gave no {', '.join(sorted(missing)) or 'exit 0'}"
+    if missing:
+        raise StudyError(f"{cell} at {corner} into {load * 1e15:g} fF: ngspice gave no {', '.join(sorted(missing))}"
                          f"; see {folder}")
     return figures
 
