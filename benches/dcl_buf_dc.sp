@@ -1,4 +1,4 @@
-dcl_buf swing and tail current
+dcl_buf swing and tail current, input driven by dcl_buf
 .param iref=2u vlow=0
 .option method=gear
 
@@ -17,16 +17,21 @@ xbias iref pd vbp vbn vlow vdd vss dcl_bias
 cvbp vbp vdd {cvbp_rated}
 cvbn vbn vss {cvbn_rated}
 
+* driver of the input pair on the same bias, so the input levels follow VLOW, I0 and the corner
+xdrive_a drive_a drive_a_n a a_n vbp vbn vlow vdd vss dcl_buf
+va drive_a 0 0.45
+va_n drive_a_n 0 0
+
 * gate under test on a supply of its own
 xbuf a a_n out out_n vbp vbn vlow vdd_buf vss dcl_buf
-va a 0 0.45
-va_n a_n 0 0
 
 .control
 * state A = 1
 op
 let out_one = v(out)
 let out_n_one = v(out_n)
+let a_one = v(a)
+let a_n_one = v(a_n)
 let itail_ua = -1e6 * i(vdd_buf)
 let err_one = 100 * abs(i(vdd_buf) + i(vsense)) / i(vsense)
 print itail_ua
@@ -65,5 +70,17 @@ if op1.out_n_one > low_v
 end
 print high_v
 print low_v
+
+* input levels: the lower high and the higher low of the driven pair
+let in_high_v = op1.a_one
+if v(a_n) < in_high_v
+  let in_high_v = v(a_n)
+end
+let in_low_v = v(a)
+if op1.a_n_one > in_low_v
+  let in_low_v = op1.a_n_one
+end
+print in_high_v
+print in_low_v
 .endc
 .end

@@ -20,12 +20,15 @@ def environment():
     return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
 
-def bench(name, corner, out, root, at=(), config="signoff/nibblemux.toml", cores=2):
+def bench(name, corner, out, root, at=(), config="signoff/nibblemux.toml", cores=2, samples=None):
     """Run one bench through signoff sim; return its result and the first value printed under each figure."""
     # signoff sim takes every core unless told otherwise
     command = ["signoff", "sim", config, name, "--corner", corner, "--out", str(out), "-j", str(cores)]
     for setting in at:
         command += ["--at", setting]
+    # a bench with a mismatch row runs its samples too unless told otherwise
+    if samples is not None:
+        command += ["--samples", str(samples)]
     print("running", " ".join(command))
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     figures = {}
