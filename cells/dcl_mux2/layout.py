@@ -1,5 +1,5 @@
 # dcl_mux2 layout
-from nibblemux.layout import CONT, POLY_PAD, Slice, output_path
+from nibblemux.layout import Slice, output_path
 
 SITES = 10
 slice_ = Slice("dcl_mux2", SITES)
@@ -11,15 +11,10 @@ vbp_y = rules.bias_y("VBP")
 OUT_N_TRACK, OUT_TRACK, A_N_TRACK, A_TRACK, S_N_TRACK, S_TRACK, B_TRACK, B_N_TRACK = 1, 2, 2, 3, 3, 5, 5, 6
 
 
-def necked_contact(device, finger, x, drop=0.18):
-    """Contact a gate below its end through a neck, clear of the neighbouring gate ends."""
-    gate = device.gates[finger]
-    pad_top = gate.bottom - drop
-    slice_.box("GatPoly", gate.left, pad_top, gate.right, gate.bottom)
-    slice_.box("GatPoly", min(gate.left, x - POLY_PAD / 2), pad_top - POLY_PAD,
-               max(gate.right, x + POLY_PAD / 2), pad_top)
-    y = pad_top - POLY_PAD / 2
-    slice_.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+def bottom_contact(device, finger, x):
+    """Contact a gate straight below its end and jog on Metal1 to the via at x."""
+    centre_x, y = slice_.gate_contact(device, "bottom", finger=finger)
+    slice_.box("Metal1", min(centre_x, x) - 0.13, y - 0.08, max(centre_x, x) + 0.13, y + 0.08)
     return x, y
 
 
@@ -30,8 +25,10 @@ loads, jumper_y = slice_.dcl_load(OUT_TRACK, OUT_N_TRACK)
 # The lower row holds pair_a, sel_a, sel_b and pair_b on OUT, CA, CS, CB and OUT, and the
 # upper row holds pair_a_n and pair_b_n on CA, OUT_N and CB. Sharing the diffusions keeps the
 # p+ junction area small, and with it the leakage to the well in standby.
-steer = slice_.device("pmos", "1.2u", "0.13u", 0.75, 5.00, ng=4)
-pairs_n = slice_.device("pmos", "0.6u", "0.13u", 1.26, 6.06, ng=2)
+# Every pair device is 0.6 um wide, the least width that keeps the tail within 10% of IREF at ss,
+# 3 uA and VLOW = 0.2 V with the inputs driven by dcl_buf.
+steer = slice_.device("pmos", "2.4u", "0.13u", 0.75, 4.55, ng=4)
+pairs_n = slice_.device("pmos", "1.2u", "0.13u", 1.26, 5.74, ng=2)
 # The tail sits beside the upper row, above the end of the lower one, with its drain on the right.
 tail = slice_.device("pmos", "1u", "1u", 2.88, 6.06)
 
@@ -45,17 +42,20 @@ for lower, upper in ((1, 0), (3, 2)):
 # contact the gates on the tracks of their pins
 a_n = slice_.gate_contact(steer, "top", finger=0, x=track(A_N_TRACK))
 b_n = slice_.gate_contact(steer, "top", finger=3, x=track(B_N_TRACK))
-s_n = necked_contact(steer, 1, track(S_N_TRACK))
-s = necked_contact(steer, 2, track(S_TRACK))
+s_n = bottom_contact(steer, 1, track(S_N_TRACK))
+s = bottom_contact(steer, 2, track(S_TRACK))
 a = slice_.gate_contact(pairs_n, "top", finger=0, x=track(A_TRACK))
 b = slice_.gate_contact(pairs_n, "top", finger=1, x=track(B_TRACK))
-# The pads grow upwards to meet the Metal1 area rule, because the columns beside them leave no room sideways.
-for x, y in (a_n, b_n, s_n, s, a, b):
+# The pads grow away from the rows to meet the Metal1 area rule, because the columns beside them leave no room sideways.
+for x, y in (a_n, b_n, a, b):
     slice_.via1(x, y)
     slice_.box("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.225)
+for x, y in (s_n, s):
+    slice_.via1(x, y)
+    slice_.box("Metal1", x - 0.145, y - 0.225, x + 0.145, y + 0.105)
 
 # join the OUT columns of the lower row under it
-out_bar_y = 4.10
+out_bar_y = 3.70
 for index in (0, 4):
     slice_.column_to(steer, index, out_bar_y - 0.105)
 slice_.box("Metal1", steer.column(0).left, out_bar_y - 0.105, steer.column(4).right, out_bar_y + 0.105)
@@ -93,7 +93,7 @@ slice_.signal_pin("A_N", A_N_TRACK, a_n[1] + 0.145 - 0.72, a_n[1] + 0.145)
 slice_.signal_pin("B_N", B_N_TRACK, b_n[1] - 0.145, b_n[1] - 0.145 + 0.72)
 slice_.signal_pin("S_N", S_N_TRACK, s_n[1] + 0.145 - 0.84, s_n[1] + 0.145)
 slice_.signal_pin("S", S_TRACK, s[1] + 0.145 - 0.84, s[1] + 0.145)
-slice_.signal_pin("A", A_TRACK, out_n_y + 0.31, out_n_y + 1.03)
-slice_.signal_pin("B", B_TRACK, out_n_y + 0.31, out_n_y + 1.03)
+slice_.signal_pin("A", A_TRACK, a[1] - 0.28, a[1] + 0.44)
+slice_.signal_pin("B", B_TRACK, b[1] - 0.28, b[1] + 0.44)
 
 slice_.write(output_path("dcl_mux2"))

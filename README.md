@@ -165,7 +165,7 @@ A gate's benches, its rows in `signoff/pending` and its fault patch, if the spec
 
 ## Benches
 
-The benches in `benches/` are ngspice decks that `signoff` runs on the extracted netlists at tt and ss. Each one that contains dcl_bias models the read-out chip's bias DAC as an ideal sink on IREF that stays on in power-down, and loads the bias lines with the rated load of 32 slices of the widest gate with their shields. `make rated-load` extracts it into `benches/rated_load.inc` (0.357 pF on VBP and 0.349 pF on VBN with dcl_mux2 as the widest gate).
+The benches in `benches/` are ngspice decks that `signoff` runs on the extracted netlists at tt and ss. Each one that contains dcl_bias models the read-out chip's bias DAC as an ideal sink on IREF that stays on in power-down, and loads the bias lines with the rated load of 32 slices of the widest gate with their shields. `make rated-load` extracts it into `benches/rated_load.inc` (0.353 pF on VBP and 0.349 pF on VBN with dcl_mux2 as the widest gate).
 
 | Bench | Figures |
 | --- | --- |
