@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the architecture, held before any layout was drawn, and from a second set of cases raised against the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test does not exist yet names the row of ``signoff/pending`` that holds it.
+The findings below come from the design review of the architecture, held before any layout was drawn, and from a second set of cases raised against the plan. The later rows come from the third review, from the builds and corner runs of release 1, and from a fourth review of the plan for release 2 beside runs on the built release 1. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test does not exist yet names the row of ``signoff/pending`` that holds it.
 
 Findings of the first review
 ----------------------------
@@ -24,7 +24,7 @@ Findings of the first review
      - The kit's sg13g2_ebufn_2 leaks 115 pA (tt) and 709 pA (ss) disabled, against a standby row of 100 pA and 450 pA. Half of the sg13g2_mux2_1 leakage at ss is 489 pA, not 450 pA.
      - serious
      - The limit is the sg13g2_mux2_1 leakage at each corner (205 pA, 979 pA) and half of it is a stretch target. ebuf_x2 is measured disabled with A low.
-     - The CELL_standby rows. dcl_bias draws 16 pA (tt) and 419 pA (ss), dcl_buf 22 pA and 331 pA, and dcl_mux2 42 pA and 448 pA, all under the targets. The rows of the cells not built yet are pending.
+     - The CELL_standby rows. dcl_bias draws 16 pA (tt) and 419 pA (ss), dcl_buf 22 pA and 331 pA, all under the targets. dcl_mux2 drew 42 pA and 448 pA with 0.3 um pairs and draws 57.6 pA and 780.7 pA with the 0.6 um pairs of R34 (``make corners``, 2026-12-21), over the target at ss, which ``library:stretch:standby_target`` lists. The rows of the cells not built yet are pending.
    * - R3
      - At I0 = 1 uA VBP is pulled from VDD by IREF alone and VBN is charged by I0/2, so a block of 30 slices misses 500 ns while the four-slice chain bench hides it.
      - serious
@@ -97,7 +97,7 @@ Cases of the second review
 Findings of the third review
 ----------------------------
 
-The third review read the requirements and the changed plan with the first built cells, beside a trial of the tool path and a set of extracted simulations. The figures in the column "Covered by" come from ``signoff run signoff/nibblemux.toml --only spec`` on the extracted netlists of the cells as now drawn (dcl_buf 9 sites, dcl_mux2 10 sites, dcl_bias 23 sites), unless the row names another run.
+The third review read the requirements and the changed plan with the first built cells, beside a trial of the tool path and a set of extracted simulations. The figures in the column "Covered by" come from ``signoff run signoff/nibblemux.toml --only spec`` on the extracted netlists of the cells as drawn then (dcl_buf 9 sites, dcl_mux2 10 sites with 0.3 um pairs, dcl_bias 23 sites), with the inputs of the DC benches at 0 and 0.45 V, unless the row names another run. R34 gives the figures of dcl_mux2 since its resize.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The third review read the requirements and the changed plan with the first built
    * - R13
      - Thirty-two dcl_buf slices of 9.6 um were estimated to present 449 fF on VBN and 513 fF on VBP, more than the fixture's 0.4 pF and 0.5 pF, and wider dcl_mux2 slices would add more.
      - serious
-     - ``make rated-load`` (``nibblemux/rated_load.py``) takes the widest gate slice of the cell table, ties its shields as a row does, and measures its capacitance on each rail by AC at the operating point of dcl_bias, at tt and ss. It writes 32 times the greater figure to ``benches/rated_load.inc``, which every bench with dcl_bias includes and both fixtures hold. For the old 9.6 um dcl_buf this gave 410 fF on VBP and 418 fF on VBN, under the review's estimate. The gates are now narrower, and dcl_mux2 (4.8 um) is the widest, so the rated load is 0.357 pF on VBP and 0.349 pF on VBN.
+     - ``make rated-load`` (``nibblemux/rated_load.py``) takes the widest gate slice of the cell table, ties its shields as a row does, and measures its capacitance on each rail by AC at the operating point of dcl_bias, at tt and ss. It writes 32 times the greater figure to ``benches/rated_load.inc``, which every bench with dcl_bias includes and both fixtures hold. For the old 9.6 um dcl_buf this gave 410 fF on VBP and 418 fF on VBN, under the review's estimate. The gates are now narrower, and dcl_mux2 (4.8 um) is the widest, so the rated load is 0.353 pF on VBP and 0.349 pF on VBN.
      - ``tests/test_rated_load.py``, which compares the AC figure with the charge that a 10 mV step draws (within 5%) and holds the fixtures and benches to the generated values. The ``rebuilt`` check compares the committed include with the one just built. The wake-up rows run on this load.
    * - R14
      - dcl_bias drew 457 pA at ss but 3.1 nA at tt and 125 C, 5.9 nA at sf and 18 nA at ff and 1.32 V, mostly through its 0.13 um IREF switches, so standby was not judged where it is worst.
@@ -284,3 +284,93 @@ Findings of the corner runs
      - serious
      - None yet. The load was sized at tt and ss only (studies/load_sizing), and the swing at those points still holds, 0.303 V at least (ff 125 C, 1 uA).
      - The corner report of ``make corners``. Pending: ``library:corners:load_plateau`` and ``library:corners:load_level``.
+
+Findings of the fourth review
+-----------------------------
+
+The fourth review read the requirements and the plan for release 2, beside runs on the extracted cells of release 1 and schematic probes of dcl_mux4, dcl_latch, the peaking load, cmos2dcl and ebuf_x4. R34 to R41 and R48 come from those runs and trials, and R42 to R47 from reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The DC benches hold every input pair at 0 and 0.45 V at any VLOW, while a gate drives its outputs between VLOW and VLOW plus its swing. On the extracted dcl_mux2 at ss, 1.08 V, 125 C, IREF = 3 uA and VLOW = 0.2 V, inputs driven by dcl_buf left the tail 20.6% short of IREF, where the bench's levels gave 5.6%. At -40 C the shortfall was 27.1%. The locked row dcl_mux2_tail_error therefore passes on levels that no chain produces.
+     - serious
+     - Each input pair of every DC bench is driven by a dcl_buf on the same bias, and dcl_mux2 is resized so that it holds the row when driven that way.
+     - The tail-error and swing rows of dcl_buf_dc and dcl_mux2_dc, whose benches now drive every input pair from a dcl_buf on the same dcl_bias, and ``tests/test_driven_benches.py``, which fails unless the low input level at VLOW = 0.2 V is within 10 mV of VLOW. On the driven benches (``signoff sim`` of dcl_mux2_dc on the extracted netlists at every point of the rows, 2026-12-21), the worst tail error of dcl_mux2 was 4.2% at tt and 20.6% at ss with 0.3 um pairs and is 2.6% and 9.3% with 0.6 um pairs, the least width that holds. The least swing at VLOW = 0 went from 0.413 V to 0.414 V, and mean less three sigma at tt and 1 uA from 0.318 V to 0.321 V. The S to OUT delay at 0.5 ns and 2 fF rose from 1.904 ns to 2.081 ns at tt and from 2.331 ns to 2.507 ns at ss, and the standby at ss from 447.6 pA to 780.7 pA, over the target. dcl_buf holds with its 0.5 um pairs (6.1% at ss). ``make corners`` finds the row missed at ss -40 C and 25 C (12.7% and 11.7%), listed as ``library:corners:dcl_mux2_tail_error``.
+   * - R35
+     - The extracted chain of dcl_mux2, dcl_buf, dcl2cmos and ebuf_x2 was run with PRBS7 at ss, 2 uA and 200 Mb/s onto a 1 pF bus. Between 8 and 10 of the 127 bits were wrong, because the bus rose in 25 ns (10% to 90%) and fell in 6.5 ns. The DCL nets and the output of dcl2cmos had no errors.
+     - serious
+     - The column macro drives its 1 pF bus with ebuf_x4. A bus_rate row holds each driver at the stated rate on its rated bus load, and the datasheet of ebuf_x2 gives the load that it can carry.
+     - Pending: ``library:cell:ebuf_x4`` and ``library:bench:bus_rate`` (release 2, step 6).
+   * - R36
+     - In a schematic chain of five dcl_mux2, a PMOS from OUT to the gate of the diode, with its own gate at VSS, cut the stage delay by 10% to 26%. The highest PRBS7 rate that kept a 0.30 V eye did not rise anywhere, and at tt and 2 uA it dropped from 300 to 200 Mb/s. When the diode's gate drops under the threshold of the PMOS, the PMOS turns off, so the level of that node depends on the previous bits.
+     - moderate
+     - The form of dcl_mux2_pk is chosen by a study of resistor forms judged on the PRBS7 eye at the stated rate. The toggle table gives both loads whatever the study finds.
+     - Pending: ``library:cell:dcl_mux2_pk`` and ``library:proof:toggle_table`` (release 2, step 5).
+   * - R37
+     - A schematic dcl_mux4 with 0.3 um pairs and inputs driven by gates lost 38% of its tail current at ss, 1.08 V, -40 C, 3 uA and VLOW = 0.2 V, with 82 mV left across the tail. At the same point but 125 C, a latched dcl_mux2 lost 30%.
+     - serious
+     - The pairs are made wider and sized together with the toggle row of R42. For dcl_mux4 at that point, 1.5 um pairs gave a loss of 8.3% and 2 um pairs 7.0%.
+     - Pending: ``library:cell:dcl_mux4`` and ``library:cell:dcl_mux2_latched`` (release 2, steps 2 and 3). dcl_mux2 itself is resized for two levels under R34.
+   * - R38
+     - OpenROAD routed an 8:1 tree of seven dcl_mux2 in which one select net carried 13.5 fF and two outputs 9.7 fF and 11.7 fF. The DCL load axis of the Liberty tables ends at 8 fF, so OpenSTA extrapolated these arcs without a warning.
+     - serious
+     - The DCL load axis is extended to 16 fF, and the input-slew axis is extended to match. A select driver at twice I0 is planned for the column macro.
+     - Pending: ``library:view:load_axis_16ff``.
+   * - R39
+     - Yosys stops with a syntax error on the specify blocks of the Verilog models of dcl_mux2 and dcl2cmos when they are read by a plain ``read_verilog``, because a condition is written ``if ((...))``. With ``read_verilog -specify`` they are read, but with 169 warnings.
+     - moderate
+     - The Verilog writer writes its conditions in a form that both modes read without a warning.
+     - Pending: ``library:view:verilog_yosys``.
+   * - R40
+     - Two kit rows of 3.78 um each have VSS at both ends, while a 7.56 um slice has VSS at its foot and VDD at its head. A kit inverter therefore cannot be placed in a row of slices, and the enable logic of the column macro has no place to go.
+     - moderate
+     - Every gate that a block needs is a slice of the library. This includes a CMOS enable slice for the column macro.
+     - Pending: ``library:cell:column_macro`` (release 3).
+   * - R41
+     - For a latched dcl_mux2 with 2 um pairs in hold at ss and -40 C, the DC operating point settled with OUT and OUT_N both at 0.383 V.
+     - serious
+     - Hold is judged by a transient that starts from each stored value.
+     - Pending: ``library:bench:latch_hold`` (release 2, steps 1 and 2).
+   * - R42
+     - In a schematic chain of six dcl_mux4, the 1.5 um pairs that fix R37 lost every bit at ss, 125 C, 1 uA and 100 Mb/s, with an eye of -0.19 V. They also failed at ss, 2 uA and 200 Mb/s, where 0.3 um pairs kept a 0.42 V eye at 1 uA.
+     - serious
+     - Cells with three levels are sized against the tail-error and toggle rows at once, and the data pairs can stay narrower. A miss at ss, 3 uA and VLOW = 0.2 V is listed, and the operating window shows where the cell holds.
+     - Pending: ``library:proof:toggle_table`` and ``library:cell:dcl_mux4``.
+   * - R43
+     - Finding one constraint point by bisection took about 16 runs in the probe, each about 2.7 core-seconds. At least sixteen 3 by 3 tables at two corners need about 4,600 runs, which is more than an hour and a half on two cores. The whole characterisation is allowed 15 minutes.
+     - moderate
+     - One deck holds many copies of the latch, each with its own data offset. The complement pin is taken together with its true pin, and the resolution is 10 ps. This brings the constraint characterisation of release 2 within 5 minutes on two cores.
+     - Pending: ``library:proof:latch_arcs``.
+   * - R44
+     - An ebuf_x4 with the output stacks of sg13g2_ebufn_4 drew 1041 pA at ss while disabled with the bus held low, over the 979 pA of sg13g2_mux2_1. Whenever a macro is idle another driver holds the bus low, so this is the state that matters.
+     - moderate
+     - Each cell of a later release is held to the kit cell that does the same job, with half of that cell's figure as the target. These are sg13g2_ebufn_4 for ebuf_x4, sg13g2_mux4_1 for dcl_mux4 and sg13g2_dlhq_1 for the latches.
+     - Pending: ``library:cell:ebuf_x4``, ``library:cell:dcl_mux4`` and ``library:cell:dcl_latch``. Their standby rows come with the cells.
+   * - R45
+     - In a latch that is open while CLK is high, a data edge 3 ns before the clock falls reaches Q about 1.9 ns ahead of the clock edge. The clock edge then causes no output edge, so no clock-to-output delay exists to push out. The hold times found by the probe were between -1.07 and -1.97 ns.
+     - serious
+     - Setup and hold are characterised by the criteria that ``signoff`` simulates, taken from its decks before the tables are built. R48 gives these criteria.
+     - Pending: ``library:proof:latch_arcs``.
+   * - R46
+     - At ff, 1.32 V, 125 C and 1 uA, a schematic chain of dcl_mux2 at 100 Mb/s kept every bit, but with an eye of only 0.28 V, and the DC swing of dcl_buf was 0.298 V. Every row binds at tt and ss only, so none of them sees this.
+     - serious
+     - ``make corners`` runs the toggle bench at every corner, and the operating window gives the I0 and VLOW that hold at each corner.
+     - Pending: ``library:bench:toggle_rate``, because ``make corners`` does not run a toggle bench yet. The operating window (``doc/corners/operating_window.rst``) gives the swing at every corner, but not the eye yet.
+   * - R47
+     - To force the pair gates of cmos2dcl in power-down, a device must act on its input A, which the CMOS driver upstream also holds, so the two would fight.
+     - moderate
+     - cmos2dcl has no PD input. Its tail is off once dcl_bias is in power-down, and the logic driving A keeps its level.
+     - Pending: ``library:cell:cmos2dcl`` (release 2, step 4).
+   * - R48
+     - A hand-written Liberty for dcl_latch was judged by ``signoff run --only logic,liberty,arcs`` at tt. Setup must store the new value with under 1% push-out, so a setup of 2.0 ns failed as too generous, the cell working at 1.4 ns. Hold lets the stored output move by half its swing, so -1.1 ns failed and -0.4 ns passed. The min_pulse_width attribute is not simulated, and a missing pulse group or CLK_N constraint passes without a word. The power-up operating point sat at the balanced point (Q = Q_N = 0.197 V), so three of the four leakage states went uncompared.
+     - serious
+     - The constraints are characterised by the criteria of sign-off. The pulse width is a timing group, the constraints come from both pins of each pair, and ``start`` sets the state at power-up.
+     - Pending: ``library:proof:latch_arcs``.

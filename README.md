@@ -14,7 +14,7 @@ nibblemux is a library of slices for IHP SG13G2 that serialise detector column d
 | tap_end | row end with well and substrate taps and a Metal4 strap for each bias rail | 4 |
 | dcl_fill_1, dcl_fill_2, dcl_fill_4 | fill with rails, taps and bias rails | 1, 2, 4 |
 
-dcl_mux2 takes 36.3 um2, twice the 18.14 um2 of the kit's sg13g2_mux2_1. Its select pair S, S_N steers the tail current to the data pair of A or of B, and both data pairs share the output loads. The gates share one sizing: a tail of 1u/1u, pair devices of 0.13 um length (0.5 um wide in dcl_buf, 0.3 um in dcl_mux2), and per output a diode of 0.15u/3u beside a load source of 1u/0.6u.
+dcl_mux2 takes 36.3 um2, twice the 18.14 um2 of the kit's sg13g2_mux2_1. Its select pair S, S_N steers the tail current to the data pair of A or of B, and both data pairs share the output loads. The gates share one sizing: a tail of 1u/1u, pair devices of 0.13 um length (0.5 um wide in dcl_buf, 0.6 um in dcl_mux2), and per output a diode of 0.15u/3u beside a load source of 1u/0.6u. The pairs of dcl_mux2 are as narrow as the tail allows. Its conducting pair devices have their gates at VLOW, two in series, so at VLOW = 0.2 V they lift the common source node and take headroom from the tail, and 0.6 um is the least width that keeps the tail within 10% of IREF at ss, 3 uA and VLOW = 0.2 V with its inputs driven by dcl_buf.
 
 dcl2cmos takes its data from a DCL pair and drives CMOS logic. Its first stage is a PMOS pair whose 1u/1u tail is biased from VBP, so it draws I0 like a gate, with an NMOS mirror load. That stage's output X swings from near VSS to the common source node of the pair, 0.65 to 1.07 V over the corners. The second stage is an NMOS switch against a 0.5u/0.4u PMOS source on VBP, so it switches where the switch carries about I0, inside the swing of X at every corner (`studies/converter`). Two NOR gates with PD give OUT and OUT_N at minimum size. While PD is high, X and the second stage's output are pulled to VSS and both outputs are low, so no CMOS gate input floats once the bias is off. Note that when PD falls with IN low, OUT pulses high until the second stage has settled, for about 1.7 ns with the bias running and until VBP settles when the bias wakes with it. Keep the bus driver disabled through wake-up.
 
@@ -51,18 +51,18 @@ The table gives the main figures of release 1 at the sign-off corners. The datas
 
 | Figure | tt | ss | Run |
 | --- | --- | --- | --- |
-| dcl_buf swing at I0 = 2 uA, VLOW = 0 | 0.500 V | 0.573 V | corner run |
+| dcl_buf swing at I0 = 2 uA, VLOW = 0 | 0.500 V | 0.574 V | corner run |
 | dcl_buf tail current at I0 = 2 uA | 2.003 uA | 1.979 uA | corner run |
-| dcl_mux2 swing at I0 = 2 uA, VLOW = 0 | 0.497 V | 0.566 V | corner run |
-| dcl_mux2 tail current at I0 = 2 uA | 1.988 uA | 1.956 uA | corner run |
+| dcl_mux2 swing at I0 = 2 uA, VLOW = 0 | 0.499 V | 0.572 V | corner run |
+| dcl_mux2 tail current at I0 = 2 uA | 1.998 uA | 1.974 uA | corner run |
 | dcl2cmos switching margin, least at I0 = 1 and 3 uA | 416 mV | 410 mV | corner run |
 | dcl_buf slowest delay at 0.5 ns and 2 fF (A to OUT) | 1.549 ns | 1.945 ns | characterisation |
-| dcl_mux2 slowest delay at 0.5 ns and 2 fF (S to OUT) | 1.904 ns | 2.331 ns | characterisation |
+| dcl_mux2 slowest delay at 0.5 ns and 2 fF (S to OUT) | 2.081 ns | 2.507 ns | characterisation |
 | dcl2cmos slowest delay at 0.5 ns and 4 fF (IN to OUT) | 2.171 ns | 2.400 ns | characterisation |
 | ebuf_x2 slowest delay at 0.5 ns and 23 fF (OE to Z (enable)) | 0.420 ns | 0.682 ns | characterisation |
 | ebuf_x2 slowest delay at 0.5 ns and 1 pF (A to Z) | 3.100 ns | 4.853 ns | characterisation |
 | dcl_buf standby 1 us after PD | 21.7 pA | 331.0 pA | corner run |
-| dcl_mux2 standby 1 us after PD | 42.4 pA | 447.6 pA | corner run |
+| dcl_mux2 standby 1 us after PD | 57.6 pA | 780.7 pA | corner run |
 | dcl2cmos standby 1 us after PD | 38.6 pA | 476.4 pA | corner run |
 | ebuf_x2 standby 1 us after PD | 99.3 pA | 531.6 pA | corner run |
 | dcl_bias standby 1 us after PD | 16.0 pA | 419.0 pA | corner run |
@@ -76,7 +76,7 @@ The table gives the main figures of release 1 at the sign-off corners. The datas
 | dcl_fill_2 area | 7.26 um2 | 7.26 um2 | layout |
 | dcl_fill_4 area | 14.52 um2 | 14.52 um2 | layout |
 
-Corner run: Made by `make corners` with ngspice 45 on 2 cores: 480 runs in 227 s, and 236 s for the whole target with what it had to build first, on 2026-12-21. The characterisation is the one that wrote the Liberty files in `views/lib` (Timing views), and `signoff run` simulates its grid points again in CI. The areas are the LEF sizes of the layouts.
+Corner run: Made by `make corners` with ngspice 45 on 7 cores: 480 runs in 68 s, and 69 s for the whole target with what it had to build first, on 2026-12-21. The characterisation is the one that wrote the Liberty files in `views/lib` (Timing views), and `signoff run` simulates its grid points again in CI. The areas are the LEF sizes of the layouts.
 
 <!-- end of the generated part -->
 
@@ -170,7 +170,7 @@ The benches in `benches/` are ngspice decks that `signoff` runs on the extracted
 | Bench | Figures |
 | --- | --- |
 | load_iv | plateau_mv and level_err_pct of one load of dcl_buf, from `nibblemux/load_iv.py` |
-| dcl_buf_dc, dcl_mux2_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, itail_err_pct, the largest error of the tail current against the measured IREF, and high_v and low_v, the lower high level and the higher low level of the two outputs |
+| dcl_buf_dc, dcl_mux2_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, itail_err_pct, the largest error of the tail current against the measured IREF, high_v and low_v, the lower high level and the higher low level of the two outputs, and in_high_v and in_low_v, the same for the input pairs. Each input pair is driven by a dcl_buf on the same dcl_bias, as in a chain, so the input levels follow VLOW, I0 and the corner |
 | dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby, dcl2cmos_standby | idd_pa, the cell's own supply current 1 us after PD is asserted (dcl2cmos: the greater of IN high and IN low, each driven by a dcl_buf), and idd_settled_pa, the same current at an operating point with PD asserted throughout |
 | ebuf_x2_standby | idd_pa, the greatest supply current of ebuf_x2 1 us after OE falls, over A low and high and the bus held low and high, and idd_settled_pa, the greatest at an operating point with OE low |
 | dcl2cmos_margin | margin_mv, the least distance of the second stage's switching point from the high and low level of X, with dcl_buf driving the input |

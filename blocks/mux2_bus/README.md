@@ -62,15 +62,15 @@ Run by `python3 blocks/mux2_bus/sta_report.py` with OpenSTA on the Liberty files
 
 | Stage | tt arrival (ns) | tt slew (ns) | ss arrival (ns) | ss slew (ns) |
 | --- | --- | --- | --- | --- |
-| A to mux/OUT (^) | 1.486 | 2.828 | 1.845 | 3.591 |
-| A to buffer/OUT (^) | 2.890 | 2.459 | 3.677 | 3.151 |
-| A to converter/OUT (^) | 4.914 | 0.198 | 6.164 | 0.380 |
-| A to driver/Z (^) | 7.945 | 4.041 | 10.989 | 6.248 |
+| A to mux/OUT (^) | 1.435 | 2.961 | 1.765 | 3.786 |
+| A to buffer/OUT (^) | 2.854 | 2.469 | 3.625 | 3.162 |
+| A to converter/OUT (^) | 4.879 | 0.198 | 6.113 | 0.380 |
+| A to driver/Z (^) | 7.910 | 4.041 | 10.939 | 6.248 |
 | OE to driver/Z (^) | 3.108 | 4.041 | 4.866 | 6.248 |
 
 <!-- end of the generated part -->
 
-A transistor-level run of the same path on the extracted netlists, with dcl_bias and its rated load, gave 7.634 ns at tt and 10.234 ns at ss from A to BUS (`tests/test_block_sta.py`, run on 2026-12-21), so OpenSTA reads 4% and 7% long, because it passes each stage a slew rather than a waveform.
+A transistor-level run of the same path on the extracted netlists, with dcl_bias and its rated load, gave 7.650 ns at tt and 10.286 ns at ss from A to BUS (`tests/test_block_sta.py`, run on 2026-12-21 with the 0.6 um pairs of dcl_mux2), so OpenSTA reads 3% and 6% long, because it passes each stage a slew rather than a waveform.
 
 ## Results
 
@@ -83,7 +83,7 @@ These figures are from the last run of `make block` and `signoff run signoff/nib
 | core | 27.84 um by 22.68 um (631 um2) |
 | slices | 5 logic, 6 tap_end, 26 fill |
 | utilisation of the core | 35.6% by the logic slices, 49.4% with tap_end |
-| wire length | 303 um (123 um on Metal2, 180 um on Metal3) |
+| wire length | 306 um (126 um on Metal2, 179 um on Metal3) |
 | detailed routing violations | 0 |
 | antenna violations | 0 |
 | run time of `make block` | 9 s on two cores, with the views built |

@@ -24,14 +24,14 @@ The load curve is that of the load_iv bench, which measures a load of dcl_buf. T
 | dcl_buf | tt | 2 uA | 2.003 uA | 0.500 V | 0.499 V | 174.5 kohm | 0.349 V | 1.43 |
 | dcl_buf | tt | 3 uA | 2.986 uA | 0.563 V | 0.565 V | 141.1 kohm | 0.423 V | 1.33 |
 | dcl_buf | ss | 1 uA | 1.001 uA | 0.464 V | 0.463 V | 336.7 kohm | 0.337 V | 1.38 |
-| dcl_buf | ss | 2 uA | 1.979 uA | 0.573 V | 0.579 V | 229.9 kohm | 0.460 V | 1.25 |
-| dcl_buf | ss | 3 uA | 2.930 uA | 0.651 V | 0.667 V | 185.7 kohm | 0.557 V | 1.17 |
-| dcl_mux2 | tt | 1 uA | 1.004 uA | 0.413 V | 0.412 V | 257.5 kohm | 0.257 V | 1.60 |
-| dcl_mux2 | tt | 2 uA | 1.988 uA | 0.497 V | 0.499 V | 174.5 kohm | 0.349 V | 1.42 |
-| dcl_mux2 | tt | 3 uA | 2.958 uA | 0.559 V | 0.565 V | 141.1 kohm | 0.423 V | 1.32 |
-| dcl_mux2 | ss | 1 uA | 0.994 uA | 0.461 V | 0.463 V | 336.7 kohm | 0.337 V | 1.37 |
-| dcl_mux2 | ss | 2 uA | 1.956 uA | 0.566 V | 0.579 V | 229.9 kohm | 0.460 V | 1.23 |
-| dcl_mux2 | ss | 3 uA | 2.855 uA | 0.632 V | 0.667 V | 185.7 kohm | 0.557 V | 1.13 |
+| dcl_buf | ss | 2 uA | 1.979 uA | 0.574 V | 0.579 V | 229.9 kohm | 0.460 V | 1.25 |
+| dcl_buf | ss | 3 uA | 2.929 uA | 0.653 V | 0.667 V | 185.7 kohm | 0.557 V | 1.17 |
+| dcl_mux2 | tt | 1 uA | 1.008 uA | 0.414 V | 0.412 V | 257.5 kohm | 0.257 V | 1.61 |
+| dcl_mux2 | tt | 2 uA | 1.998 uA | 0.499 V | 0.499 V | 174.5 kohm | 0.349 V | 1.43 |
+| dcl_mux2 | tt | 3 uA | 2.977 uA | 0.562 V | 0.565 V | 141.1 kohm | 0.423 V | 1.33 |
+| dcl_mux2 | ss | 1 uA | 0.999 uA | 0.463 V | 0.463 V | 336.7 kohm | 0.337 V | 1.37 |
+| dcl_mux2 | ss | 2 uA | 1.974 uA | 0.572 V | 0.579 V | 229.9 kohm | 0.460 V | 1.24 |
+| dcl_mux2 | ss | 3 uA | 2.913 uA | 0.649 V | 0.667 V | 185.7 kohm | 0.557 V | 1.17 |
 
 Equation 1 treats the load as a resistor. The DCL load is flat near I0/2 and then turns on its diode, so its small-signal resistance at the high level is below the mean resistance (swing / I0), and I0 r falls short of the measured swing by the ratio in the last column. The swing is set by the gate-source voltage of the diode at the current that the load source leaves it, which grows more slowly than I0.
 
@@ -49,7 +49,7 @@ At tt, with dV the measured swing above at the same I0. The 2 uA rows are those 
 | 2 uA | 2 fF | 0.500 ns | 1.699 ns | 1.532 ns | 1.582 ns |
 | 2 uA | 4 fF | 1.000 ns | 2.136 ns | 1.884 ns | 1.974 ns |
 | 2 uA | 8 fF | 2.000 ns | 3.003 ns | 2.590 ns | 2.758 ns |
-| 3 uA | 2 fF | 0.375 ns | 1.325 ns | 1.137 ns | 1.200 ns |
+| 3 uA | 2 fF | 0.376 ns | 1.325 ns | 1.137 ns | 1.200 ns |
 | 3 uA | 4 fF | 0.751 ns | 1.661 ns | 1.398 ns | 1.496 ns |
 | 3 uA | 8 fF | 1.502 ns | 2.331 ns | 1.921 ns | 2.087 ns |
 
@@ -67,23 +67,23 @@ At tt, with dV the measured swing above at the same I0. The 2 uA rows are those 
 
 | I0 | Load | C_L dV / I0 | OUT rise | OUT fall | Crossing of the pair |
 | --- | --- | --- | --- | --- | --- |
-| 1 uA | 2 fF | 0.825 ns | 2.861 ns | 2.731 ns | 2.669 ns |
-| 1 uA | 4 fF | 1.650 ns | 3.554 ns | 3.329 ns | 3.319 ns |
-| 1 uA | 8 fF | 3.301 ns | 4.863 ns | 4.527 ns | 4.619 ns |
-| 2 uA | 2 fF | 0.497 ns | 1.822 ns | 1.646 ns | 1.651 ns |
-| 2 uA | 4 fF | 0.994 ns | 2.262 ns | 2.000 ns | 2.047 ns |
-| 2 uA | 8 fF | 1.988 ns | 3.134 ns | 2.709 ns | 2.836 ns |
-| 3 uA | 2 fF | 0.372 ns | 1.422 ns | 1.237 ns | 1.263 ns |
-| 3 uA | 4 fF | 0.745 ns | 1.761 ns | 1.499 ns | 1.561 ns |
-| 3 uA | 8 fF | 1.490 ns | 2.437 ns | 2.025 ns | 2.157 ns |
+| 1 uA | 2 fF | 0.827 ns | 3.028 ns | 2.933 ns | 2.849 ns |
+| 1 uA | 4 fF | 1.655 ns | 3.717 ns | 3.533 ns | 3.501 ns |
+| 1 uA | 8 fF | 3.309 ns | 5.008 ns | 4.736 ns | 4.801 ns |
+| 2 uA | 2 fF | 0.499 ns | 1.914 ns | 1.782 ns | 1.764 ns |
+| 2 uA | 4 fF | 0.998 ns | 2.354 ns | 2.137 ns | 2.160 ns |
+| 2 uA | 8 fF | 1.996 ns | 3.223 ns | 2.849 ns | 2.950 ns |
+| 3 uA | 2 fF | 0.375 ns | 1.481 ns | 1.346 ns | 1.347 ns |
+| 3 uA | 4 fF | 0.749 ns | 1.821 ns | 1.609 ns | 1.646 ns |
+| 3 uA | 8 fF | 1.499 ns | 2.495 ns | 2.137 ns | 2.242 ns |
 
 The increase per fF of load, from 2 to 8 fF, is as follows.
 
 | I0 | dV / I0 | OUT rise | OUT fall | Crossing of the pair |
 | --- | --- | --- | --- | --- |
-| 1 uA | 413 ps | 334 ps | 299 ps | 325 ps |
-| 2 uA | 249 ps | 219 ps | 177 ps | 198 ps |
-| 3 uA | 186 ps | 169 ps | 131 ps | 149 ps |
+| 1 uA | 414 ps | 330 ps | 301 ps | 325 ps |
+| 2 uA | 250 ps | 218 ps | 178 ps | 198 ps |
+| 3 uA | 187 ps | 169 ps | 132 ps | 149 ps |
 
 ### Check against the Liberty
 
@@ -91,9 +91,9 @@ The study's own run at 2 uA repeats the simulation behind the Liberty at 0.05 ns
 
 | Cell | Delay | Study's run | Liberty | Difference |
 | --- | --- | --- | --- | --- |
-| dcl_buf | OUT rise | 2.1361 ns | 2.1361 ns | +0.000% |
+| dcl_buf | OUT rise | 2.1361 ns | 2.1361 ns | -0.000% |
 | dcl_buf | OUT fall | 1.8838 ns | 1.8838 ns | +0.000% |
-| dcl_mux2 | OUT rise | 2.2617 ns | 2.2617 ns | +0.000% |
-| dcl_mux2 | OUT fall | 1.9996 ns | 1.9996 ns | -0.000% |
+| dcl_mux2 | OUT rise | 2.3541 ns | 2.3541 ns | +0.000% |
+| dcl_mux2 | OUT fall | 2.1373 ns | 2.1373 ns | -0.000% |
 
-Equation 2 leaves out the gate's own capacitance, which gives the delay that remains at the lightest load. At 2 fF the OUT delays are 2.58 to 2.86 ns at 1 uA, 1.53 to 1.82 ns at 2 uA and 1.14 to 1.42 ns at 3 uA, where C_L dV / I0 is at most 0.83, 0.50 and 0.38 ns in the same order. The slope of the OUT delays is 70 to 91% of dV / I0. An output rises on the part of I0 that its load source does not take, and falls through its load source alone, so neither edge sees the whole of I0 over the whole swing.
+Equation 2 leaves out the gate's own capacitance, which gives the delay that remains at the lightest load. At 2 fF the OUT delays are 2.58 to 3.03 ns at 1 uA, 1.53 to 1.91 ns at 2 uA and 1.14 to 1.48 ns at 3 uA, where C_L dV / I0 is at most 0.83, 0.50 and 0.38 ns in the same order. The slope of the OUT delays is 70 to 90% of dV / I0. An output rises on the part of I0 that its load source does not take, and falls through its load source alone, so neither edge sees the whole of I0 over the whole swing.
