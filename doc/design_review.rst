@@ -282,8 +282,8 @@ Findings of the corner runs
    * - R33
      - The load plateau and level that hold at tt and ss fail elsewhere. At ff 1.32 V 125 C and 1 uA the plateau is 30 mV and the level is 28.7% off I0/2, and at ss -40 C and 1 uA the level is 22.7% off.
      - serious
-     - None yet. The load was sized at tt and ss only (studies/load_sizing), and the swing at those points still holds, 0.303 V at least (ff 125 C, 1 uA).
-     - The corner report of ``make corners``. Pending: ``library:corners:load_plateau`` and ``library:corners:load_level``.
+     - None yet. The load was sized at tt and ss only (studies/load_sizing). With the inputs at 0 and 0.45 V the swing at those points held 0.303 V at least (ff 125 C, 1 uA). With the inputs driven by dcl_buf (R34) dcl_buf keeps 0.3005 V there, and dcl_mux2 falls to 0.296 V.
+     - The corner report of ``make corners``. Pending: ``library:corners:load_plateau``, ``library:corners:load_level`` and ``library:corners:dcl_mux2_swing_range``.
 
 Findings of the fourth review
 -----------------------------

@@ -158,8 +158,10 @@ def testbench(design, corner, current=1e-6, mismatch=False, quiet_groups=(), for
         f"idac iref 0 {current:g}",
         "xbias iref pd vbp vbn vlow vdd vss dcl_bias",
         "xbuf a a_n out out_n vbp vbn vlow vdd_gate vss dcl_buf",
-        f"va a 0 {low}",
-        f"va_n a_n 0 {low}",
+        # drive the pair from a dcl_buf of the same design, as the sign-off bench does
+        "xdrive drive_a drive_a_n a a_n vbp vbn vlow vdd vss dcl_buf",
+        f"va drive_a 0 {low}",
+        f"va_n drive_a_n 0 {low}",
     ]
     if force_out_n:
         lines.append("vforce out_n 0 0")

@@ -86,7 +86,7 @@ These figures are from the last run of `make block` and `signoff run signoff/nib
 | wire length | 306 um (126 um on Metal2, 179 um on Metal3) |
 | detailed routing violations | 0 |
 | antenna violations | 0 |
-| run time of `make block` | 9 s on two cores, with the views built |
+| run time of `make block` | 11 s with OpenROAD on two threads and the views built (2026-12-21, beside a study on two other cores) |
 | routed check | PASS, 11 of 11 items: every row cell as drawn, KLayout DRC with no violation, LVS with 60 devices matching |
 
 The routed check runs the kit's DRC deck without its density rules and does not judge timing or antennas. The block has no fill, and the kit's density deck run on its own reports the global minimum densities (AFil.g, GFil.g, M1.j to M5.j, TM1.c and TM2.c). The kit's KLayout fill macros fill only inside a seal ring, so they add nothing to a block. `signoff/pending` lists this.

@@ -16,7 +16,7 @@ You run it with `python3 studies/load_sizing/load_sizing.py` after `make cdl`. I
 | level error at the flattest point | tt and ss, I0 = 1, 2 and 3 uA, VLOW = 0 and 0.2 V | at most 10% |
 | mean less three sigma of the swing over mismatch | tt, I0 = 1 uA, VLOW = 0, 200 samples | at least 0.30 V |
 
-The swing is the least single-ended swing of dcl_buf over both input states. The plateau and level are found with the functions of the load_iv bench on the current of an idle load swept from 0 to 0.8 V while the tail is steered into the other branch. Mismatch comes from the kit's mos_tt_mismatch library, one seed per sample.
+The swing is the least single-ended swing of dcl_buf over both input states, with its input pair driven by a second dcl_buf of the same design on the same bias, as in the sign-off bench. The plateau and level are found with the functions of the load_iv bench on the current of an idle load swept from 0 to 0.8 V while the tail is steered into the other branch. Mismatch comes from the kit's mos_tt_mismatch library, one seed per sample.
 
 ## Results
 
@@ -26,12 +26,12 @@ Run: `python3 studies/load_sizing/load_sizing.py --samples 200 --group-samples 2
 
 | Design | Least swing | Swing at 2 uA | Swing at 1, 3 uA | Tail error | Plateau | Level error | Mean | Sigma | Mean - 3 sigma | Misses |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| load 1u/0.6u, diode 0.15u/3u, 1 bias unit | 0.414 V | 0.573 V | 0.651 V (ss, 3 uA, 0 V) | 2.9% | 108 mV (ss, 1 uA, 0 V) | 8.4% (ss, 1 uA, 0.2 V) | 0.403 V | 28.9 mV | 0.316 V | none |
-| load 1u/0.6u, diode 0.15u/3u, 4 bias units | 0.414 V | 0.573 V | 0.651 V (ss, 3 uA, 0 V) | 2.9% | 108 mV (ss, 1 uA, 0 V) | 8.4% (ss, 1 uA, 0.2 V) | 0.404 V | 20.9 mV | 0.341 V | none |
-| load 1.5u/0.9u, diode 0.15u/3u, 1 bias unit | 0.413 V | 0.573 V | 0.652 V (ss, 3 uA, 0 V) | 2.8% | 112 mV (ss, 1 uA, 0 V) | 14.2% (ss, 1 uA, 0.2 V) | 0.405 V | 20.6 mV | 0.343 V | level |
-| load 2u/1.2u, diode 0.15u/3u, 1 bias unit | 0.412 V | 0.574 V | 0.653 V (ss, 3 uA, 0 V) | 2.8% | 110 mV (ss, 1 uA, 0 V) | 18.3% (ss, 1 uA, 0.2 V) | 0.406 V | 16.8 mV | 0.356 V | level |
-| load 2u/0.6u, diode 0.15u/4u, 1 bias unit | 0.427 V | 0.581 V | 0.657 V (ss, 3 uA, 0 V) | 3.3% | 102 mV (ss, 1 uA, 0 V) | 7.4% (ss, 1 uA, 0.2 V) | 0.416 V | 27.8 mV | 0.333 V | none |
-| load 1u/0.6u, diode 0.15u/4u, 1 bias unit | 0.438 V | 0.614 V | 0.696 V (ss, 3 uA, 0 V) | 3.9% | 112 mV (ss, 1 uA, 0 V) | 7.3% (tt, 1 uA, 0 V) | 0.425 V | 32.9 mV | 0.327 V | swing at 2 uA |
+| load 1u/0.6u, diode 0.15u/3u, 1 bias unit | 0.414 V | 0.574 V | 0.653 V (ss, 3 uA, 0 V) | 6.1% | 108 mV (ss, 1 uA, 0 V) | 7.9% (ss, 1 uA, 0.2 V) | 0.403 V | 28.9 mV | 0.316 V | none |
+| load 1u/0.6u, diode 0.15u/3u, 4 bias units | 0.414 V | 0.574 V | 0.653 V (ss, 3 uA, 0 V) | 6.1% | 108 mV (ss, 1 uA, 0 V) | 7.9% (ss, 1 uA, 0.2 V) | 0.404 V | 20.9 mV | 0.341 V | none |
+| load 1.5u/0.9u, diode 0.15u/3u, 1 bias unit | 0.413 V | 0.573 V | 0.653 V (ss, 3 uA, 0 V) | 6.1% | 112 mV (ss, 1 uA, 0 V) | 13.6% (ss, 1 uA, 0.2 V) | 0.405 V | 20.6 mV | 0.343 V | level |
+| load 2u/1.2u, diode 0.15u/3u, 1 bias unit | 0.412 V | 0.574 V | 0.655 V (ss, 3 uA, 0 V) | 6.1% | 110 mV (ss, 1 uA, 0 V) | 17.7% (ss, 1 uA, 0.2 V) | 0.406 V | 16.8 mV | 0.356 V | level |
+| load 2u/0.6u, diode 0.15u/4u, 1 bias unit | 0.427 V | 0.581 V | 0.658 V (ss, 3 uA, 0 V) | 6.4% | 102 mV (ss, 1 uA, 0 V) | 7.1% (tt, 3 uA, 0 V) | 0.416 V | 27.8 mV | 0.332 V | none |
+| load 1u/0.6u, diode 0.15u/4u, 1 bias unit | 0.438 V | 0.615 V | 0.700 V (ss, 3 uA, 0 V) | 7.0% | 112 mV (ss, 1 uA, 0 V) | 7.3% (tt, 1 uA, 0 V) | 0.425 V | 32.9 mV | 0.326 V | swing at 2 uA, swing at 1 and 3 uA |
 
 Sigma of the swing with mismatch in one device group at a time, 200 samples each, with its share of the summed variance:
 
@@ -39,7 +39,7 @@ Sigma of the swing with mismatch in one device group at a time, 200 samples each
 | --- | --- | --- |
 | reference | 2.9 mV (1%) | 2.9 mV (2%) |
 | half mirror | 5.7 mV (5%) | 3.0 mV (2%) |
-| replica | 17.8 mV (45%) | 8.8 mV (18%) |
+| replica | 17.9 mV (45%) | 8.8 mV (18%) |
 | tail | 6.8 mV (7%) | 6.8 mV (10%) |
 | pair | 0.1 mV (0%) | 0.1 mV (0%) |
 | diode | 4.2 mV (3%) | 4.2 mV (4%) |
@@ -50,9 +50,9 @@ Sigma of the swing with mismatch in one device group at a time, 200 samples each
 
 ## Choice
 
-Every design meets the swing and tail limits, so the choice is between mismatch margin and the load level. With one bias unit, the replica and the load source each give about 17 mV of the 29 mV sigma of the swing, and together they hold 85% of its variance. The pair, the diode and the reference matter little.
+Every design meets the tail limit, and all but the longer diode with the 1u/0.6u load meet the swing limits, so the choice is between mismatch margin and the load level. With one bias unit, the replica and the load source each give about 17 mV of the 29 mV sigma of the swing, and together they hold 85% of its variance. The pair, the diode and the reference matter little.
 
-A larger load source in the gate shrinks both, because the replica is the same device. The load sources of 1.5u/0.9u and 2u/1.2u reach a sigma of 21 mV and 17 mV, but their level error rises to 14% and 18% at ss, I0 = 1 uA and VLOW = 0.2 V. There the plateau is short and the diode already conducts on it, so the flattest point of the curve carries diode current on top of I0/2, and with the larger load sources it carries more (8.4% over I0/2 for 1u/0.6u). A longer diode (0.15u/4u) keeps the level but lifts the swing at 2 uA over 0.60 V with the 1u/0.6u load, and with a 2u/0.6u load it leaves a plateau of only 102 mV and a mean less three sigma of 0.333 V.
+A larger load source in the gate shrinks both, because the replica is the same device. The load sources of 1.5u/0.9u and 2u/1.2u reach a sigma of 21 mV and 17 mV, but their level error rises to 14% and 18% at ss, I0 = 1 uA and VLOW = 0.2 V. There the plateau is short and the diode already conducts on it, so the flattest point of the curve carries diode current on top of I0/2, and with the larger load sources it carries more (7.9% over I0/2 for 1u/0.6u). A longer diode (0.15u/4u) keeps the level but lifts the swing over 0.60 V at 2 uA and to 0.70 V at 3 uA with the 1u/0.6u load, and with a 2u/0.6u load it leaves a plateau of only 102 mV and a mean less three sigma of 0.332 V.
 
 Four bias units average the replica and the half mirror instead, which halves the replica's sigma to 9 mV without touching the gate. The sigma falls from 29 mV to 21 mV, mean less three sigma rises from 0.316 V to 0.341 V, and every other figure is unchanged. The load source of the gate now holds about two thirds of the variance, so any further margin must come from the gate itself. The cost is 1.5 I0 more current in dcl_bias and its area, which is shared by a whole row.
 
