@@ -29,7 +29,7 @@ Findings of the first review
      - At I0 = 1 uA VBP is pulled from VDD by IREF alone and VBN is charged by I0/2, so a block of 30 slices misses 500 ns while the four-slice chain bench hides it.
      - serious
      - dcl_bias is rated for 32 gate slices, every bench with dcl_bias carries that load, the wake-up limit is 1 us and 300 ns is a stretch row.
-     - Rows chain_wake and chain_wake_target: 127.7 ns and 128.1 ns at 2 uA and 224.3 ns and 224.9 ns at 1 uA (tt and ss), under the stretch target of 300 ns without a start-up boost. Every bench with dcl_bias carries the rated load of R13, which includes the shields of C1.
+     - Rows chain_wake and chain_wake_target: 127.8 ns and 128.2 ns at 2 uA and 224.5 ns and 222.7 ns at 1 uA (tt and ss), under the stretch target of 300 ns without a start-up boost, in the ``signoff run`` of a clean-clone CI on 2026-12-21 with the 0.6 um pairs of dcl_mux2. Every bench with dcl_bias carries the rated load of R13, which includes the shields of C1.
    * - R4
      - With the DAC kept on as an ideal 2 uA sink and only a series switch, the IREF pin falls below VSS and the DAC current flows from VDD through the VBP pull-up.
      - serious
