@@ -18,11 +18,15 @@ def ports():
 
 
 def elements(deck):
-    """(name, nets, model) of every element line of a deck, continuation lines and comments aside."""
-    found = []
+    """(name, nets, model) of every element line of a deck, continuation lines, comments and the control block aside."""
+    found, control = [], False
     for line in deck.splitlines():
         words = line.split()
-        if not words or words[0][0] in "*.+":
+        # skip the control block, whose lines such as "if" would read as sources
+        if words and words[0].lower() in (".control", ".endc"):
+            control = words[0].lower() == ".control"
+            continue
+        if control or not words or words[0][0] in "*.+":
             continue
         if words[0][0].lower() == "x":
             found.append((words[0], words[1:-1], words[-1]))
