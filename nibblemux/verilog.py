@@ -1,5 +1,6 @@
 # Verilog writer
 import argparse
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -51,10 +52,63 @@ def verilog_expression(function):
     return function
 
 
+def merged(first, second):
+    """The implicant that covers two implicants differing in one fixed input, else None."""
+    differ = [at for at, (one, other) in enumerate(zip(first, second)) if one != other]
+    if len(differ) != 1 or None in (first[differ[0]], second[differ[0]]):
+        return None
+    return first[:differ[0]] + (None,) + first[differ[0] + 1:]
+
+
+def condition(expression):
+    """A when condition as a sum of products with no parentheses, the only form that Yosys reads in a specify
+    condition; an empty string when it always holds."""
+    names = list(dict.fromkeys(re.findall(r"[A-Za-z_]\w*", expression or "")))
+    if not names:
+        raise VerilogError(f"the condition {expression!r} names no pin")
+    try:
+        terms = {values for values in itertools.product((0, 1), repeat=len(names))
+                 if cells.evaluate(expression, dict(zip(names, values)))}
+    except cells.CellError as error:
+        raise VerilogError(f"cannot translate the condition: {error}")
+    if not terms:
+        raise VerilogError(f"the condition {expression!r} never holds")
+    if len(terms) == 2 ** len(names):
+        return ""
+
+    # merge implicants until none merges, keeping those that merged with nothing
+    primes = set()
+    while terms:
+        larger, used = set(), set()
+        for first, second in itertools.combinations(sorted(terms, key=str), 2):
+            joined = merged(first, second)
+            if joined is not None:
+                larger.add(joined)
+                used.update((first, second))
+        primes |= terms - used
+        terms = larger
+
+    # cover every true input state, largest implicants first
+    states = [values for values in itertools.product((0, 1), repeat=len(names))
+              if cells.evaluate(expression, dict(zip(names, values)))]
+    covers = lambda term, values: all(bit is None or bit == value for bit, value in zip(term, values))
+    chosen = []
+    for term in sorted(primes, key=lambda term: (-term.count(None), str(term))):
+        if any(covers(term, values) and not any(covers(other, values) for other in chosen) for values in states):
+            chosen.append(term)
+    products = ["&".join(name if bit else f"!{name}" for name, bit in zip(names, term) if bit is not None)
+                for term in chosen]
+    return " | ".join(products)
+
+
+def picoseconds(value):
+    return round(value * 1000)
+
+
 def module(cell, body, table):
     pins = [(name, attribute(inner, "direction"), inner) for name, inner in groups(body, "pin")]
     directions = {"input": "input", "output": "output", "inout": "inout"}
-    lines = ["`timescale 1ns / 1ps", ""]
+    lines = ["`timescale 1ps / 1ps", ""]
     names = ", ".join(name for name, _, _ in pins)
     lines.append(f"module {cell} ({names});" if pins else f"module {cell};")
     for name, direction, _ in pins:
@@ -76,19 +130,22 @@ def module(cell, body, table):
         settled = entry.settled(name) if name in entry.outputs else ""
         allowed = f"({legal}) | {verilog_expression(settled)}" if settled else legal
         guard = f"({allowed}) ? ({verilog_expression(function)}) : 1'bx" if entry.pairs else verilog_expression(function)
+        # Drive a three-state output through bufif0, because Yosys warns on an assign of 1'bz.
         released = attribute(inner, "three_state")
         if released:
-            guard = f"({verilog_expression(released)}) ? 1'bz : ({guard})"
-        lines.append(f"  assign {name} = {guard};")
+            lines.append(f"  bufif0 ({name}, {guard}, {verilog_expression(released)});")
+        else:
+            lines.append(f"  assign {name} = {guard};")
         for _, timing in groups(inner, "timing"):
             # The path from an enable carries its enable delays; a release has no level to time in Verilog.
             if attribute(timing, "timing_type") == "three_state_disable":
                 continue
             related = attribute(timing, "related_pin")
             when = attribute(timing, "when")
-            condition = f"if ({verilog_expression(when)}) " if when else ""
-            delays = f"({middle(timing, 'cell_rise'):.4f}, {middle(timing, 'cell_fall'):.4f})"
-            specify.append(f"    {condition}({related} => {name}) = {delays};")
+            guard = condition(when) if when else ""
+            prefix = f"if ({guard}) " if guard else ""
+            delays = f"({picoseconds(middle(timing, 'cell_rise'))}, {picoseconds(middle(timing, 'cell_fall'))})"
+            specify.append(f"    {prefix}({related} => {name}) = {delays};")
     if specify:
         lines += ["", "  specify", *specify, "  endspecify"]
     return lines + ["endmodule", ""]
