@@ -311,4 +311,6 @@ class Slice:
 
 
 def output_path(cell):
-    return rule_table.ROOT / "build" / "gds" / f"{cell}.gds"
+    """build/gds/CELL.gds, or CELL.gds in the folder that NIBBLEMUX_GDS names, so that a test can draw into its own."""
+    folder = os.environ.get("NIBBLEMUX_GDS")
+    return (Path(folder) if folder else rule_table.ROOT / "build" / "gds") / f"{cell}.gds"

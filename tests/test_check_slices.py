@@ -8,10 +8,11 @@ from pathlib import Path
 import pytest
 
 from cases import slice_cases as cases
+from nibblemux import cells
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules" / "slice.toml"
-CELLS = ("dcl_buf", "tap_end", "dcl_fill_1", "dcl_fill_2", "dcl_fill_4")
+CELLS = cells.load().names()
 ENV = {**os.environ, "PYTHONPATH": str(ROOT)}
 FAILURE = re.compile(r"^(\w+): (.+?): ")
 
@@ -52,13 +53,21 @@ def test_good_slice_passes(tmp_path):
     assert result.stdout.splitlines() == ["good: pass"]
 
 
-def test_built_slices_pass():
-    for cell in CELLS:
-        print(f"building {cell}")
-        subprocess.run([sys.executable, str(ROOT / "cells" / cell / "layout.py")], cwd=ROOT, env=ENV, check=True)
-    result = check(*(ROOT / "build" / "gds" / f"{cell}.gds" for cell in CELLS))
+@pytest.mark.parametrize("cell", CELLS)
+def test_built_slices_pass(cell, tmp_path):
+    print(f"drawing {cell} into {tmp_path}")
+    subprocess.run([sys.executable, str(ROOT / "cells" / cell / "layout.py")], cwd=ROOT,
+                   env={**ENV, "NIBBLEMUX_GDS": str(tmp_path)}, check=True)
+    assert [path.name for path in tmp_path.iterdir()] == [f"{cell}.gds"]
+    result = check(tmp_path / f"{cell}.gds")
     assert result.returncode == 0
-    assert result.stdout.splitlines() == [f"{cell}: pass" for cell in CELLS]
+    assert result.stdout.splitlines() == [f"{cell}: pass"]
+
+
+def test_table_names_every_cell_folder():
+    folders = sorted(path.parent.name for path in (ROOT / "cells").glob("*/layout.py"))
+    print(f"cell folders with a layout script: {folders}")
+    assert folders == sorted(CELLS)
 
 
 # Broken slices
