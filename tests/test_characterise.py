@@ -467,8 +467,8 @@ def test_edge_levels_are_end_samples():
 # Verilog writer
 def test_specify_takes_middle_entry(tmp_path):
     assert verilog.main([str(CASES / "one_cell.lib"), "--out", str(tmp_path), "--table", str(CASES / "one_cell.toml")]) == 0
-    for cell, expected in (("probe_buf", "(A => Y) = (1.2200, 2.2200);"),
-                           ("probe_and", "if ((S&!S_N)) (A => Y) = (5.2200, 6.2200);")):
+    for cell, expected in (("probe_buf", "(A => Y) = (1220, 2220);"),
+                           ("probe_and", "if (S&!S_N) (A => Y) = (5220, 6220);")):
         text = (tmp_path / f"{cell}.v").read_text()
         line = next(line.strip() for line in text.splitlines() if "=>" in line)
         print(f"{cell} specify line: {line}")
