@@ -322,13 +322,13 @@ The fourth review read the requirements and the plan for release 2, beside runs 
    * - R38
      - OpenROAD routed an 8:1 tree of seven dcl_mux2 in which one select net carried 13.5 fF and two outputs 9.7 fF and 11.7 fF. The DCL load axis of the Liberty tables ends at 8 fF, so OpenSTA extrapolated these arcs without a warning.
      - serious
-     - The DCL load axis is extended to 16 fF, and the input-slew axis is extended to match. A select driver at twice I0 is planned for the column macro.
-     - Pending: ``library:view:load_axis_16ff``.
+     - The DCL load axis is 0.5, 2, 4, 8 and 16 fF, and the input-slew axis is 0.02, 0.5, 2, 6 and 16 ns, past the largest output slew of the library at ss with 16 fF (11.0 ns for dcl_mux2) and under its fastest (27 ps of ebuf_x2 at tt). The load axis of ebuf_x2 is 4, 23, 100, 1000 and 1500 fF. Each run now settles for 60 ns after the edge instead of 20 ns, because at 16 fF and ss the rising output of dcl_mux2 ended 5.6% short of its level after 20 ns and its slew read 11% fast. A select driver at twice I0 is planned for the column macro.
+     - ``tests/test_slew_axis.py`` (``test_load_axes_cover_the_tree_and_the_bus``, ``test_axis_covers_every_output_slew`` and ``test_axis_starts_under_every_output_slew`` over the committed Liberty files, with cases just inside and just past each end), and the ``arcs`` check of ``signoff run``, which simulates the new grid again.
    * - R39
      - Yosys stops with a syntax error on the specify blocks of the Verilog models of dcl_mux2 and dcl2cmos when they are read by a plain ``read_verilog``, because a condition is written ``if ((...))``. With ``read_verilog -specify`` they are read, but with 169 warnings.
      - moderate
-     - The Verilog writer writes its conditions in a form that both modes read without a warning.
-     - Pending: ``library:view:verilog_yosys``.
+     - The Verilog writer writes each condition as a sum of products without parentheses (``if (A&!A_N&!B&B_N)``), its delays in whole ps, and a three-state output through ``bufif0``, which Yosys reads without its tri-state warning.
+     - ``tests/test_verilog.py``: ``test_yosys_reads_model`` reads every model in ``views/verilog`` with plain ``read_verilog`` and with ``read_verilog -specify`` and fails on any warning or error, and ``test_iverilog_applies_the_path_delay`` simulates a conditional path of each gate in iverilog.
    * - R40
      - Two kit rows of 3.78 um each have VSS at both ends, while a 7.56 um slice has VSS at its foot and VDD at its head. A kit inverter therefore cannot be placed in a row of slices, and the enable logic of the column macro has no place to go.
      - moderate

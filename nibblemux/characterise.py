@@ -16,11 +16,11 @@ CORNERS = {
     "tt": {"process": "tt", "vdd": 1.2, "temp": 25, "library": "nibblemux_tt_1p20V_25C"},
     "ss": {"process": "ss", "vdd": 1.08, "temp": 125, "library": "nibblemux_ss_1p08V_125C"},
 }
-SLEWS = [0.05e-9, 0.5e-9, 2e-9, 5e-9, 9e-9]
-LOADS = [0.5e-15, 1e-15, 2e-15, 4e-15, 8e-15]
+SLEWS = [0.02e-9, 0.5e-9, 2e-9, 6e-9, 16e-9]
+LOADS = [0.5e-15, 2e-15, 4e-15, 8e-15, 16e-15]
 CMOS_LOADS = [1e-15, 4e-15, 12e-15, 35e-15, 100e-15]
 THRESHOLD, SLEW_LOW, SLEW_HIGH = 0.5, 0.2, 0.8
-SETTLE = 20e-9
+SETTLE = 60e-9
 START = 0.3e-9
 STEP = 10e-12
 

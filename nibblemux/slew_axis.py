@@ -10,7 +10,10 @@ from .verilog import VerilogError, attribute, groups
 SLEW_VARIABLE = "input_net_transition"
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
-BUS_LOAD = 1.0
+
+# A select net of a multiplexer tree drives several select pairs and their wiring, and a bus carries every driver.
+DCL_LOAD = 0.016
+BUS_LOAD = 1.5
 
 
 class AxisError(Exception):
@@ -68,8 +71,8 @@ def tables(text):
     return found
 
 
-def check(path):
-    """The largest output slew and the last input-slew index of one Liberty file; fails past the index."""
+def transition_tables(path):
+    """Every table of one Liberty file and its transition tables, of which there must be one."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -81,6 +84,13 @@ def check(path):
     transitions = [entry for entry in found if entry[2] in TRANSITION_TABLES]
     if not transitions:
         raise AxisError(f"{path} has no transition table")
+    return found, transitions
+
+
+def check(path):
+    """The largest output slew and the last input-slew index of one Liberty file; fails past the index."""
+    path = Path(path)
+    found, transitions = transition_tables(path)
 
     # Any output may drive any input of the library, so the shortest axis bounds every slew.
     last = min(axis[-1] for _, _, _, axis, _ in found)
@@ -89,6 +99,18 @@ def check(path):
     if largest > last:
         raise AxisError(f"{path.name}: {cell} {pin} {kind} reaches {largest:g}, past the last input slew {last:g}")
     return largest, last, f"{cell} {pin} {kind}"
+
+
+def check_least(path):
+    """The least output slew and the first input-slew index of one Liberty file; fails under the index."""
+    path = Path(path)
+    found, transitions = transition_tables(path)
+    first = max(axis[0] for _, _, _, axis, _ in found)
+    cell, pin, kind, _, values = min(transitions, key=lambda entry: min(entry[4]))
+    least = min(values)
+    if least < first:
+        raise AxisError(f"{path.name}: {cell} {pin} {kind} falls to {least:g}, under the first input slew {first:g}")
+    return least, first, f"{cell} {pin} {kind}"
 
 
 def load_axes(text):
@@ -115,9 +137,9 @@ def load_axes(text):
 
 
 def check_loads(path, table=None):
-    """Every output's load axis must start at or under the least input it can drive, and a three-state output's,
-    which drives a bus rather than one input, must reach the bus load. DCL outputs drive the pins of pairs, CMOS
-    outputs the CMOS inputs."""
+    """Every output's load axis must start at or under the least input it can drive. A DCL output's must reach the
+    DCL load, and a three-state output's, which drives a bus rather than one input, the bus load. DCL outputs drive
+    the pins of pairs, CMOS outputs the CMOS inputs."""
     path = Path(path)
     try:
         axes, capacitance = load_axes(path.read_text())
@@ -144,6 +166,9 @@ def check_loads(path, table=None):
             if kind in least and first > least[kind] and pin not in cell.three_state:
                 raise AxisError(f"{path.name}: {cell.name} {pin} starts its load axis at {first:g}, over the least "
                                 f"{kind.upper()} input of {least[kind]:g}")
+            if kind == "dcl" and last < DCL_LOAD:
+                raise AxisError(f"{path.name}: {cell.name} {pin} ends its load axis at {last:g}, under the DCL load "
+                                f"of {DCL_LOAD:g}")
             if pin in cell.three_state and last < BUS_LOAD:
                 raise AxisError(f"{path.name}: {cell.name} {pin} ends its load axis at {last:g}, under the bus load "
                                 f"of {BUS_LOAD:g}")
@@ -160,6 +185,8 @@ def main(argv=None):
         try:
             largest, last, where = check(path)
             print(f"slew_axis: {Path(path).name}: largest output slew {largest:g} ({where}), last input slew {last:g}: pass")
+            least, first, where = check_least(path)
+            print(f"slew_axis: {Path(path).name}: least output slew {least:g} ({where}), first input slew {first:g}: pass")
             checked = check_loads(path)
             print(f"slew_axis: {Path(path).name}: load axes of {len(checked)} outputs cover their inputs: pass")
         except AxisError as error:

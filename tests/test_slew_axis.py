@@ -23,6 +23,21 @@ def test_axis_covers_every_output_slew(path):
     assert largest <= last
 
 
+@pytest.mark.parametrize("path", COMMITTED, ids=[path.name for path in COMMITTED])
+def test_axis_starts_under_every_output_slew(path):
+    least, first, where = slew_axis.check_least(path)
+    print(f"{path.name}: least output slew {least:g} ns ({where}), first input slew {first:g} ns")
+    assert least >= first
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=[path.name for path in COMMITTED])
+def test_load_axes_cover_the_tree_and_the_bus(path):
+    checked = slew_axis.check_loads(path)
+    print(f"{path.name}: load axes of {', '.join(checked)} reach {slew_axis.DCL_LOAD:g} pF (DCL) and "
+          f"{slew_axis.BUS_LOAD:g} pF (three-state)")
+    assert len(checked) >= 7
+
+
 def test_just_under_passes():
     largest, last, where = slew_axis.check(CASES / "under.lib")
     print(f"under.lib: {largest:g} ns in {where} against {last:g} ns")
@@ -68,6 +83,49 @@ def test_incomplete_file_fails(tmp_path, case, change):
         slew_axis.check(tmp_path / "case.lib")
 
 
+@pytest.mark.parametrize("rise, fall", [(3.999, 2.5), (2.5, 3.999)])
+def test_largest_slew_found_in_either_table(tmp_path, rise, fall):
+    text = (CASES / "under.lib").read_text().replace('"2, 3.999"', f'"2, {fall}"')
+    text = text.replace('values ("1, 2", "1.5, 2.5", "2, 3.5");', f'values ("1, 2", "1.5, 2.5", "2, {rise}");')
+    (tmp_path / "order.lib").write_text(text)
+    largest, _, where = slew_axis.check(tmp_path / "order.lib")
+    print(f"rise transition up to {rise}, fall up to {fall}: largest {largest:g} in {where}")
+    assert largest == 3.999 and where.endswith("rise_transition" if rise > fall else "fall_transition")
+
+
+# first input slew
+
+def with_least(least_rise, least_fall=1.0):
+    """under.lib with the lightest entry of the rise and fall transition tables changed."""
+    text = (CASES / "under.lib").read_text()
+    text = text.replace('values ("1, 2", "1.5, 2.5", "2, 3.5");', f'values ("{least_rise:g}, 2", "1.5, 2.5", "2, 3.5");')
+    return text.replace('values ("1, 2", "1.5, 2.5", "2, 3.999");', f'values ("{least_fall:g}, 2", "1.5, 2.5", "2, 3.999");')
+
+
+@pytest.mark.parametrize("least, fails", [(0.1, False), (0.0999, True)])
+def test_first_input_slew_must_not_exceed_the_least_output_slew(tmp_path, least, fails):
+    (tmp_path / "least.lib").write_text(with_least(least))
+    print(f"under.lib with a rise transition of {least:g} ns against a first input slew of 0.1 ns")
+    if fails:
+        with pytest.raises(AxisError, match="probe_buf Y rise_transition falls to 0.0999, under the first input slew 0.1"):
+            slew_axis.check_least(tmp_path / "least.lib")
+    else:
+        assert slew_axis.check_least(tmp_path / "least.lib")[:2] == (0.1, 0.1)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.2, 0.3), (0.3, 0.2)])
+def test_least_slew_found_in_either_table(tmp_path, rise, fall):
+    (tmp_path / "order.lib").write_text(with_least(rise, fall))
+    least, _, where = slew_axis.check_least(tmp_path / "order.lib")
+    print(f"least rise transition {rise}, least fall {fall}: {least:g} in {where}")
+    assert least == 0.2 and where.endswith("rise_transition" if rise < fall else "fall_transition")
+
+
+def test_least_slew_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(AxisError, match="cannot read"):
+        slew_axis.check_least(tmp_path / "absent.lib")
+
+
 def test_command_reports_each_file(capsys):
     assert slew_axis.main([str(CASES / "under.lib"), str(CASES / "past.lib")]) == 1
     out, err = capsys.readouterr()
@@ -77,6 +135,14 @@ def test_command_reports_each_file(capsys):
 
 # load axes
 LOAD_TABLE = """[[cell]]
+name = "probe_buf"
+kind = "gate"
+pairs = ["A"]
+output = "OUT"
+function = "A"
+arcs = [{pin = "A"}]
+
+[[cell]]
 name = "probe_conv"
 kind = "gate"
 pairs = ["IN"]
@@ -97,8 +163,9 @@ arcs = [{pin = "A", when = "OE"}]
 """
 
 
-def load_library(conv_first=0.001, bus_last=1.0, a_capacitance=0.0012, pd_capacitance="0.004"):
-    """A Liberty text with a converter and a bus driver, each output with one table on its own load index."""
+def load_library(conv_first=0.001, bus_last=1.5, a_capacitance=0.0012, pd_capacitance="0.004", dcl_last=0.016):
+    """A Liberty text with a DCL buffer, a converter and a bus driver, each output with one table on its own load
+    index."""
     def table(first, last):
         return (f'cell_rise (delay_5x5) {{ index_1 ("0.05, 9"); index_2 ("{first:g}, {last:g}"); '
                 'values ("0.1, 0.2", "0.3, 0.4"); }')
@@ -109,6 +176,8 @@ def load_library(conv_first=0.001, bus_last=1.0, a_capacitance=0.0012, pd_capaci
     inputs = lambda pins: " ".join(f"pin ({pin}) {{ direction : input; capacitance : {value}; }}" for pin, value in pins)
     return "\n".join([
         "library (probe) {",
+        f"cell (probe_buf) {{ {inputs([('A', '0.0008'), ('A_N', '0.0008')])} "
+        f"{output('OUT', 0.0005, dcl_last)} {output('OUT_N', 0.0005, dcl_last)} }}",
         f"cell (probe_conv) {{ {inputs([('IN', '0.0006'), ('IN_N', '0.001'), ('PD', pd_capacitance)])} "
         f"{output('OUT', conv_first, 0.1)} {output('OUT_N', conv_first, 0.1)} }}",
         f"cell (probe_bus) {{ {inputs([('A', f'{a_capacitance:g}'), ('OE', '0.003')])} {output('Z', 0.004, bus_last)} }}",
@@ -126,7 +195,7 @@ def loads_check(tmp_path, **changes):
 def test_load_axes_that_cover_pass(tmp_path):
     checked = loads_check(tmp_path)
     print(f"outputs checked: {checked}")
-    assert checked == ["probe_conv OUT", "probe_conv OUT_N", "probe_bus Z"]
+    assert checked == ["probe_buf OUT", "probe_buf OUT_N", "probe_conv OUT", "probe_conv OUT_N", "probe_bus Z"]
 
 
 @pytest.mark.parametrize("first, fails", [(0.0012, False), (0.00121, True)])
@@ -139,13 +208,24 @@ def test_cmos_axis_must_start_at_the_least_cmos_input(tmp_path, first, fails):
         loads_check(tmp_path, conv_first=first)
 
 
-@pytest.mark.parametrize("last, fails", [(1.0, False), (0.999, True)])
+@pytest.mark.parametrize("last, fails", [(1.5, False), (1.499, True)])
 def test_three_state_axis_must_reach_the_bus(tmp_path, last, fails):
+    print(f"bus driver axis to {last:g} pF against the bus load of 1.5 pF")
     if fails:
-        with pytest.raises(AxisError, match="probe_bus Z ends its load axis at 0.999"):
+        with pytest.raises(AxisError, match="probe_bus Z ends its load axis at 1.499, under the bus load of 1.5"):
             loads_check(tmp_path, bus_last=last)
     else:
         loads_check(tmp_path, bus_last=last)
+
+
+@pytest.mark.parametrize("last, fails", [(0.016, False), (0.0159, True)])
+def test_dcl_axis_must_reach_the_select_load(tmp_path, last, fails):
+    print(f"DCL buffer axis to {last:g} pF against the DCL load of 0.016 pF")
+    if fails:
+        with pytest.raises(AxisError, match="probe_buf OUT ends its load axis at 0.0159, under the DCL load of 0.016"):
+            loads_check(tmp_path, dcl_last=last)
+    else:
+        loads_check(tmp_path, dcl_last=last)
 
 
 def test_missing_or_garbled_input_capacitance_fails(tmp_path):

@@ -13,9 +13,9 @@ module dcl_buf (A, A_N, OUT, OUT_N, VBP, VBN, VLOW);
   assign OUT_N = ((A ^ A_N)) ? (!((A&!A_N))) : 1'bx;
 
   specify
-    (A => OUT) = (1562, 1457);
-    (A_N => OUT) = (1562, 1457);
-    (A => OUT_N) = (1517, 1414);
-    (A_N => OUT_N) = (1517, 1414);
+    (A => OUT) = (1968, 1795);
+    (A_N => OUT) = (1968, 1795);
+    (A => OUT_N) = (1916, 1753);
+    (A_N => OUT_N) = (1916, 1753);
   endspecify
 endmodule

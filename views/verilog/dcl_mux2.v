@@ -17,21 +17,21 @@ module dcl_mux2 (A, A_N, B, B_N, S, S_N, OUT, OUT_N, VBP, VBN, VLOW);
   assign OUT_N = ((A ^ A_N) & (B ^ B_N) & (S ^ S_N)) ? (!(((A&!A_N)&(S&!S_N))|((B&!B_N)&(!S&S_N)))) : 1'bx;
 
   specify
-    if (S&!S_N) (A => OUT) = (1585, 1660);
-    if (S&!S_N) (A_N => OUT) = (1585, 1660);
-    if (!S&S_N) (B => OUT) = (1583, 1658);
-    if (!S&S_N) (B_N => OUT) = (1583, 1658);
-    if (A&!A_N&!B&B_N) (S => OUT) = (2033, 1869);
-    if (A&!A_N&!B&B_N) (S_N => OUT) = (2033, 1869);
-    if (B&!B_N&!A&A_N) (S => OUT) = (2018, 1846);
-    if (B&!B_N&!A&A_N) (S_N => OUT) = (2018, 1846);
-    if (S&!S_N) (A => OUT_N) = (1445, 1504);
-    if (S&!S_N) (A_N => OUT_N) = (1445, 1504);
-    if (!S&S_N) (B => OUT_N) = (1461, 1526);
-    if (!S&S_N) (B_N => OUT_N) = (1461, 1526);
-    if (A&!A_N&!B&B_N) (S => OUT_N) = (1899, 1755);
-    if (A&!A_N&!B&B_N) (S_N => OUT_N) = (1899, 1755);
-    if (B&!B_N&!A&A_N) (S => OUT_N) = (1896, 1763);
-    if (B&!B_N&!A&A_N) (S_N => OUT_N) = (1896, 1763);
+    if (S&!S_N) (A => OUT) = (1977, 1991);
+    if (S&!S_N) (A_N => OUT) = (1977, 1991);
+    if (!S&S_N) (B => OUT) = (1975, 1990);
+    if (!S&S_N) (B_N => OUT) = (1975, 1990);
+    if (A&!A_N&!B&B_N) (S => OUT) = (2478, 2214);
+    if (A&!A_N&!B&B_N) (S_N => OUT) = (2478, 2214);
+    if (B&!B_N&!A&A_N) (S => OUT) = (2463, 2191);
+    if (B&!B_N&!A&A_N) (S_N => OUT) = (2463, 2191);
+    if (S&!S_N) (A => OUT_N) = (1793, 1840);
+    if (S&!S_N) (A_N => OUT_N) = (1793, 1840);
+    if (!S&S_N) (B => OUT_N) = (1816, 1863);
+    if (!S&S_N) (B_N => OUT_N) = (1816, 1863);
+    if (A&!A_N&!B&B_N) (S => OUT_N) = (2345, 2102);
+    if (A&!A_N&!B&B_N) (S_N => OUT_N) = (2345, 2102);
+    if (B&!B_N&!A&A_N) (S => OUT_N) = (2342, 2109);
+    if (B&!B_N&!A&A_N) (S_N => OUT_N) = (2342, 2109);
   endspecify
 endmodule
