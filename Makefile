@@ -3,9 +3,10 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 export PDK := ihp-sg13g2
 
-CELLS := $(shell $(PYTHON) -m nibblemux.cells names)
+TABLE ?= cells/library.toml
+CELLS := $(shell $(PYTHON) -m nibblemux.cells names --table $(TABLE))
 ifeq ($(CELLS),)
-$(error cells/library.toml cannot be read; see python3 -m nibblemux.cells names)
+$(error $(TABLE) cannot be read; see python3 -m nibblemux.cells names --table $(TABLE))
 endif
 SITE := nibble_site
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -14,8 +15,8 @@ LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/$(SITE).lef
 LIBRARY := cells/library.toml nibblemux/cells.py nibblemux/__init__.py nibblemux/rules.py nibblemux/layout.py nibblemux/fill.py rules/slice.toml
 CORNERS := tt_1p20V_25C ss_1p08V_125C
 LIB := $(CORNERS:%=build/views/lib/nibblemux_%.lib)
-ARCS := $(shell $(PYTHON) -m nibblemux.cells arcs)
-BIAS_CELLS := $(shell $(PYTHON) -m nibblemux.cells bias)
+ARCS := $(shell $(PYTHON) -m nibblemux.cells arcs --table $(TABLE))
+BIAS_CELLS := $(shell $(PYTHON) -m nibblemux.cells bias --table $(TABLE))
 CHARACTERISER := nibblemux/characterise.py nibblemux/cells.py cells/library.toml signoff/nibblemux.toml build/extracted/stamp
 
 .PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror block corners datasheets test clean

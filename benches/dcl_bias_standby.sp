@@ -20,6 +20,10 @@ tran 1n 1.2u
 meas tran idd find i(vdd) at=1.101u
 let idd_pa = -1e12 * idd
 print idd_pa
+* supply current while biased, just before PD is asserted at 100 ns
+meas tran idd_biased find i(vdd) at=99n
+let idd_biased_ua = -1e6 * idd_biased
+print idd_biased_ua
 * settled leakage, with PD held asserted from the start
 alter @vpd[pwl] = [ 0 $&vdd_settled 1 $&vdd_settled ]
 op

@@ -13,6 +13,15 @@ NAME = re.compile(r"[A-Z][A-Z0-9]*")
 OUTPUT = re.compile(r"[A-Z][A-Z0-9]*(_N)?")
 DIRECTIONS = ("in", "out", "inout")
 SUPPLIES = ("VDD", "VSS")
+GATE_KEYS = ("pairs", "cmos_inputs", "cmos_outputs", "output", "function", "outputs", "three_state", "loads", "arcs")
+
+# keys of the corner run and the datasheets, with the kinds that may carry each
+SHEET_KEYS = {"note": KINDS, "kit": KINDS, "benches": ("gate", "bias"), "standby_after": ("gate", "bias"),
+              "standby_note": ("gate", "bias"), "datasheet_loads": ("gate",), "kit_arcs": ("gate",),
+              "kit_note": ("gate",), "load_curve": ("gate",)}
+BENCH_KINDS = ("dc", "load_iv", "margin", "standby")
+LOWER_NAME = re.compile(r"[a-z][a-z0-9_]*")
+KIT_TIMING = ("combinational", "three_state_enable", "three_state_disable")
 
 
 class CellError(Exception):
@@ -161,8 +170,14 @@ class Cell:
             self.kind = entry["kind"]
         except KeyError as error:
             raise CellError(f"a cell lacks {error}")
+        if not isinstance(self.name, str) or not LOWER_NAME.fullmatch(self.name):
+            raise CellError(f"the cell name {self.name!r} is not a lower-case name")
         if self.kind not in KINDS:
             raise CellError(f"{self.name}: kind {self.kind!r} is not one of {', '.join(KINDS)}")
+        unknown = sorted(set(entry) - {"name", "kind", *GATE_KEYS, *SHEET_KEYS})
+        if unknown:
+            raise CellError(f"{self.name}: unknown key {', '.join(unknown)}; a row takes name, kind, "
+                            f"{', '.join(GATE_KEYS)} and {', '.join(SHEET_KEYS)}")
         self.pairs = list(entry.get("pairs", []))
         self.cmos_inputs = list(entry.get("cmos_inputs", []))
         self.cmos_outputs = entry.get("cmos_outputs", False)
@@ -172,6 +187,7 @@ class Cell:
         self.three_state = dict(entry.get("three_state", {}))
         self.loads = entry.get("loads")
         self.arcs = []
+        self.sheet(entry)
         if self.kind != "gate":
             if (self.pairs or self.cmos_inputs or self.cmos_outputs or self.output or self.function or entry.get("outputs")
                     or entry.get("arcs") or self.three_state or self.loads):
@@ -211,6 +227,65 @@ class Cell:
         keys = [arc.key for arc in self.arcs]
         if len(set(keys)) != len(keys):
             raise CellError(f"{self.name}: two arcs have the same name")
+
+    def sheet(self, entry):
+        """Read the keys of the corner run and the datasheets: benches, kit cell, loads and prose."""
+        for key, kinds in SHEET_KEYS.items():
+            if key in entry and self.kind not in kinds:
+                raise CellError(f"{self.name}: a cell of kind {self.kind} takes no {key}")
+        texts = {}
+        for key in ("note", "kit", "kit_note", "standby_after", "standby_note", "load_curve"):
+            value = entry.get(key)
+            if value is not None and not (isinstance(value, str) and value.strip()):
+                raise CellError(f"{self.name}: {key} must be a text, not {value!r}")
+            texts[key] = value
+        self.note, self.kit, self.kit_note = texts["note"], texts["kit"], texts["kit_note"]
+        self.standby_after, self.standby_note, self.load_curve = texts["standby_after"], texts["standby_note"], texts["load_curve"]
+
+        # map each bench kind to its deck
+        self.benches = entry.get("benches", {})
+        if not isinstance(self.benches, dict) or not all(
+                kind in BENCH_KINDS and isinstance(bench, str) and LOWER_NAME.fullmatch(bench)
+                for kind, bench in self.benches.items()):
+            raise CellError(f"{self.name}: benches must map {', '.join(BENCH_KINDS)} to bench names, "
+                            f"not {self.benches!r}")
+        self.benches = dict(self.benches)
+        for kind in ("dc", "load_iv", "margin"):
+            if kind in self.benches and self.kind != "gate":
+                raise CellError(f"{self.name}: only a gate has a {kind} bench")
+        for kind in ("dc", "load_iv"):
+            if kind in self.benches and self.cmos_outputs:
+                raise CellError(f"{self.name}: a {kind} bench needs DCL outputs, and cmos_outputs is set")
+        if "standby" in self.benches and not self.standby_after:
+            raise CellError(f"{self.name}: a cell with a standby bench needs standby_after, the event that "
+                            "starts its standby (such as \"PD is asserted\")")
+        if "standby" not in self.benches and (self.standby_after or self.standby_note):
+            raise CellError(f"{self.name}: standby_after and standby_note describe a standby bench, and benches "
+                            "names none")
+
+        # check the loads of the datasheet's delays, in fF
+        self.datasheet_loads = entry.get("datasheet_loads", [])
+        if not isinstance(self.datasheet_loads, list) or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                for value in self.datasheet_loads) or any(
+                low >= high for low, high in zip(self.datasheet_loads, self.datasheet_loads[1:])):
+            raise CellError(f"{self.name}: datasheet_loads must be rising loads in fF, such as [2] or [23, 1000], "
+                            f"not {self.datasheet_loads!r}")
+
+        # read the arcs of the kit cell beside it
+        self.kit_arcs = []
+        arcs = entry.get("kit_arcs", [])
+        if not isinstance(arcs, list):
+            raise CellError(f"{self.name}: kit_arcs must be a list of {{pin, output, type}} tables")
+        for arc in arcs:
+            if not (isinstance(arc, dict) and not set(arc) - {"pin", "output", "type"}
+                    and all(isinstance(arc.get(key), str) and arc[key] for key in ("pin", "output"))
+                    and arc.get("type", "combinational") in KIT_TIMING):
+                raise CellError(f"{self.name}: kit arc {arc!r} needs a pin and an output, and a type of "
+                                f"{', '.join(KIT_TIMING)} if any")
+            self.kit_arcs.append((arc["pin"], arc["output"], arc.get("type", "combinational")))
+        if self.kit_arcs and not self.kit:
+            raise CellError(f"{self.name}: kit_arcs are arcs of the kit cell, and kit names none")
 
     def output_functions(self, entry):
         """{output: function}: a true output with its complement, or outputs with functions of their own."""
@@ -279,6 +354,13 @@ class Library:
         names = [cell.name for cell in self.cells]
         if len(set(names)) != len(names):
             raise CellError("a cell is listed twice")
+        benches = [bench for cell in self.cells for bench in cell.benches.values()]
+        twice = sorted({bench for bench in benches if benches.count(bench) > 1})
+        if twice:
+            raise CellError(f"bench {', '.join(twice)} is named by more than one cell")
+        for cell in self.cells:
+            if cell.load_curve and (cell.load_curve not in names or "load_iv" not in self[cell.load_curve].benches):
+                raise CellError(f"{cell.name}: load_curve names {cell.load_curve}, which has no load_iv bench")
 
     def __getitem__(self, name):
         for cell in self.cells:
@@ -292,6 +374,11 @@ class Library:
     def tailed_gates(self):
         """The gates with DCL input pairs, each of which has a tail on VBP."""
         return [cell.name for cell in self.cells if cell.kind == "gate" and cell.pairs]
+
+    def bench_cells(self):
+        """The cells with benches of the corner run, the bias cell first, because every bench is built on it."""
+        ordered = [cell for cell in self.cells if cell.kind == "bias"] + [cell for cell in self.cells if cell.kind != "bias"]
+        return [cell for cell in ordered if cell.benches]
 
     def dcl_gates(self):
         """The gates whose outputs are DCL pairs, which load the bias rails with a tail and two load sources."""

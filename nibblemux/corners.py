@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from nibblemux import load_iv, report, spice
+from nibblemux import cells, load_iv, report, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -25,15 +25,15 @@ TEMPERATURES = (-40, 25, 125)
 KIT_LIBERTY = {"tt_1p20V_25C": "typ_1p20V_25C", "ss_1p08V_125C": "slow_1p08V_125C", "ff_1p32V_m40C": "fast_1p32V_m40C"}
 KIT_CELLS = ("sg13g2_mux2_1", "sg13g2_ebufn_2")
 
-NETLISTS = ("dcl_bias", "dcl_buf", "dcl_mux2", "dcl2cmos", "ebuf_x2")
-STANDBY = ("dcl_bias", "dcl_buf", "dcl_mux2", "dcl2cmos", "ebuf_x2")
-WINDOW_CELLS = ("dcl_buf", "dcl_mux2")
+# I0 and VLOW points of each bench kind, in the order the jobs run
 WINDOW_CURRENTS = ("1u", "2u", "3u")
 WINDOW_VLOW = ("0", "0.1", "0.2")
 WINDOW = (0.30, 0.60)
 LOAD_CURRENTS = ("1u", "2u", "3u")
 LOAD_VLOW = ("0", "0.2")
 MARGIN_CURRENTS = ("1u", "3u")
+SWEEPS = {"dc": (WINDOW_CURRENTS, WINDOW_VLOW), "load_iv": (LOAD_CURRENTS, LOAD_VLOW), "margin": (MARGIN_CURRENTS, ("",)),
+          "standby": (("",), ("",))}
 CURVE_CORNERS = ("tt_1p20V_25C", "ss_1p08V_125C")
 CURVE_STEP = 4
 COLUMNS = ("cell", "bench", "corner", "process", "vdd", "temp", "iref", "vlow", "figure", "value", "source")
@@ -41,6 +41,7 @@ FIGURES = {
     "dc": ("swing_v", "swing_out", "swing_out_n", "high_v", "low_v", "itail_ua", "itail_err_pct"),
     "load_iv": ("plateau_mv", "level_err_pct"),
     "standby": ("idd_pa", "idd_settled_pa"),
+    "bias_standby": ("idd_pa", "idd_settled_pa", "idd_biased_ua"),
     "margin": ("x_high", "x_low", "x_switch", "margin_mv"),
 }
 
@@ -80,15 +81,43 @@ def corners():
     return [Corner(process, SUPPLY[process], temp) for process in SUPPLY for temp in TEMPERATURES]
 
 
-def jobs(corner_list):
-    """Every run of make corners, in a fixed order."""
+def cell_table(library=None):
+    """The cell table, read from its file unless given."""
+    return library if library is not None else cells.load()
+
+
+def netlists(library=None):
+    """The cells whose extracted netlists every deck includes: the bias cell and the gates."""
+    library = cell_table(library)
+    return library.names("bias") + library.names("gate")
+
+
+def bench_cells(kind, library=None):
+    """The cells with a bench of one kind, in the order of the jobs."""
+    return [cell.name for cell in cell_table(library).bench_cells() if kind in cell.benches]
+
+
+def standby_cells(library=None):
+    return bench_cells("standby", library)
+
+
+def window_cells(library=None):
+    return bench_cells("dc", library)
+
+
+def jobs(corner_list, library=None):
+    """Every run of make corners, in a fixed order: per corner each bench kind in turn, then the kit cells."""
+    library = cell_table(library)
     found = []
     for corner in corner_list:
-        for cell in WINDOW_CELLS:
-            found += [Job(cell, f"{cell}_dc", "dc", corner, iref, vlow) for iref in WINDOW_CURRENTS for vlow in WINDOW_VLOW]
-        found += [Job("dcl_buf", "load_iv", "load_iv", corner, iref, vlow) for iref in LOAD_CURRENTS for vlow in LOAD_VLOW]
-        found += [Job("dcl2cmos", "dcl2cmos_margin", "margin", corner, iref) for iref in MARGIN_CURRENTS]
-        found += [Job(cell, f"{cell}_standby", "standby", corner) for cell in STANDBY]
+        for kind, (currents, levels) in SWEEPS.items():
+            for cell in library.bench_cells():
+                if kind not in cell.benches:
+                    continue
+                # the bias cell's standby bench also gives its supply current while biased
+                job_kind = "bias_standby" if kind == "standby" and cell.kind == "bias" else kind
+                found += [Job(cell.name, cell.benches[kind], job_kind, corner, iref, vlow)
+                          for iref in currents for vlow in levels]
         found.append(Job("kit", "kit_standby", "kit", corner))
     return found
 
@@ -146,17 +175,18 @@ def single(printed, names, where):
     return found
 
 
-def run(job, work, extracted=EXTRACTED):
-    """Run one job in its own folder; return its figures as {(cell, figure): value}."""
+def run(job, work, extracted=EXTRACTED, names=None):
+    """Run one job in its own folder, with the netlists of the named cells; return its figures as
+    {(cell, figure): value}."""
     folder = Path(work) / job.folder
     params = {name: value for name, value in (("iref", job.iref), ("vlow", job.vlow)) if value}
     try:
         if job.kind == "kit":
             text = kit_deck(job.corner)
         else:
-            netlists = [Path(extracted) / f"{name}.spice" for name in NETLISTS]
+            included = [Path(extracted) / f"{name}.spice" for name in (names or netlists())]
             text = spice.corner_deck(ROOT / "benches" / f"{job.bench}.sp", job.corner.process, job.corner.vdd,
-                                     job.corner.temp, netlists, params, ROOT)
+                                     job.corner.temp, included, params, ROOT)
         log = spice.run_deck(folder, text)
     except spice.RunError as error:
         raise CornerError(f"{job.bench} at {job.corner.name}: {error}")
@@ -246,12 +276,13 @@ def curve_rows(job, work):
 
 def simulate(corner_list, work, cores, extracted=EXTRACTED, log=print):
     """Run every job over a pool of one-thread workers; return the rows and the load curves."""
-    todo = jobs(corner_list)
+    library = cell_table()
+    todo, names = jobs(corner_list, library), netlists(library)
     log(f"corners: {len(todo)} ngspice runs at {len(corner_list)} corners on {cores} cores")
     done = []
 
     def one(job):
-        figures = run(job, work, extracted)
+        figures = run(job, work, extracted, names)
         done.append(job)
         if len(done) % 50 == 0:
             log(f"corners: {len(done)} of {len(todo)} runs done")
@@ -267,13 +298,19 @@ def simulate(corner_list, work, cores, extracted=EXTRACTED, log=print):
 
 # Judgement against the specification
 
-BENCH_CELLS = {"dcl_buf_dc": "dcl_buf", "dcl_mux2_dc": "dcl_mux2", "load_iv": "dcl_buf", "dcl2cmos_margin": "dcl2cmos"}
 DEFAULTS = {"iref": ["2u"], "vlow": ["0"]}
 
 
-def spec_rows(configs=CONFIGS):
+def judged_benches(library=None):
+    """The benches whose rows make corners judges; the standby rows are judged by the standby table."""
+    return {cell.benches[kind] for cell in cell_table(library).cells for kind in ("dc", "load_iv", "margin")
+            if kind in cell.benches}
+
+
+def spec_rows(configs=CONFIGS, library=None):
     """Rows of the specification and of the project that make corners can judge: those on its benches, without
     mismatch samples and without per-corner limits, which the standby table judges against the kit."""
+    benches = judged_benches(library)
     rows = []
     for path in configs:
         try:
@@ -282,7 +319,7 @@ def spec_rows(configs=CONFIGS):
             raise CornerError(f"cannot read {path}: {error}")
         for row in config.get("spec", []):
             bench, _, figure = row["figure"].partition(".")
-            if bench in BENCH_CELLS and "samples" not in row and "corners" not in row:
+            if bench in benches and "samples" not in row and "corners" not in row:
                 rows.append(dict(row, bench=bench, figure_name=figure))
     if not rows:
         raise CornerError("no row of the specification names a bench of make corners")
@@ -320,18 +357,20 @@ def worst(spec, rows):
     return min(points(spec, rows), key=lambda row: margin(spec, row["value"]))
 
 
-def standby_table(rows, corner_list, figure="idd_pa"):
+def standby_table(rows, corner_list, figure="idd_pa", library=None):
     """Per corner: each cell's standby, the kit figures with their source, the limit and the target."""
-    table = []
+    library = cell_table(library)
+    found = []
     for corner in corner_list:
         here = [row for row in rows if row["corner"] == corner.name]
-        cells = {}
-        for cell in STANDBY:
+        values_of = {}
+        for cell in standby_cells(library):
+            bench = library[cell].benches["standby"]
             values = [row["value"] for row in here
-                      if row["cell"] == cell and row["bench"] == f"{cell}_standby" and row["figure"] == figure]
+                      if row["cell"] == cell and row["bench"] == bench and row["figure"] == figure]
             if len(values) != 1:
                 raise CornerError(f"{len(values)} standby figures of {cell} at {corner.name}, one expected")
-            cells[cell] = values[0]
+            values_of[cell] = values[0]
         kit = {}
         for cell in KIT_CELLS:
             by_source = {row["source"]: row["value"] for row in here if row["cell"] == cell and row["figure"] == "idd_pa"}
@@ -342,8 +381,8 @@ def standby_table(rows, corner_list, figure="idd_pa"):
             source = "liberty" if "liberty" in by_source else "simulated"
             kit[cell] = (by_source[source], source)
         limit = kit["sg13g2_mux2_1"][0]
-        table.append({"corner": corner, "cells": cells, "kit": kit, "limit": limit, "target": limit / 2})
-    return table
+        found.append({"corner": corner, "cells": values_of, "kit": kit, "limit": limit, "target": limit / 2})
+    return found
 
 
 def standby_misses(table):
@@ -355,13 +394,14 @@ def standby_misses(table):
     return over_limit, over_target
 
 
-def window(rows, cell, corner_list):
+def window(rows, cell, corner_list, library=None):
     """Least swing of a cell at each corner, I0 and VLOW, and the highest VLOW at which every I0 stays in the window."""
+    bench = cell_table(library)[cell].benches.get("dc")
     grid = {}
     for row in rows:
-        if row["bench"] == f"{cell}_dc" and row["figure"] == "swing_v":
+        if row["cell"] == cell and row["bench"] == bench and row["figure"] == "swing_v":
             grid[(row["corner"], row["iref"], row["vlow"])] = row["value"]
-    table = []
+    found = []
     for corner in corner_list:
         swings = {}
         for iref in WINDOW_CURRENTS:
@@ -369,8 +409,8 @@ def window(rows, cell, corner_list):
                 if (corner.name, iref, vlow) not in grid:
                     raise CornerError(f"no swing of {cell} at {corner.name}, I0 = {iref}, VLOW = {vlow}")
                 swings[(iref, vlow)] = grid[(corner.name, iref, vlow)]
-        table.append({"corner": corner, "swings": swings, "inside": inside(swings)})
-    return table
+        found.append({"corner": corner, "swings": swings, "inside": inside(swings)})
+    return found
 
 
 def inside(swings):
@@ -381,6 +421,63 @@ def inside(swings):
         if all(WINDOW[0] <= swings[(iref, vlow)] <= WINDOW[1] for iref in currents):
             found.append(vlow)
     return found
+
+
+def run_corners(rows):
+    """The corners of the run that the rows hold, in the order of corners()."""
+    present = {row["corner"] for row in rows}
+    return [corner for corner in corners() if corner.name in present]
+
+
+def holding(rows, corner_list, library=None):
+    """The settings that keep the least swing of every gate with a dc bench inside the window at every corner:
+    [(I0, [VLOW points], falling)], where falling tells whether the swing falls from each point to the next at
+    every corner, so that the points bound a range."""
+    tables = [window(rows, cell, corner_list, library) for cell in window_cells(library)]
+    if not tables:
+        raise CornerError("no cell of the table has a dc bench, so there is no operating window")
+    entries = [entry for found in tables for entry in found]
+    settings = []
+    for iref in WINDOW_CURRENTS:
+        group = []
+        for vlow in WINDOW_VLOW + (None,):
+            if vlow is not None and all(WINDOW[0] <= entry["swings"][(iref, vlow)] <= WINDOW[1] for entry in entries):
+                group.append(vlow)
+                continue
+            if group:
+                falling = all(entry["swings"][(iref, low)] > entry["swings"][(iref, high)]
+                              for entry in entries for low, high in zip(group, group[1:]))
+                settings.append((iref, group, falling))
+            group = []
+    return settings
+
+
+def joined(names):
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+
+
+def window_sentence(rows, corner_list, run_line, library=None):
+    """The settings that hold at every corner of a run, as a sentence followed by the run's own line."""
+    phrases = []
+    for iref, points, falling in holding(rows, corner_list, library):
+        if len(points) == 1:
+            levels = f"VLOW = {points[0]} V"
+        elif falling:
+            levels = f"VLOW from {points[0]} to {points[-1]} V"
+        else:
+            levels = f"VLOW at {joined(points)} V"
+        phrases.append(f"I0 = {current_label(iref)} with {levels}")
+    cells_text = joined(window_cells(library))
+    bounds = f"{WINDOW[0]:.2f} to {WINDOW[1]:.2f} V"
+    if phrases:
+        where = f"every one of the {len(corner_list)} corners" if len(corner_list) > 1 else "the one corner"
+        sentence = (f"At {where} of the corner run below, the least swing of {cells_text} stays inside {bounds} at "
+                    f"{', and at '.join(phrases)}::")
+    else:
+        sentence = (f"No I0 and VLOW of the corner run below keep the least swing of {cells_text} inside {bounds} at "
+                    f"every one of its {len(corner_list)} corners::")
+    return [sentence, "", f"   {run_line}", ""]
 
 
 # Documents
@@ -408,17 +505,19 @@ def current_label(iref):
     return f"{iref[:-1]} uA"
 
 
-def window_page(rows, corner_list, run_line):
+def window_page(rows, corner_list, run_line, library=None):
     lines = heading("Operating window", "=") + generated_note(run_line) + [
-        "The table gives the least single-ended swing of each gate over its input states, in volts, with dcl_bias and its "
-        "rated load at each I0 and VLOW. A mark (*) flags a swing outside 0.30 to 0.60 V. VLOW trims the swing down by "
-        "design, and the last column gives the VLOW points at which the swing stays inside that range at every I0. "
-        "Note that at ss the swing at 3 uA and VLOW = 0 lies over 0.60 V, which the rows of the specification allow "
-        "(at most 0.70 V at the ends of the rated range of I0).", ""]
-    for cell in WINDOW_CELLS:
+        "The table gives the least single-ended swing of each gate over its input states, in volts, with "
+        f"{joined(cell_table(library).names('bias'))} and its rated load at each I0 and VLOW. A mark (*) flags a swing "
+        "outside 0.30 to 0.60 V. VLOW trims the swing down by design, and the last column gives the VLOW points at "
+        "which the swing stays inside that range at every I0. Note that at ss the swing at 3 uA and VLOW = 0 lies "
+        "over 0.60 V, which the rows of the specification allow (at most 0.70 V at the ends of the rated range of "
+        "I0).", ""]
+    lines += window_sentence(rows, corner_list, run_line, library)
+    for cell in window_cells(library):
         header = ["Corner"] + [f"{current_label(iref)}, {vlow} V" for iref in WINDOW_CURRENTS for vlow in WINDOW_VLOW] + ["VLOW inside at every I0"]
         body = []
-        for entry in window(rows, cell, corner_list):
+        for entry in window(rows, cell, corner_list, library):
             marks = [f"{value:.3f}{'' if WINDOW[0] <= value <= WINDOW[1] else ' *'}"
                      for value in (entry["swings"][(iref, vlow)] for iref in WINDOW_CURRENTS for vlow in WINDOW_VLOW)]
             body.append([entry["corner"].name] + marks + [", ".join(f"{vlow} V" for vlow in entry["inside"]) or "none"])
@@ -426,16 +525,15 @@ def window_page(rows, corner_list, run_line):
     return "\n".join(lines)
 
 
-def standby_rows(table):
+def standby_rows(entries):
     body = []
-    for entry in table:
-        cells = []
-        for cell in STANDBY:
-            value = entry["cells"][cell]
+    for entry in entries:
+        values = []
+        for value in entry["cells"].values():
             mark = " (!)" if value > entry["limit"] else " *" if value > entry["target"] else ""
-            cells.append(f"{value:.4g}{mark}")
+            values.append(f"{value:.4g}{mark}")
         kit = [f"{value:.4g}{' (sim)' if source == 'simulated' else ''}" for value, source in (entry["kit"][cell] for cell in KIT_CELLS)]
-        body.append([entry["corner"].name] + cells + kit + [f"{entry['limit']:.4g}", f"{entry['target']:.4g}"])
+        body.append([entry["corner"].name] + values + kit + [f"{entry['limit']:.4g}", f"{entry['target']:.4g}"])
     return body
 
 
@@ -451,15 +549,15 @@ def miss_lines(table):
     return lines
 
 
-def standby_page(rows, corner_list, run_line):
-    header = ["Corner"] + list(STANDBY) + list(KIT_CELLS) + ["Limit", "Target"]
-    at_1us = standby_table(rows, corner_list)
-    settled = standby_table(rows, corner_list, "idd_settled_pa")
+def standby_page(rows, corner_list, run_line, library=None):
+    header = ["Corner"] + standby_cells(library) + list(KIT_CELLS) + ["Limit", "Target"]
+    at_1us = standby_table(rows, corner_list, library=library)
+    settled = standby_table(rows, corner_list, "idd_settled_pa", library)
     lines = heading("Standby table", "=") + generated_note(run_line) + [
-        "Each cell's supply current in power-down comes from its own standby testbench with dcl_bias and the rated "
-        "load, in pA. Beside it stand the kit's sg13g2_mux2_1 (the mean over its input states) and sg13g2_ebufn_2 "
-        "(disabled with A low). Their figures come from the kit's Liberty at tt 1.2 V 25 C, ss 1.08 V 125 C and "
-        "ff 1.32 V -40 C, and elsewhere from an operating point of the kit's netlist, marked (sim). The disabled driver "
+        "Each cell's supply current in power-down comes from its own standby testbench with "
+        f"{joined(cell_table(library).names('bias'))} and the rated load, in pA. Beside it stand the kit's "
+        "sg13g2_mux2_1 (the mean over its input states) and sg13g2_ebufn_2 (disabled with A low). Their figures come "
+        "from the kit's Liberty at tt 1.2 V 25 C, ss 1.08 V 125 C and ff 1.32 V -40 C, and elsewhere from an operating point of the kit's netlist, marked (sim). The disabled driver "
         "is simulated with the bus held at each rail in turn, and the mean is given. The limit at each corner is the "
         "sg13g2_mux2_1 figure and the target is half of it, as the specification sets them at tt and ss. A mark (*) "
         "flags a cell over the target, and (!) one over the limit.", "",
@@ -474,14 +572,29 @@ def standby_page(rows, corner_list, run_line):
     return "\n".join(lines)
 
 
-def report_page(rows, corner_list, specs, run_line, extra_notes=()):
-    table = standby_table(rows, corner_list)
-    over_limit, over_target = standby_misses(table)
+def other_benches(configs=CONFIGS, library=None):
+    """The benches of the configuration that make corners does not run."""
+    ran = {bench for cell in cell_table(library).cells for bench in cell.benches.values()}
+    found = []
+    for path in configs:
+        try:
+            config = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CornerError(f"cannot read {path}: {error}")
+        found += [bench["name"] for bench in config.get("bench", []) if bench.get("name") not in ran]
+    return found
+
+
+def report_page(rows, corner_list, specs, run_line, extra_notes=(), library=None, others=()):
+    entries = standby_table(rows, corner_list, library=library)
+    over_limit, over_target = standby_misses(entries)
+    margins = bench_cells("margin", library)
     lines = heading("Corner runs", "=") + generated_note(run_line) + [
         "`make corners` runs the benches of the specification (swing and tail current, the load curve and standby) "
-        "and the dcl2cmos switching margin on the extracted netlists at every process corner and temperature below, "
-        "each run in ngspice with one thread. The operating window and the standby table are on their own pages, and "
-        "build/corners/tables holds one table per figure.", ""]
+        + (f"and the {joined(margins)} switching margin " if margins else "")
+        + "on the extracted netlists at every process corner and temperature below, each run in ngspice with one "
+        "thread. The operating window and the standby table are on their own pages, and build/corners/tables holds "
+        "one table per figure.", ""]
     lines += list_table("Corners", ["Process", "Supply", "Temperatures"],
                         [[process, f"{SUPPLY[process]:.2f} V", ", ".join(f"{temp} C" for temp in TEMPERATURES)] for process in SUPPLY])
     lines += heading("Rows of the specification", "-") + [
@@ -497,14 +610,15 @@ def report_page(rows, corner_list, specs, run_line, extra_notes=()):
                      f"{point['value']:.4g} at {point['corner']}{', ' + params if params else ''}",
                      f"{len(judge(spec, rows))} of {len(points(spec, rows))}"])
     lines += list_table("Worst point of each row over the corners", ["Row", "Bound", "Worst point", "Points missed"], body)
-    settled_limit, settled_target = standby_misses(standby_table(rows, corner_list, "idd_settled_pa"))
+    settled_limit, settled_target = standby_misses(standby_table(rows, corner_list, "idd_settled_pa", library))
     lines += [f"Standby 1 us after PD is over the limit at {len(over_limit)} and over the target at {len(over_target)} "
-              f"of {len(table) * len(STANDBY)} points (cell and corner). Settled, it is over the limit at "
-              f"{len(settled_limit)} and over the target at {len(settled_target)}.", ""]
+              f"of {len(entries) * len(standby_cells(library))} points (cell and corner). Settled, it is over the limit "
+              f"at {len(settled_limit)} and over the target at {len(settled_target)}.", ""]
+    skipped = (f" The {'benches' if len(others) > 1 else 'bench'} {joined(others)} of the specification "
+               f"{'are' if len(others) > 1 else 'is'} not part of make corners." if others else "")
     lines += heading("Not run here", "-") + [
-        "The mismatch rows run at tt only, in signoff. The chain wake-up bench and the dcl2cmos duty-cycle bench are "
-        "not part of make corners. The extracted netlists hold the capacitances of one extraction, used at every corner.",
-        ""] + list(extra_notes)
+        f"The mismatch rows run at tt only, in signoff.{skipped} The extracted netlists hold the capacitances of one "
+        "extraction, used at every corner.", ""] + list(extra_notes)
     return "\n".join(lines)
 
 
@@ -521,16 +635,18 @@ def figure_tables(rows, folder):
     return len(keys)
 
 
-def pages(rows, notes, corner_list=None):
+def pages(rows, notes, corner_list=None, library=None):
     """The committed pages, from the rows of a figures file and its comment lines."""
     runs = [note for note in notes if note.startswith("Made by")]
     if len(runs) != 1:
         raise CornerError("the figures file names no single run that made it")
     corner_list = corner_list or corners()
-    specs = spec_rows()
-    return {"report.rst": report_page(rows, corner_list, specs, runs[0]),
-            "operating_window.rst": window_page(rows, corner_list, runs[0]),
-            "standby.rst": standby_page(rows, corner_list, runs[0])}
+    library = cell_table(library)
+    specs = spec_rows(library=library)
+    return {"report.rst": report_page(rows, corner_list, specs, runs[0], library=library,
+                                      others=other_benches(library=library)),
+            "operating_window.rst": window_page(rows, corner_list, runs[0], library),
+            "standby.rst": standby_page(rows, corner_list, runs[0], library)}
 
 
 def main(argv=None):
@@ -546,7 +662,7 @@ def main(argv=None):
             rows, notes = read_csv(Path(args.doc) / "figures.csv")
             for name, text in pages(rows, notes).items():
                 (Path(args.doc) / name).write_text(text)
-        except CornerError as error:
+        except (CornerError, cells.CellError) as error:
             print(f"corners: {error}", file=sys.stderr)
             return 1
         print(f"corners: pages written again in {args.doc}")
@@ -572,7 +688,7 @@ def main(argv=None):
         tables = figure_tables(rows_read, Path(args.work) / "tables")
         for name, text in pages(rows_read, notes).items():
             (doc / name).write_text(text)
-    except (CornerError, spice.RunError, load_iv.LoadError, FileNotFoundError, RuntimeError) as error:
+    except (CornerError, cells.CellError, spice.RunError, load_iv.LoadError, FileNotFoundError, RuntimeError) as error:
         print(f"corners: {error}", file=sys.stderr)
         return 1
     print(f"corners: {count} runs in {seconds:.0f} s; {tables} tables in {Path(args.work) / 'tables'}; pages in {doc}")

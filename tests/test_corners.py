@@ -17,7 +17,7 @@ FF_HOT = corners.Corner("ff", 1.32, 125)
 
 
 def needs_netlists():
-    missing = [name for name in corners.NETLISTS if not (EXTRACTED / f"{name}.spice").is_file()]
+    missing = [name for name in corners.netlists() if not (EXTRACTED / f"{name}.spice").is_file()]
     if missing:
         pytest.fail(f"extracted netlists missing ({', '.join(missing)}); run make all first")
 
@@ -46,6 +46,16 @@ def test_corner_names():
 def test_every_job_has_its_own_folder():
     todo = corners.jobs(corners.corners())
     assert len({job.folder for job in todo}) == len(todo) == 480
+
+
+def test_jobs_follow_the_cell_table():
+    todo = corners.jobs([TT])
+    kinds = {(job.cell, job.kind) for job in todo}
+    print("jobs at tt:", sorted(kinds))
+    assert [job.cell for job in todo if job.kind in ("standby", "bias_standby")][0] == "dcl_bias"
+    assert ("dcl_bias", "bias_standby") in kinds and ("dcl_buf", "load_iv") in kinds
+    assert corners.window_cells() == ["dcl_buf", "dcl_mux2"] and corners.bench_cells("margin") == ["dcl2cmos"]
+    assert corners.netlists() == ["dcl_bias", "dcl_buf", "dcl_mux2", "dcl2cmos", "ebuf_x2"]
 
 
 # Deck parameters
@@ -151,14 +161,14 @@ def test_unreadable_configuration_fails(tmp_path):
 @pytest.mark.parametrize("value, over_target, over_limit", [(99.9, False, False), (100.1, True, False),
                                                               (199.9, True, False), (200.1, True, True)])
 def test_standby_just_either_side_of_target_and_limit(value, over_target, over_limit):
-    values = dict.fromkeys(corners.STANDBY, 1.0) | {"dcl_buf": value}
+    values = dict.fromkeys(corners.standby_cells(), 1.0) | {"dcl_buf": value}
     table = corners.standby_table(standby_rows(FF_HOT, values), [FF_HOT])
     limit, target = corners.standby_misses(table)
     assert bool(limit) == over_limit and bool(target) == over_target
 
 
 def test_standby_prefers_the_kit_liberty_where_it_has_the_corner():
-    values = dict.fromkeys(corners.STANDBY, 1.0)
+    values = dict.fromkeys(corners.standby_cells(), 1.0)
     rows = standby_rows(TT, values, mux=160.0) + [row("sg13g2_mux2_1", "kit_standby", TT, "idd_pa", 205.0, source="liberty"),
                                                   row("sg13g2_ebufn_2", "kit_standby", TT, "idd_pa", 115.0, source="liberty")]
     entry = corners.standby_table(rows, [TT])[0]
@@ -169,11 +179,11 @@ def test_standby_prefers_the_kit_liberty_where_it_has_the_corner():
 
 def test_standby_without_the_kit_liberty_at_its_corner_fails():
     with pytest.raises(corners.CornerError, match="no Liberty standby"):
-        corners.standby_table(standby_rows(TT, dict.fromkeys(corners.STANDBY, 1.0)), [TT])
+        corners.standby_table(standby_rows(TT, dict.fromkeys(corners.standby_cells(), 1.0)), [TT])
 
 
 def test_standby_missing_cell_fails():
-    values = dict.fromkeys(corners.STANDBY[1:], 1.0)
+    values = dict.fromkeys(corners.standby_cells()[1:], 1.0)
     with pytest.raises(corners.CornerError, match="0 standby figures of dcl_bias"):
         corners.standby_table(standby_rows(FF_HOT, values), [FF_HOT])
 
@@ -203,6 +213,126 @@ def test_window_missing_point_fails():
     rows = [row("dcl_buf", "dcl_buf_dc", TT, "swing_v", 0.45, "2u", "0")]
     with pytest.raises(corners.CornerError, match="no swing of dcl_buf"):
         corners.window(rows, "dcl_buf", [TT])
+
+
+# Settings that hold at every corner
+
+def window_rows(swings, cells=("dcl_buf", "dcl_mux2"), corner_list=(TT, SS)):
+    """Swing rows of each cell at each corner, from {(iref, vlow): value}, with each cell's values as given."""
+    found = []
+    for cell in cells:
+        for corner in corner_list:
+            values = swings[cell] if isinstance(swings, dict) and cell in swings else swings
+            found += [row(cell, f"{cell}_dc", corner, "swing_v", value, iref, vlow) for (iref, vlow), value in values.items()]
+    return found
+
+
+def grid(two_u, other=0.45):
+    """Every window point at a swing of other, and the 2 uA points at the VLOW values given."""
+    values = {(iref, vlow): other for iref in corners.WINDOW_CURRENTS for vlow in corners.WINDOW_VLOW}
+    values.update({("2u", vlow): value for vlow, value in zip(corners.WINDOW_VLOW, two_u)})
+    return values
+
+
+def sentence(rows, corner_list=(TT, SS)):
+    lines = corners.window_sentence(rows, list(corner_list), "Made by a case.")
+    print(lines[0])
+    assert lines[1:] == ["", "   Made by a case.", ""]
+    return lines[0]
+
+
+@pytest.mark.parametrize("low, held", [(0.2999, False), (0.3001, True)])
+def test_setting_just_either_side_of_the_least_swing(low, held):
+    text = sentence(window_rows(grid((0.5, 0.4, low), other=0.25)))
+    assert text.endswith(f"at I0 = 2 uA with VLOW from 0 to {'0.2' if held else '0.1'} V::")
+
+
+@pytest.mark.parametrize("high, held", [(0.6001, False), (0.5999, True)])
+def test_setting_just_either_side_of_the_greatest_swing(high, held):
+    text = sentence(window_rows(grid((high, 0.5, 0.4), other=0.25)))
+    assert text.endswith(f"at I0 = 2 uA with VLOW from {'0' if held else '0.1'} to 0.2 V::")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_setting_takes_the_worse_gate_in_either_order(order):
+    values = [grid((0.5, 0.4, 0.29), other=0.25), grid((0.5, 0.4, 0.31), other=0.25)][::1 - 2 * order]
+    text = sentence(window_rows({"dcl_buf": values[0], "dcl_mux2": values[1]}))
+    assert "the least swing of dcl_buf and dcl_mux2" in text and text.endswith("VLOW from 0 to 0.1 V::")
+
+
+def test_setting_that_does_not_fall_with_vlow_is_given_as_points():
+    text = sentence(window_rows(grid((0.4, 0.5, 0.45), other=0.25)))
+    assert text.endswith("at I0 = 2 uA with VLOW at 0, 0.1 and 0.2 V::")
+
+
+def test_settings_of_several_currents_and_a_lone_point():
+    values = grid((0.5, 0.4, 0.31), other=0.25) | {("3u", "0"): 0.7, ("3u", "0.1"): 0.55, ("3u", "0.2"): 0.7}
+    text = sentence(window_rows(values), [TT])
+    assert text.startswith("At the one corner of the corner run below")
+    assert text.endswith("at I0 = 2 uA with VLOW from 0 to 0.2 V, and at I0 = 3 uA with VLOW = 0.1 V::")
+
+
+def test_no_setting_holds():
+    text = sentence(window_rows(grid((0.7, 0.29, 0.2), other=0.25)))
+    assert text.startswith("No I0 and VLOW of the corner run below keep the least swing of dcl_buf and dcl_mux2")
+
+
+def test_setting_without_a_point_fails():
+    rows = [entry for entry in window_rows(grid((0.5, 0.4, 0.31))) if not (entry["corner"] == "ss_1p08V_125C"
+                                                                           and entry["iref"] == "3u" and entry["vlow"] == "0.2")]
+    with pytest.raises(corners.CornerError, match="no swing of dcl_buf at ss_1p08V_125C, I0 = 3u, VLOW = 0.2"):
+        corners.window_sentence(rows, [TT, SS], "Made by a case.")
+
+
+def test_committed_settings_hold_at_every_corner():
+    rows, notes = corners.read_csv(DOC / "figures.csv")
+    settings = corners.holding(rows, corners.run_corners(rows))
+    print("settings:", settings)
+    assert ("2u", ["0", "0.1"], True) in settings
+    assert len(corners.run_corners(rows)) == 15
+
+
+def test_run_corners_keep_the_order_of_the_run():
+    rows = [row("dcl_buf", "dcl_buf_dc", corner, "swing_v", 0.5, "2u", "0") for corner in (FF_HOT, SS, TT)]
+    assert [corner.name for corner in corners.run_corners(rows)] == ["tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_125C"]
+
+
+# Benches left to signoff
+
+def test_benches_outside_the_corner_run_are_named():
+    others = corners.other_benches()
+    print("not run:", others)
+    assert set(others) == {"chain_wake", "dcl2cmos_dcd"}
+
+
+def test_unreadable_bench_list_fails(tmp_path):
+    (tmp_path / "bad.toml").write_text("[[bench]\n")
+    with pytest.raises(corners.CornerError, match="cannot read"):
+        corners.other_benches([tmp_path / "bad.toml"])
+
+
+# Supply current of the bias cell
+
+def test_bias_standby_reads_its_supply_current_too():
+    job = next(job for job in corners.jobs([TT]) if job.kind == "bias_standby")
+    assert corners.FIGURES[job.kind] == ("idd_pa", "idd_settled_pa", "idd_biased_ua")
+    with pytest.raises(corners.CornerError, match="idd_biased_ua printed 0 times"):
+        corners.single({"idd_pa": [1.0], "idd_settled_pa": [1.0]}, corners.FIGURES[job.kind], "case")
+
+
+def test_bias_supply_current_against_its_mirrors():
+    # dcl_bias draws I0 through Mref, which IREF sinks, and Mhalf mirrors it into the replicas on VLOW
+    # at the ratio of their widths, so VDD delivers I0 (1 + W_half / W_ref) while it biases.
+    from nibblemux import mirror_check
+    devices = mirror_check.read_cdl(ROOT / "views" / "cdl" / "dcl_bias.cdl", "dcl_bias")
+    width = lambda name: mirror_check.value(devices, "dcl_bias", name, "w") * mirror_check.value(devices, "dcl_bias", name, "m")
+    expected = 2.0 * (1 + width("Mhalf") / width("Mref"))
+    rows, _ = corners.read_csv(DOC / "figures.csv")
+    for corner in ("tt_1p20V_25C", "ss_1p08V_125C"):
+        found = [entry["value"] for entry in rows if entry["corner"] == corner and entry["figure"] == "idd_biased_ua"]
+        print(f"{corner}: {found} uA against {expected:.2f} uA by hand")
+        # Channel-length modulation of the half mirror puts the run some percent over the hand figure.
+        assert len(found) == 1 and found[0] == pytest.approx(expected, rel=0.1)
 
 
 # Figures file

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from nibblemux import cells, datasheet, spice
+from nibblemux import cells, characterise, corners, datasheet, libread, spice
 from nibblemux.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,7 +81,7 @@ def test_target_on_the_page(sources, tmp_path, value, met):
     path = edited(tmp_path, lambda text: re.sub(r"^(ebuf_x2,ebuf_x2_standby,tt_1p20V_25C,[^\n]*,idd_pa,)[^,]+,",
                                                   rf"\g<1>{value},", text, flags=re.M))
     page = datasheet.page(cells.load()["ebuf_x2"], with_figures(sources, path), tmp_path)
-    row = next(row for row in rows(page) if row[0] == "tt_1p20V_25C")
+    row = next(row for row in rows(page) if row[0] == "tt_1p20V_25C" and row[-1] in ("yes", "no"))
     print(f"ebuf_x2 at {value} pA against {kit / 2:.2f} pA: {row}")
     assert row[1] == f"{float(value):.1f}" and row[-1] == met
 
@@ -145,6 +145,10 @@ def test_garbled_figures_fail(tmp_path, case, change, message):
     ("dcl_mux2", r"^dcl_mux2,dcl_mux2_dc,ss_1p08V_125C,[^\n]*,itail_ua,[^\n]*\n", "no simulated itail_ua of dcl_mux2"),
     ("dcl_bias", r"^dcl_bias,dcl_bias_standby,fs_1p20V_25C,[^\n]*\n", "no simulated idd_pa of dcl_bias"),
     ("dcl2cmos", r"^sg13g2_mux2_1,kit_standby,fs_1p20V_25C,[^\n]*\n", "no simulated idd_pa of sg13g2_mux2_1"),
+    ("dcl_bias", r"^dcl_bias,dcl_bias_standby,ss_1p08V_125C,[^\n]*,idd_biased_ua,[^\n]*\n",
+     "no simulated idd_biased_ua of dcl_bias"),
+    ("dcl_mux2", r"^dcl_mux2,dcl_mux2_dc,fs_1p20V_25C,[^\n]*,3u,0.2,swing_v,[^\n]*\n",
+     "no swing of dcl_mux2 at fs_1p20V_25C, I0 = 3u, VLOW = 0.2"),
 ])
 def test_missing_figure_fails(sources, tmp_path, cell, pattern, message):
     path = edited(tmp_path, lambda text: re.sub(pattern, "", text, count=1, flags=re.M))
@@ -199,7 +203,7 @@ def test_interpolation_against_hand_bilinear(sources, tmp_path):
     # and 0.218396 + 0.044643 (0.296652 - 0.218396) = 0.221890, slew weight 0.1706 / 0.3114 = 0.547849,
     # so 0.174055 + 0.547849 (0.221890 - 0.174055) = 0.200261
     table = sources.kits["tt"]["sg13g2_mux2_1"].arc("X", "A0")["cell_rise"]
-    value = table.lookup(datasheet.SLEW, datasheet.LOADS["dcl_mux2"][0])
+    value = table.lookup(datasheet.SLEW, cells.load()["dcl_mux2"].datasheet_loads[0] / 1e3)
     print(f"sg13g2_mux2_1 A0 to X rise at tt, 0.5 ns, 2 fF: {value:.6f} ns, by hand 0.200261 ns")
     assert value == pytest.approx(0.200261, abs=2e-6)
     page = datasheet.page(cells.load()["dcl_mux2"], sources, tmp_path)
@@ -224,7 +228,7 @@ def kit_mux_deck(slew, load):
 def test_kit_delay_against_ngspice(sources, tmp_path):
     # Rise and fall of this arc differ by about 10%, so the delays are held within 5% and the slews within 10%,
     # and the slower edge must be the same in both sources, to catch a swapped edge as well as a factor of 2.
-    slew, load = datasheet.SLEW, datasheet.LOADS["dcl_mux2"][0]
+    slew, load = datasheet.SLEW, cells.load()["dcl_mux2"].datasheet_loads[0] / 1e3
     spice.prepare(tmp_path)
     (tmp_path / "deck.sp").write_text(kit_mux_deck(slew * 1e-9, load * 1e-12))
     print(f"ngspice: sg13g2_mux2_1 A0 to X at tt, {slew} ns, {load * 1e3:g} fF")
@@ -275,7 +279,7 @@ def test_slowest_delay_in_either_order(monkeypatch, order):
     found = [["A to OUT", "", "2 fF", "1.500", "1.400", "3.0", "2.0"], ["S to OUT", "", "2 fF", "1.300", "1.900", "3.0", "2.0"],
              ["OE to Z (disable)", "", "2 fF", "5.000", "5.000", "0.1", "0.1"]]
     monkeypatch.setattr(datasheet, "timing_rows", lambda cell, library, load: found[::order])
-    assert datasheet.slowest(None, None, 0.002) == (1.9, "S to OUT")
+    assert datasheet.slowest(None, None, 0.002) == (1.9, "S to OUT", "fall")
 
 
 def test_readme_without_its_markers_fails(tmp_path):
@@ -284,3 +288,178 @@ def test_readme_without_its_markers_fails(tmp_path):
     sources = datasheet.Sources(ROOT / "doc" / "corners" / "figures.csv", ROOT / "doc" / "corners" / "load_curve.csv")
     with pytest.raises(DatasheetError, match="exactly one generated part"):
         datasheet.write_readme(sources, readme)
+
+
+# pin capacitance and supply current, from Liberty files written for the case
+def with_liberty(sources, pins=None, states=(), nominal=(1.2, 1.08)):
+    """The sources with a Liberty file at tt and ss that holds dcl_buf alone, with the pins and states given."""
+    changed = copy.copy(sources)
+    changed.ours = {corner: libread.Library(Path(f"case_{corner}.lib"), "case", {}, {"nom_voltage": vdd},
+                                            {"dcl_buf": libread.Cell("dcl_buf", 32.66, None, list(states), pins or {})})
+                    for corner, vdd in zip(("tt", "ss"), nominal)}
+    return changed
+
+
+def pin(name, capacitance):
+    return libread.Pin(name, "input", capacitance, None, None, [])
+
+
+@pytest.mark.parametrize("name, capacitance, expected", [
+    ("A", 0.00111, "1.110"), ("A", 1e-6, "0.001"), ("VBP", None, "none"), ("VDD", "absent", "not a Liberty pin")])
+def test_pin_capacitance_read(sources, name, capacitance, expected):
+    pins = {} if capacitance == "absent" else {name: pin(name, capacitance)}
+    found = datasheet.capacitance_text(cells.load()["dcl_buf"], name, with_liberty(sources, pins), "tt")
+    print(f"{name} at {capacitance} pF: {found}")
+    assert found == expected
+
+
+@pytest.mark.parametrize("pins, message", [
+    ({}, "has no pin A, which its symbol has"),
+    ({"A": pin("A", 0.0)}, "pin A has the capacitance 0 pF"),
+    ({"A": pin("A", -0.001)}, "pin A has the capacitance -0.001 pF"),
+])
+def test_missing_or_garbled_pin_capacitance_fails(sources, pins, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.capacitance_text(cells.load()["dcl_buf"], "A", with_liberty(sources, pins), "tt")
+
+
+def supply_rows(page):
+    return [row for row in rows(page) if len(row) == 6 and row[0].endswith("C") and row[2].endswith("A")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_current_least_and_greatest_in_either_order(sources, order):
+    states = [("(!A&A_N)", 2.4e6), ("(A&!A_N)", 2.6e6)][::order]
+    lines = datasheet.supply_text(cells.load()["dcl_buf"], with_liberty(sources, states=states))
+    found = supply_rows("\n".join(lines))
+    print(found)
+    assert found[0] == ["tt_1p20V_25C", "1.2", "2.000 uA", "``(!A&A_N)``", "2.167 uA", "``(A&!A_N)``"]
+    assert found[1][2] == "2.222 uA" and found[1][4] == "2.407 uA"
+
+
+def test_supply_current_of_equal_states_names_every_state(sources):
+    states = [("(!A&A_N)", 2.4e6), ("(A&!A_N)", 2.4e6)]
+    found = supply_rows("\n".join(datasheet.supply_text(cells.load()["dcl_buf"], with_liberty(sources, states=states))))
+    print(found)
+    assert found[0][2:] == ["2.000 uA", "every state", "2.000 uA", "every state"]
+
+
+@pytest.mark.parametrize("states, nominal, message", [
+    ((), (1.2, 1.08), "has no leakage_power of its input states"),
+    ((("(A&!A_N)", 2.4e6),), (1.08, 1.08), "nom_voltage 1.08 is not the 1.2 V of tt"),
+    ((("(A&!A_N)", 2.4e6),), (None, 1.08), "nom_voltage None is not the 1.2 V of tt"),
+])
+def test_supply_current_without_its_liberty_figures_fails(sources, states, nominal, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.supply_text(cells.load()["dcl_buf"], with_liberty(sources, states=states, nominal=nominal))
+
+
+@pytest.mark.parametrize("fixture, message", [
+    ("vdd_fixture vdd_fixture 0 {vdd}\n", "no single idac line"),
+    ("idac iref_fixture 0 2u\nidac2 iref_fixture 0 1u\n", "no single idac line"),
+    ("idac iref_fixture 0 2uA\n", "current '2uA' is garbled"),
+    ("idac iref_fixture 0 2.1u\n", "sinks 2.1 uA, not the 2 uA of the datasheet"),
+])
+def test_fixture_off_the_datasheet_current_fails(sources, monkeypatch, fixture, message):
+    monkeypatch.setattr(datasheet.characterise, "configured", lambda cell: {"fixture": fixture})
+    states = (("(A&!A_N)", 2.4e6),)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.supply_text(cells.load()["dcl_buf"], with_liberty(sources, states=states))
+
+
+def test_window_sentence_on_the_pages_of_the_dcl_gates(sources, tmp_path):
+    rows = sources.figures.rows
+    sentence = corners.window_sentence(rows, corners.run_corners(rows), sources.figures.run)
+    print(sentence[0])
+    assert sentence[0].startswith("At every one of the 4 corners of the corner run below")
+    for cell in cells.load().cells:
+        page = datasheet.page(cell, sources, tmp_path)
+        assert ("\n".join(sentence) in page) == (cell.name in ("dcl_buf", "dcl_mux2")), cell.name
+
+
+# second sources of the new figures
+@pytest.fixture(scope="module")
+def committed():
+    return datasheet.Sources(ROOT / "doc" / "corners" / "figures.csv", ROOT / "doc" / "corners" / "load_curve.csv")
+
+
+def test_supply_current_against_the_tail_current(committed, tmp_path):
+    # A gate draws its tail current and nothing else from VDD while it is biased.
+    page = datasheet.page(cells.load()["dcl_buf"], committed, tmp_path)
+    found = supply_rows(page)
+    tail = committed.figures.value("dcl_buf", "dcl_buf_dc", "tt_1p20V_25C", "itail_ua", 2e-6, 0.0)
+    print(f"supply current {found[0]}, tail current of the dc bench {tail} uA")
+    for entry in (found[0][2], found[0][4]):
+        assert entry.endswith(" uA") and float(entry.split()[0]) == pytest.approx(tail, rel=0.02)
+
+
+def charge_deck(load):
+    """dcl_buf at tt in its fixture, with A and A_N swapped over in 0.5 ns and back, to weigh the charge on A."""
+    extracted = ROOT / "build" / "extracted"
+    ramp = 0.5e-9 / 0.6
+    return "\n".join([
+        "* dcl_buf input charge over swing at tt",
+        ".lib cornerMOSlv.lib mos_tt", ".temp 25", ".param vdd=1.2",
+        ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17",
+        f'.include "{extracted / "dcl_bias.spice"}"', f'.include "{extracted / "dcl_buf.spice"}"',
+        f"xdut {characterise.ports('dcl_buf').lower()} dcl_buf", "vvdd vdd 0 1.2", "vvss vss 0 0", "vvlow vlow 0 0",
+        characterise.fixture("dcl_buf"),
+        f"va a 0 pwl(0 0 1n 0 {1e-9 + ramp:.6g} 0.45 21n 0.45 {21e-9 + ramp:.6g} 0)",
+        f"va_n a_n 0 pwl(0 0.45 1n 0.45 {1e-9 + ramp:.6g} 0 21n 0 {21e-9 + ramp:.6g} 0.45)",
+        f"cout out 0 {load:g}", f"cout_n out_n 0 {load:g}",
+        ".control", "tran 10p 40n",
+        "meas tran q_rise integ i(va) from=0.5n to=20n", "meas tran q_fall integ i(va) from=20.5n to=40n",
+        "let c_rise_ff = abs(q_rise) / 0.45 * 1e15", "let c_fall_ff = abs(q_fall) / 0.45 * 1e15",
+        "print c_rise_ff c_fall_ff", ".endc", ".end", ""])
+
+
+def test_pin_capacitance_against_a_charge_run(committed, tmp_path):
+    missing = [name for name in ("dcl_bias", "dcl_buf") if not (ROOT / "build" / "extracted" / f"{name}.spice").is_file()]
+    if missing:
+        pytest.fail(f"extracted netlists missing ({', '.join(missing)}); run make all first")
+    page = datasheet.page(cells.load()["dcl_buf"], committed, tmp_path)
+    stated = float(next(row for row in rows(page) if row[0] == "A")[4])
+    print("ngspice: charge on A of dcl_buf at tt over its swing of 0.45 V")
+    log = spice.run_deck(tmp_path / "charge", charge_deck(2e-15), timeout=300)
+    printed = spice.printed(log)
+    simulated = max(printed["c_rise_ff"][0], printed["c_fall_ff"][0])
+    print(f"page {stated} fF, ngspice {simulated:.4f} fF")
+    assert stated == pytest.approx(simulated, rel=0.03)
+
+
+# the label of each slowest delay in the README
+def test_readme_delay_labels_name_the_arc_and_edge_of_their_figure():
+    text = (ROOT / "README.md").read_text()
+    part = text[text.index(datasheet.BEGIN):text.index(datasheet.END)]
+    found = re.findall(r"^\| (\w+) slowest delay at ([\d.]+) ns and ([\d.]+) (fF|pF) \| (.*) \| (.*) \| characterisation \|$",
+                       part, re.M)
+    assert len(found) == sum(len(cell.datasheet_loads) for cell in cells.load().cells)
+    for name, slew, load, unit, *values in found:
+        load = float(load) * (1e-3 if unit == "fF" else 1.0)
+        for corner, value in zip(("tt", "ss"), values):
+            match = re.fullmatch(r"([\d.]+) ns \((\w+) to (\w+)( enable)?, (rise|fall)\)", value)
+            assert match, value
+            delay, related, output, enable, edge = match.groups()
+            library = libread.read(ROOT / "views" / "lib" / f"{characterise.CORNERS[corner]['library']}.lib", [name])
+            every = [(round(timing[f"cell_{way}"].lookup(float(slew), load), 3), timing.related_pin, pin_name,
+                      timing.timing_type, way)
+                     for pin_name, liberty_pin in library[name].pins.items() for timing in liberty_pin.timing
+                     if timing.timing_type != "three_state_disable" and not timing.related_pin.endswith("_N")
+                     for way in ("rise", "fall")]
+            kind = "three_state_enable" if enable else "combinational"
+            labelled = [entry[0] for entry in every if entry[1:] == (related, output, kind, edge)]
+            print(f"{name} at {corner}, {load * 1e3:g} fF: {value}; slowest of the Liberty {max(every)}")
+            assert float(delay) == max(entry[0] for entry in every)
+            assert float(delay) in labelled, f"{name} at {corner}: {value} names an arc or edge of another figure"
+    assert re.search(r"^\| \w+ standby 1 us after OE falls \|", part, re.M)
+
+
+def test_delay_labels_follow_each_corner(committed, monkeypatch):
+    # the slowest arc of a cell may differ between the corners, as IN to OUT_N at tt and IN to OUT at ss did
+    tt = [["IN to OUT", "", "4 fF", "1.979", "2.067", "0.3", "0.5"], ["IN to OUT_N", "", "4 fF", "2.171", "1.910", "0.2", "0.1"]]
+    ss = [["IN to OUT", "", "4 fF", "2.400", "2.099", "0.4", "0.5"], ["IN to OUT_N", "", "4 fF", "2.279", "2.309", "0.4", "0.1"]]
+    monkeypatch.setattr(datasheet, "timing_rows", lambda cell, library, load: tt if library is committed.ours["tt"] else ss)
+    line = next(line for line in datasheet.release_table(committed).splitlines() if line.startswith("| dcl2cmos slowest"))
+    print(line)
+    assert line == ("| dcl2cmos slowest delay at 0.5 ns and 4 fF | 2.171 ns (IN to OUT_N, rise) | 2.400 ns (IN to OUT, rise) "
+                    "| characterisation |")

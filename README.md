@@ -39,9 +39,25 @@ A DCL pair carries one bit as two complementary nets. The true net is high when 
 
 Set I0 and VLOW from the operating window in `doc/corners/operating_window.rst`. It gives the least swing of dcl_buf and dcl_mux2 at every corner for I0 of 1, 2 and 3 uA and VLOW of 0, 0.1 and 0.2 V, with the points outside 0.30 to 0.60 V marked, and the highest VLOW that keeps every I0 inside that range at each corner.
 
+## Building
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python module for Python 3.11, OpenROAD, Magic, netgen, ngspice, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Install the Python packages with `python3 -m pip install -r requirements.txt`.
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds every view from source into `build/`: layouts (`build/gds`), netlists exported from the schematics, LEF, Liberty for tt and ss, and Verilog |
+| `make views` | copies the built netlists, LEF, Liberty and Verilog over the committed ones in `views/`, and the rated bias load over `benches/rated_load.inc` |
+| `make check-slices` | checks every built slice against the template rules in `rules/slice.toml` |
+| `make block` | places and routes the demonstration block `blocks/mux2_bus` into `build/block` |
+| `make corners` | runs the benches at ff, sf and fs and at -40 C and 125 C besides tt and ss, on two cores unless you set `CORES`, and writes `doc/corners` (below) |
+| `make datasheets` | writes `doc/datasheets` from the committed views and corner figures |
+| `make test` | builds, places and routes the block, runs the tests with pytest, then runs `signoff run signoff/nibblemux.toml` |
+
+`make test` is the test command, and CI runs it through `.ci/run`. A run is signed off only when the last line that `signoff` prints is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, each with its reason. That file holds every figure not yet met and every cell, view and fault of the requirements not built yet, so no release is cut while it has a row.
+
 ## Datasheets
 
-`doc/datasheets/CELL.rst` holds one page for each cell of release 1, with its function, pins and levels, area, delay and slew at tt and ss, swing, tail current and standby current at every corner. Each page puts the kit cell it compares with beside it, sg13g2_mux2_1 for the DCL gates and sg13g2_ebufn_2 for ebuf_x2. `make datasheets` writes the pages and their plots from the committed Liberty and LEF views, the corner figures in `doc/corners` and the kit's Liberty. The kit's delays are interpolated in the kit's own tables at the same point and never extrapolated, so a point beyond the kit's index, such as 1 pF on sg13g2_ebufn_2, is marked as outside it. `tests/test_datasheet.py` writes the pages again and fails when a committed page differs from them.
+`doc/datasheets/CELL.rst` holds one page for each cell of release 1, with its function, pins with their levels and their capacitance at tt and ss, area, delay and slew at tt and ss, supply current while biased at I0 = 2 uA, swing, tail current and standby current at every corner, and for a DCL gate the I0 and VLOW that hold its swing inside 0.30 to 0.60 V at every corner of the corner run. Each page puts the kit cell it compares with beside it, sg13g2_mux2_1 for the DCL gates and sg13g2_ebufn_2 for ebuf_x2. `make datasheets` writes the pages and their plots from the committed Liberty and LEF views, the corner figures in `doc/corners` and the kit's Liberty. The kit's delays are interpolated in the kit's own tables at the same point and never extrapolated, so a point beyond the kit's index, such as 1 pF on sg13g2_ebufn_2, is marked as outside it. `tests/test_datasheet.py` writes the pages again and fails when a committed page differs from them.
 
 ## Release figures
 
@@ -56,16 +72,16 @@ The table gives the main figures of release 1 at the sign-off corners. The datas
 | dcl_mux2 swing at I0 = 2 uA, VLOW = 0 | 0.499 V | 0.572 V | corner run |
 | dcl_mux2 tail current at I0 = 2 uA | 1.998 uA | 1.974 uA | corner run |
 | dcl2cmos switching margin, least at I0 = 1 and 3 uA | 416 mV | 410 mV | corner run |
-| dcl_buf slowest delay at 0.5 ns and 2 fF (A to OUT) | 1.549 ns | 1.945 ns | characterisation |
-| dcl_mux2 slowest delay at 0.5 ns and 2 fF (S to OUT) | 2.081 ns | 2.507 ns | characterisation |
-| dcl2cmos slowest delay at 0.5 ns and 4 fF (IN to OUT) | 2.171 ns | 2.400 ns | characterisation |
-| ebuf_x2 slowest delay at 0.5 ns and 23 fF (OE to Z (enable)) | 0.420 ns | 0.682 ns | characterisation |
-| ebuf_x2 slowest delay at 0.5 ns and 1 pF (A to Z) | 3.100 ns | 4.853 ns | characterisation |
-| dcl_buf standby 1 us after PD | 21.7 pA | 331.0 pA | corner run |
-| dcl_mux2 standby 1 us after PD | 57.6 pA | 780.7 pA | corner run |
-| dcl2cmos standby 1 us after PD | 38.6 pA | 476.4 pA | corner run |
-| ebuf_x2 standby 1 us after PD | 99.3 pA | 531.6 pA | corner run |
-| dcl_bias standby 1 us after PD | 16.0 pA | 419.0 pA | corner run |
+| dcl_buf slowest delay at 0.5 ns and 2 fF | 1.550 ns (A to OUT, rise) | 1.946 ns (A to OUT, rise) | characterisation |
+| dcl_mux2 slowest delay at 0.5 ns and 2 fF | 2.081 ns (S to OUT, rise) | 2.509 ns (S to OUT, rise) | characterisation |
+| dcl2cmos slowest delay at 0.5 ns and 4 fF | 2.171 ns (IN to OUT_N, rise) | 2.400 ns (IN to OUT, rise) | characterisation |
+| ebuf_x2 slowest delay at 0.5 ns and 23 fF | 0.420 ns (OE to Z enable, fall) | 0.682 ns (OE to Z enable, fall) | characterisation |
+| ebuf_x2 slowest delay at 0.5 ns and 1 pF | 3.100 ns (A to Z, rise) | 4.863 ns (A to Z, rise) | characterisation |
+| dcl_buf standby 1 us after PD is asserted | 21.7 pA | 331.0 pA | corner run |
+| dcl_mux2 standby 1 us after PD is asserted | 57.6 pA | 780.7 pA | corner run |
+| dcl2cmos standby 1 us after PD is asserted | 38.6 pA | 476.4 pA | corner run |
+| ebuf_x2 standby 1 us after OE falls | 99.3 pA | 531.6 pA | corner run |
+| dcl_bias standby 1 us after PD is asserted | 16.0 pA | 419.0 pA | corner run |
 | dcl_buf area | 32.66 um2 | 32.66 um2 | layout |
 | dcl_mux2 area | 36.29 um2 | 36.29 um2 | layout |
 | dcl2cmos area | 43.55 um2 | 43.55 um2 | layout |
@@ -76,7 +92,7 @@ The table gives the main figures of release 1 at the sign-off corners. The datas
 | dcl_fill_2 area | 7.26 um2 | 7.26 um2 | layout |
 | dcl_fill_4 area | 14.52 um2 | 14.52 um2 | layout |
 
-Corner run: Made by `make corners` with ngspice 45 on 7 cores: 480 runs in 68 s, and 69 s for the whole target with what it had to build first, on 2026-12-21. The characterisation is the one that wrote the Liberty files in `views/lib` (Timing views), and `signoff run` simulates its grid points again in CI. The areas are the LEF sizes of the layouts.
+Corner run: Made by `make corners` with ngspice 45 on 4 cores: 480 runs in 121 s, and 122 s for the whole target with what it had to build first, on 2026-12-21. The characterisation is the one that wrote the Liberty files in `views/lib` (Timing views), and `signoff run` simulates its grid points again in CI. Each slowest delay names its arc and the edge of the output at its own corner. The areas are the LEF sizes of the layouts.
 
 <!-- end of the generated part -->
 
@@ -90,22 +106,6 @@ klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/dcl_
 
 Add `-nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt` to load the kit's technology as well, which the kit's DRC and LVS menus need. The routed demonstration block is `build/block/mux2_bus.gds` after `make block`.
 
-## Building
-
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python module for Python 3.11, OpenROAD, Magic, netgen, ngspice, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Install the Python packages with `python3 -m pip install -r requirements.txt`.
-
-| Command | What it does |
-| --- | --- |
-| `make` | builds every view from source into `build/`: layouts (`build/gds`), netlists exported from the schematics, LEF, Liberty for tt and ss, and Verilog |
-| `make views` | copies the built netlists and LEF over the committed ones in `views/` |
-| `make check-slices` | checks every built slice against the template rules in `rules/slice.toml` |
-| `make block` | places and routes the demonstration block `blocks/mux2_bus` into `build/block` |
-| `make corners` | runs the benches at ff, sf and fs and at -40 C and 125 C besides tt and ss, on two cores unless you set `CORES`, and writes `doc/corners` (below) |
-| `make datasheets` | writes `doc/datasheets` from the committed views and corner figures |
-| `make test` | builds, places and routes the block, runs the tests with pytest, then runs `signoff run signoff/nibblemux.toml` |
-
-`make test` is the test command, and CI runs it through `.ci/run`. A run is signed off only when the last line that `signoff` prints is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, each with its reason. That file holds every figure not yet met and every cell, view and fault of the requirements not built yet, so no release is cut while it has a row.
-
 ## Layout
 
 Each cell has a folder under `cells/` with its xschem schematic and symbol, which are the source of every netlist, and a KLayout Python script `layout.py` that draws the layout with the kit's SG13_dev PCells. The template (rails, tap strips, wells, bias rails and boundary) is drawn by `nibblemux/layout.py` from `rules/slice.toml`, the one table of the template's numbers. The LEF writer `nibblemux/lef.py` reads the built layout, the symbol and the same table. Metal3 tracks 3, 5, 14 and 16, beside VBN and VBP, are blocked in every LEF so that the router cannot run a full-swing net next to a bias line.
@@ -114,16 +114,16 @@ No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl`,
 
 ## Timing views
 
-`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. Every arc of the cell table is one ngspice run per corner and input edge, listed by `python3 -m nibblemux.cells arcs` and written to files such as `build/char/tt/dcl_mux2.S_A_notB_rise.json`, and `make -j` runs them side by side. A run covers every side state that the arc's `when` allows and every point of the table below. The input pair of the arc switches together between the levels that `signoff/nibblemux.toml` states (0 and 0.45 V), and the other pairs hold their side state at those levels. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. A CMOS input such as PD of dcl2cmos swings from rail to rail. An output that the arc's function holds must end where it started, and a pulse on the way is kept in the run's results and named by the Liberty writer. A three-state output that an edge enables starts at the other rail. One that an edge disables is timed by the current it drives into a source at half the supply, until that current has fallen to a tenth, so its disable delay does not depend on the load. Its capacitance is the charge over swing of a sweep from rail to rail with the driver off. The standing power of every input state is taken at its operating point, where a released output floats. The whole characterisation of release 1, 44 runs and the bias pins, took 233 s with `make -j2 lib` (a run on 2026-12-20, eight cores idle otherwise).
+`nibblemux/characterise.py` simulates the netlists that `signoff extract` writes, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), with dcl_bias and its rated load as the fixture that `signoff/nibblemux.toml` gives the cell. Every arc of the cell table is one ngspice run per corner and input edge, listed by `python3 -m nibblemux.cells arcs` and written to files such as `build/char/tt/dcl_mux2.S_A_notB_rise.json`, and `make -j` runs them side by side. A run covers every side state that the arc's `when` allows and every point of the table below. The input pair of the arc switches together between the levels that `signoff/nibblemux.toml` states (0 and 0.45 V), and the other pairs hold their side state at those levels. Each output is measured on its own, at 50% (delay) and 20% to 80% (slew) of its own levels before and after the edge, which is how `signoff` measures a pin with stated levels. A CMOS input such as PD of dcl2cmos swings from rail to rail. An output that the arc's function holds must end where it started, and a pulse on the way is kept in the run's results and named by the Liberty writer. A three-state output that an edge enables starts at the other rail. One that an edge disables is timed by the current it drives into a source at half the supply, until that current has fallen to a tenth, so its disable delay does not depend on the load. Its capacitance is the charge over swing of a sweep from rail to rail with the driver off. The standing power of every input state is taken at its operating point, where a released output floats. The whole characterisation of release 1, 44 runs and the bias pins, took 419 s with `make -j2 lib` pinned to two cores (`taskset -c 2,3`, a run on 2026-12-21 while other runs used the remaining cores). The same command took 227 s on the axes of release 1 (0.05 to 9 ns and 0.5 to 8 fF) with 20 ns of settling, earlier that day on an otherwise idle machine.
 
 | Table point | Values |
 | --- | --- |
-| input slew (20% to 80%) | 0.05, 0.5, 2, 5, 9 ns |
-| load on each DCL output | 0.5, 1, 2, 4, 8 fF |
+| input slew (20% to 80%) | 0.02, 0.5, 2, 6, 16 ns |
+| load on each DCL output | 0.5, 2, 4, 8, 16 fF |
 | load on each CMOS output (dcl2cmos) | 1, 4, 12, 35, 100 fF |
-| load on the bus output of ebuf_x2 | 4, 23, 100, 330, 1000 fF |
+| load on the bus output of ebuf_x2 | 4, 23, 100, 1000, 1500 fF |
 
-The input-slew axis must reach beyond the largest output slew that the library's own gates produce at ss with 8 fF, because a static timing tool extrapolates past the last index without a warning. That slew is 6.6 ns for dcl_buf and 7.1 ns for dcl_mux2. The delay falls with the input slew up to about 0.5 ns and then rises, and the output slew has its least value near 2 ns, so both bends sit on grid points. `python3 -m nibblemux.slew_axis views/lib/*.lib` fails when a transition table of a file exceeds its last input slew. It also fails when the load axis of an output starts over the least input capacitance that the output can drive (pins of pairs for a DCL output, CMOS inputs for a CMOS one), or when a three-state output's axis ends under the 1 pF bus load. Delays must rise with the load along every row of a table, and so must slews wherever they exceed the input slew. A slew under the input slew may fall with the load, because the output then follows the input ramp. The disable delay of a three-state output does not depend on the load.
+The DCL load axis reaches 16 fF, because a select net of a multiplexer tree drives several select pairs and their wiring (13.5 fF for one select of an 8:1 tree of dcl_mux2 routed by OpenROAD). The bus axis reaches 1.5 pF, the bus of the column macro with the off capacitance of every other driver on it. The input-slew axis must reach beyond the largest output slew that the library's own gates produce at ss with 16 fF, because a static timing tool extrapolates past the last index without a warning. That slew is 10.7 ns for dcl_buf and 11.0 ns for dcl_mux2. At the other end it starts under the fastest output slew of the library, 27 ps of ebuf_x2 at tt. The delay falls with the input slew up to about 0.5 ns and then rises, and the output slew has its least value near 2 ns, so both bends sit on grid points. Each run lets the outputs settle for 60 ns after the input edge, because a DCL output at 16 fF and ss settles with a time constant of about 8 ns, and the levels after the edge are read at the end of the run. In two runs of `python3 -m nibblemux.characterise dcl_mux2.S_A_notB ss rise` on 2026-12-21, one with the 20 ns of release 1 and one with 60 ns, the rising OUT at 16 fF ended 5.6% short of its level with 20 ns, and its slew read 11% fast (9.26 against 10.40 ns at 0.05 ns input slew). At 8 fF the slew read 2% fast. `python3 -m nibblemux.slew_axis views/lib/*.lib` fails when a transition table of a file exceeds its last input slew or falls under its first. It also fails when the load axis of an output starts over the least input capacitance that the output can drive (pins of pairs for a DCL output, CMOS inputs for a CMOS one), when a DCL output's axis ends under 16 fF, or when a three-state output's axis ends under the 1.5 pF bus load. Delays must rise with the load along every row of a table, and so must slews wherever they exceed the input slew. A slew under the input slew may fall with the load, because the output then follows the input ramp. The disable delay of a three-state output does not depend on the load.
 
 `nibblemux/liberty.py` writes the Liberty files from these runs. Each table entry is the slowest side state at that point. Both pins of a pair carry arcs, so that a timing tool finds a path through A_N as well as through A. Functions and `when` conditions are written in pair form, in which X stands for X&!X_N, and the arc from X_N has the tables of the arc from X with the opposite sense. The pins of each cell follow its symbol, besides VDD and VSS.
 
@@ -140,7 +140,7 @@ Note that the bias rails appear in every cell that has them, fill and end cells 
 
 Each gate lists the leakage of every input state, with its `when` in pair form, and the writer fails when no run held a state. The leakage of a gate is its static power with the bias on, about 2.4 uW at tt, because a DCL gate draws I0 whenever it is biased. Its internal energy is negative: the supply current stays at I0 through an edge, so the supplies deliver nothing beyond the static current, and the table holds that less the C VDD^2 / 2 of the two loads, as `signoff` counts it.
 
-`nibblemux/verilog.py` writes a Verilog model of every cell with a specify path for every Liberty arc, conditional (`if`) where the arc has a `when`. The delays are the middle entries of the typical tables, at 2 ns and 2 fF.
+`nibblemux/verilog.py` writes a Verilog model of every cell with a specify path for every Liberty arc, conditional (`if`) where the arc has a `when`. The delays are the middle entries of the typical tables, at 2 ns and 4 fF for a DCL output, and are written in whole ps. A condition is written as a sum of products of pins without parentheses, such as `if (A&!A_N&!B&B_N)`, because Yosys reads no parentheses in a specify condition, and a three-state output is driven by a `bufif0` primitive. `tests/test_verilog.py` reads every model in Yosys with and without `-specify` and fails on any warning, and simulates one path of each gate in iverilog.
 
 The studies in `studies/` each have a README with their results and the run that made them.
 
@@ -154,14 +154,31 @@ The studies in `studies/` each have a README with their results and the run that
 
 ## Adding a cell
 
-The cell table `cells/library.toml` is the one list of the library's cells. The Makefile, the LEF, Liberty and Verilog writers, the characteriser, the mirror check and the rated bias load read it, so you add a cell in these steps:
+The cell table `cells/library.toml` is the one list of the library's cells. The Makefile, the LEF, Liberty and Verilog writers, the characteriser, the mirror check, the rated bias load, the corner run and the datasheet writer all read it, so a cell enters every view and document through its row. The comment at the top of the table explains each key.
 
-1. Create `cells/CELL/` with the xschem schematic `CELL.sch`, its symbol `CELL.sym` (pin order and directions) and the layout script `layout.py` on the slice template.
-2. Add a `[[cell]]` row to `cells/library.toml` with its kind (gate, bias, end or fill). A gate also names the true pin of each input pair, its true output, the function of that output and its arcs, each with an optional `when` condition on the other inputs. A gate with CMOS inputs lists them in `cmos_inputs`, a gate whose outputs are not complements gives each output its function in `outputs`, and `cmos_outputs = true` gives rail-to-rail outputs the CMOS load axis. Only gates without CMOS outputs count for the rated bias load and the load sources of the mirror check.
-3. Add the cell to `[library] cells` in `signoff/nibblemux.toml` with a `[[cell]]` entry that states its `ports` in the symbol's order and, for a gate, its `legal` pairs, input and output `levels` and the dcl_bias `fixture`.
-4. Run `make views` and commit the new files in `views/`.
+A new DCL gate touches the files below. You write the files of the first rows yourself, and the commands named in the last three rows write the rest.
 
-A gate's benches, its rows in `signoff/pending` and its fault patch, if the specification names one, come with it.
+| File | What the gate adds |
+| --- | --- |
+| `cells/CELL/CELL.sch` | the xschem schematic, the source of every netlist; the mirror check finds the tail as `Mtail` and the load sources as `Mload_p` and `Mload_n` |
+| `cells/CELL/CELL.sym` | the symbol, whose pin order and directions the LEF, the Liberty file and the datasheet follow |
+| `cells/CELL/layout.py` | the KLayout script that draws the slice on the template of `rules/slice.toml` |
+| `cells/library.toml` | a `[[cell]]` row with the kind, the input pairs, the true output and its function, and the arcs, each with an optional `when` condition; for the corner run and the datasheet, the `benches` with `standby_after`, the `datasheet_loads`, the `kit` cell with its `kit_arcs`, the `load_curve` and the `note` |
+| `signoff/nibblemux.toml` | the cell in `[library] cells`, a `[[cell]]` entry with its `ports` in the symbol's order, its `legal` pairs, input and output `levels`, `step_ns` and the dcl_bias `fixture`, a `[[bench]]` entry for each new bench and a `[[fault]]` entry for its fault patch |
+| `benches/CELL_dc.sp` | the dc bench: swing and tail current with each input pair driven by a dcl_buf on the same dcl_bias, taking `iref` and `vlow` as parameters |
+| `benches/CELL_standby.sp` | the standby bench: `idd_pa` 1 us after PD is asserted and `idd_settled_pa` |
+| `signoff/nibblemux.limits.toml` | the rows of the specification that bind the gate at tt and ss; they belong to the specification and come from its owner, not with the cell |
+| `tests/faults/CELL_*.patch` | the deliberate fault that the specification names for the cell, if any |
+| `tests/test_driven_benches.py` | the dc bench in `BENCHES`, so that its input drivers are checked |
+| `signoff/pending` | a row for every figure that the gate does not meet yet, and no longer the row that lists it as not built |
+| `README.md` | a row of the table of cells |
+| `views/cdl/CELL.cdl`, `views/lef/CELL.lef`, `views/lib/*.lib`, `views/verilog/CELL.v`, `benches/rated_load.inc` | written by `make views`; the rated load changes only when the new gate is the widest |
+| `doc/corners/*` | written by `make corners`: the gate's jobs, its column of the standby table and, for a dc bench, its table of the operating window |
+| `doc/datasheets/CELL.rst` and its plots, the generated part of `README.md` | written by `make datasheets`, which `make corners` runs |
+
+A gate with CMOS inputs lists them in `cmos_inputs`, a gate whose outputs are not complements gives each output its function in `outputs`, and `cmos_outputs = true` gives rail-to-rail outputs the CMOS load axis. Only gates without CMOS outputs count for the rated bias load and the load sources of the mirror check, and only they take a dc bench. A converter such as dcl2cmos takes a `margin` bench instead. A bias, end or fill cell needs the folder, its row, its entry in `signoff/nibblemux.toml` and the views, and a bias cell needs a standby bench as well.
+
+You can check the row before anything is built. `python3 -m nibblemux.cells arcs --table FILE` lists the arcs that the characteriser will run, and `make -n TABLE=FILE lib` shows the characterisation runs that the Makefile would start for that copy of the table. `make datasheets` stops before it writes a page and names what a cell lacks, such as its symbol, its Liberty cell, a key of its row or the figures of its benches. `tests/test_cell_table.py` adds a made-up gate to a copy of the table and checks that each of these readers takes it.
 
 ## Benches
 
@@ -171,7 +188,7 @@ The benches in `benches/` are ngspice decks that `signoff` runs on the extracted
 | --- | --- |
 | load_iv | plateau_mv and level_err_pct of one load of dcl_buf, from `nibblemux/load_iv.py` |
 | dcl_buf_dc, dcl_mux2_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, itail_err_pct, the largest error of the tail current against the measured IREF, high_v and low_v, the lower high level and the higher low level of the two outputs, and in_high_v and in_low_v, the same for the input pairs. Each input pair is driven by a dcl_buf on the same dcl_bias, as in a chain, so the input levels follow VLOW, I0 and the corner |
-| dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby, dcl2cmos_standby | idd_pa, the cell's own supply current 1 us after PD is asserted (dcl2cmos: the greater of IN high and IN low, each driven by a dcl_buf), and idd_settled_pa, the same current at an operating point with PD asserted throughout |
+| dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby, dcl2cmos_standby | idd_pa, the cell's own supply current 1 us after PD is asserted (dcl2cmos: the greater of IN high and IN low, each driven by a dcl_buf), and idd_settled_pa, the same current at an operating point with PD asserted throughout. dcl_bias_standby also gives idd_biased_ua, the supply current of dcl_bias just before PD is asserted, which its datasheet reports |
 | ebuf_x2_standby | idd_pa, the greatest supply current of ebuf_x2 1 us after OE falls, over A low and high and the bus held low and high, and idd_settled_pa, the greatest at an operating point with OE low |
 | dcl2cmos_margin | margin_mv, the least distance of the second stage's switching point from the high and low level of X, with dcl_buf driving the input |
 | chain_wake | t_ns, the time from the release of PD to the point after which every bit at the dcl2cmos output is right and both DCL nets hold at least 0.30 V at mid-bit, with dcl_bias, dcl_mux2, dcl_buf and dcl2cmos carrying PRBS7 (`benches/prbs7_long.inc`) at the stated rate, through `nibblemux/chain_wake.py`; bits_ns, mux_ns and buf_ns give each criterion alone |
