@@ -62,15 +62,15 @@ Run by `python3 blocks/mux2_bus/sta_report.py` with OpenSTA on the Liberty files
 
 | Stage | tt arrival (ns) | tt slew (ns) | ss arrival (ns) | ss slew (ns) |
 | --- | --- | --- | --- | --- |
-| A to mux/OUT (^) | 1.435 | 2.961 | 1.765 | 3.786 |
-| A to buffer/OUT (^) | 2.854 | 2.469 | 3.625 | 3.162 |
-| A to converter/OUT (^) | 4.879 | 0.198 | 6.113 | 0.380 |
-| A to driver/Z (^) | 7.910 | 4.041 | 10.939 | 6.248 |
-| OE to driver/Z (^) | 3.108 | 4.041 | 4.866 | 6.248 |
+| A to mux/OUT (^) | 1.435 | 2.961 | 1.778 | 3.788 |
+| A to buffer/OUT (^) | 2.850 | 2.485 | 3.632 | 3.216 |
+| A to converter/OUT (^) | 4.877 | 0.198 | 6.127 | 0.379 |
+| A to driver/Z (^) | 7.907 | 4.041 | 10.962 | 6.269 |
+| OE to driver/Z (^) | 3.108 | 4.041 | 4.876 | 6.269 |
 
 <!-- end of the generated part -->
 
-A transistor-level run of the same path on the extracted netlists, with dcl_bias and its rated load, gave 7.650 ns at tt and 10.286 ns at ss from A to BUS (`tests/test_block_sta.py`, run on 2026-12-21 with the 0.6 um pairs of dcl_mux2), so OpenSTA reads 3% and 6% long, because it passes each stage a slew rather than a waveform.
+A transistor-level run of the same path on the extracted netlists, with dcl_bias and its rated load, gave 7.650 ns at tt and 10.286 ns at ss from A to BUS (`tests/test_block_sta.py`, run on 2026-12-21 with the 0.6 um pairs of dcl_mux2), so OpenSTA reads 3% and 7% long on the Liberty of the 16 fF axes, because it passes each stage a slew rather than a waveform.
 
 ## Results
 

@@ -10,7 +10,7 @@ This page was written by `python3 studies/swing_delay/swing_delay.py`, with ngsp
 | Figure | Run |
 | --- | --- |
 | swing, tail current, load curve | `signoff sim signoff/nibblemux.toml load_iv dcl_buf_dc dcl_mux2_dc --corner tt,ss --samples 0 --at iref=1u,2u,3u --at vlow=0` |
-| delays at 2 uA | the cell_rise and cell_fall tables of the true output in `views/lib/nibblemux_tt_1p20V_25C.lib`, at an input slew of 0.05 ns |
+| delays at 2 uA | the cell_rise and cell_fall tables of the true output in `views/lib/nibblemux_tt_1p20V_25C.lib`, at an input slew of 0.02 ns |
 | crossing of the pair at 2 uA | the characterisation of `make lib` at tt, input rising, the same input slew |
 | delays and crossing at 1 and 3 uA, and the check of the Liberty at 2 uA | the deck of `nibblemux/characterise.py` for dcl_buf A and dcl_mux2 A when S, both input edges at tt and the same input slew, with the fixture's sink on IREF set to 1u, 2u and 3u, run by this study in `build/studies/swing_delay/char` |
 
@@ -43,23 +43,23 @@ At tt, with dV the measured swing above at the same I0. The 2 uA rows are those 
 
 | I0 | Load | C_L dV / I0 | OUT rise | OUT fall | Crossing of the pair |
 | --- | --- | --- | --- | --- | --- |
-| 1 uA | 2 fF | 0.828 ns | 2.667 ns | 2.584 ns | 2.583 ns |
-| 1 uA | 4 fF | 1.657 ns | 3.361 ns | 3.180 ns | 3.229 ns |
-| 1 uA | 8 fF | 3.314 ns | 4.681 ns | 4.374 ns | 4.520 ns |
-| 2 uA | 2 fF | 0.500 ns | 1.699 ns | 1.532 ns | 1.582 ns |
-| 2 uA | 4 fF | 1.000 ns | 2.136 ns | 1.884 ns | 1.974 ns |
-| 2 uA | 8 fF | 2.000 ns | 3.003 ns | 2.590 ns | 2.758 ns |
-| 3 uA | 2 fF | 0.376 ns | 1.325 ns | 1.137 ns | 1.200 ns |
-| 3 uA | 4 fF | 0.751 ns | 1.661 ns | 1.398 ns | 1.496 ns |
-| 3 uA | 8 fF | 1.502 ns | 2.331 ns | 1.921 ns | 2.087 ns |
+| 1 uA | 2 fF | 0.828 ns | 2.693 ns | 2.602 ns | 2.603 ns |
+| 1 uA | 4 fF | 1.657 ns | 3.392 ns | 3.198 ns | 3.249 ns |
+| 1 uA | 8 fF | 3.314 ns | 4.784 ns | 4.394 ns | 4.540 ns |
+| 2 uA | 2 fF | 0.500 ns | 1.721 ns | 1.547 ns | 1.600 ns |
+| 2 uA | 4 fF | 1.000 ns | 2.157 ns | 1.900 ns | 1.992 ns |
+| 2 uA | 8 fF | 2.000 ns | 3.027 ns | 2.606 ns | 2.775 ns |
+| 3 uA | 2 fF | 0.376 ns | 1.345 ns | 1.150 ns | 1.216 ns |
+| 3 uA | 4 fF | 0.751 ns | 1.680 ns | 1.411 ns | 1.511 ns |
+| 3 uA | 8 fF | 1.502 ns | 2.348 ns | 1.935 ns | 2.102 ns |
 
 The increase per fF of load, from 2 to 8 fF, is as follows.
 
 | I0 | dV / I0 | OUT rise | OUT fall | Crossing of the pair |
 | --- | --- | --- | --- | --- |
-| 1 uA | 414 ps | 336 ps | 298 ps | 323 ps |
-| 2 uA | 250 ps | 217 ps | 176 ps | 196 ps |
-| 3 uA | 188 ps | 168 ps | 131 ps | 148 ps |
+| 1 uA | 414 ps | 348 ps | 299 ps | 323 ps |
+| 2 uA | 250 ps | 218 ps | 177 ps | 196 ps |
+| 3 uA | 188 ps | 167 ps | 131 ps | 148 ps |
 
 ### dcl_mux2
 
@@ -67,33 +67,33 @@ At tt, with dV the measured swing above at the same I0. The 2 uA rows are those 
 
 | I0 | Load | C_L dV / I0 | OUT rise | OUT fall | Crossing of the pair |
 | --- | --- | --- | --- | --- | --- |
-| 1 uA | 2 fF | 0.827 ns | 3.028 ns | 2.933 ns | 2.849 ns |
-| 1 uA | 4 fF | 1.655 ns | 3.717 ns | 3.533 ns | 3.501 ns |
-| 1 uA | 8 fF | 3.309 ns | 5.008 ns | 4.736 ns | 4.801 ns |
-| 2 uA | 2 fF | 0.499 ns | 1.914 ns | 1.782 ns | 1.764 ns |
-| 2 uA | 4 fF | 0.998 ns | 2.354 ns | 2.137 ns | 2.160 ns |
-| 2 uA | 8 fF | 1.996 ns | 3.223 ns | 2.849 ns | 2.950 ns |
-| 3 uA | 2 fF | 0.375 ns | 1.481 ns | 1.346 ns | 1.347 ns |
-| 3 uA | 4 fF | 0.749 ns | 1.821 ns | 1.609 ns | 1.646 ns |
-| 3 uA | 8 fF | 1.499 ns | 2.495 ns | 2.137 ns | 2.242 ns |
+| 1 uA | 2 fF | 0.827 ns | 3.063 ns | 2.950 ns | 2.870 ns |
+| 1 uA | 4 fF | 1.655 ns | 3.761 ns | 3.552 ns | 3.522 ns |
+| 1 uA | 8 fF | 3.309 ns | 5.154 ns | 4.758 ns | 4.822 ns |
+| 2 uA | 2 fF | 0.499 ns | 1.940 ns | 1.797 ns | 1.784 ns |
+| 2 uA | 4 fF | 0.998 ns | 2.379 ns | 2.153 ns | 2.180 ns |
+| 2 uA | 8 fF | 1.996 ns | 3.253 ns | 2.866 ns | 2.969 ns |
+| 3 uA | 2 fF | 0.375 ns | 1.505 ns | 1.359 ns | 1.365 ns |
+| 3 uA | 4 fF | 0.749 ns | 1.843 ns | 1.623 ns | 1.663 ns |
+| 3 uA | 8 fF | 1.499 ns | 2.516 ns | 2.151 ns | 2.259 ns |
 
 The increase per fF of load, from 2 to 8 fF, is as follows.
 
 | I0 | dV / I0 | OUT rise | OUT fall | Crossing of the pair |
 | --- | --- | --- | --- | --- |
-| 1 uA | 414 ps | 330 ps | 301 ps | 325 ps |
-| 2 uA | 250 ps | 218 ps | 178 ps | 198 ps |
+| 1 uA | 414 ps | 348 ps | 301 ps | 325 ps |
+| 2 uA | 250 ps | 219 ps | 178 ps | 198 ps |
 | 3 uA | 187 ps | 169 ps | 132 ps | 149 ps |
 
 ### Check against the Liberty
 
-The study's own run at 2 uA repeats the simulation behind the Liberty at 0.05 ns and 4 fF. The study fails when the two differ by more than 2%. They agree to the rounding of the Liberty, because both simulate the same deck on the same extracted netlists.
+The study's own run at 2 uA repeats the simulation behind the Liberty at 0.02 ns and 4 fF. The study fails when the two differ by more than 2%. They agree to the rounding of the Liberty, because both simulate the same deck on the same extracted netlists.
 
 | Cell | Delay | Study's run | Liberty | Difference |
 | --- | --- | --- | --- | --- |
-| dcl_buf | OUT rise | 2.1361 ns | 2.1361 ns | -0.000% |
-| dcl_buf | OUT fall | 1.8838 ns | 1.8838 ns | +0.000% |
-| dcl_mux2 | OUT rise | 2.3541 ns | 2.3541 ns | +0.000% |
-| dcl_mux2 | OUT fall | 2.1373 ns | 2.1373 ns | -0.000% |
+| dcl_buf | OUT rise | 2.1572 ns | 2.1572 ns | +0.000% |
+| dcl_buf | OUT fall | 1.8997 ns | 1.8997 ns | +0.000% |
+| dcl_mux2 | OUT rise | 2.3786 ns | 2.3786 ns | +0.000% |
+| dcl_mux2 | OUT fall | 2.1533 ns | 2.1533 ns | +0.000% |
 
-Equation 2 leaves out the gate's own capacitance, which gives the delay that remains at the lightest load. At 2 fF the OUT delays are 2.58 to 3.03 ns at 1 uA, 1.53 to 1.91 ns at 2 uA and 1.14 to 1.48 ns at 3 uA, where C_L dV / I0 is at most 0.83, 0.50 and 0.38 ns in the same order. The slope of the OUT delays is 70 to 90% of dV / I0. An output rises on the part of I0 that its load source does not take, and falls through its load source alone, so neither edge sees the whole of I0 over the whole swing.
+Equation 2 leaves out the gate's own capacitance, which gives the delay that remains at the lightest load. At 2 fF the OUT delays are 2.60 to 3.06 ns at 1 uA, 1.55 to 1.94 ns at 2 uA and 1.15 to 1.50 ns at 3 uA, where C_L dV / I0 is at most 0.83, 0.50 and 0.38 ns in the same order. The slope of the OUT delays is 70 to 90% of dV / I0. An output rises on the part of I0 that its load source does not take, and falls through its load source alone, so neither edge sees the whole of I0 over the whole swing.
