@@ -32,9 +32,10 @@ lef: $(LEF)
 build/gds/%.gds: cells/%/layout.py $(LIBRARY)
 	$(PYTHON) cells/$*/layout.py
 
-# xschem is run one cell at a time, because runs started together can exit with no netlist
+# xschem runs one cell at a time under a lock, even with make -j, because runs started together can exit with no netlist
 build/views/cdl/%.cdl: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/export_cdl.sh
-	bash scripts/export_cdl.sh $* build/views/cdl
+	@mkdir -p build
+	flock build/xschem.lock bash scripts/export_cdl.sh $* build/views/cdl
 
 build/views/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym nibblemux/lef.py rules/slice.toml cells/library.toml
 	$(PYTHON) -m nibblemux.lef --out build/views/lef $*
@@ -118,9 +119,14 @@ check-slices: gds
 check-mirror: cdl
 	$(PYTHON) -m nibblemux.mirror_check --cdl build/views/cdl
 
-test: all check-slices check-mirror block
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/nibblemux.toml
+# build, route the block, test and sign off, each step timed, with one job a core
+# The tests that share a fixed folder carry an xdist group, so pytest needs --dist loadgroup.
+JOBS ?= $(shell nproc)
+test:
+	bash scripts/timed.sh build $(MAKE) -j$(JOBS) all check-slices check-mirror
+	bash scripts/timed.sh block $(MAKE) block
+	bash scripts/timed.sh pytest $(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup tests
+	bash scripts/timed.sh signoff signoff run signoff/nibblemux.toml
 
 clean:
 	rm -rf build

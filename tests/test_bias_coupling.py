@@ -24,6 +24,9 @@ cvbn VBN VSS {vbn}
 '''
 LEF = "MACRO {cell}\n  CLASS CORE ;\n  SIZE {width} BY 7.56 ;\nEND {cell}\n"
 
+# run.sh always works in build/studies/bias_coupling, so the tests that run it or read its files share one worker
+STUDY_FOLDER = pytest.mark.xdist_group("bias_coupling")
+
 
 @lru_cache(maxsize=1)
 def run_study():
@@ -50,6 +53,7 @@ def parse(text):
     return figures, rows
 
 
+@STUDY_FOLDER
 def test_vbn_rise_matches_charge_sharing():
     figures, rows = parse(run_study())
     _, rated_vbn = rating.rated_load()
@@ -62,6 +66,7 @@ def test_vbn_rise_matches_charge_sharing():
         assert abs(row["rise_mv"] - expected_mv) <= 0.1 * expected_mv + 0.5
 
 
+@STUDY_FOLDER
 def test_row_is_32_of_the_widest_gate():
     figures, _ = parse(run_study())
     _, width, _, _ = rating.widest_gate(["dcl_buf", "dcl_mux2"])
@@ -70,6 +75,7 @@ def test_row_is_32_of_the_widest_gate():
     assert figures["row_um"] == pytest.approx(32 * width)
 
 
+@STUDY_FOLDER
 def test_shield_leaves_no_direct_coupling():
     extracted = ROOT / "build" / "studies" / "bias_coupling" / "shielded.spice"
     if not extracted.is_file():

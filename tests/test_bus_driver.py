@@ -75,8 +75,8 @@ def test_verilog_releases_the_output_and_times_the_enable_only():
             'pin (A) { direction : input; }\npin (OE) { direction : input; }')
     lines = [line.strip() for line in verilog.module("probe_bus", body, table(DRIVER))]
     print("\n".join(lines))
-    assert "assign Z = (!OE) ? 1'bz : (A);" in lines
-    assert [line for line in lines if "=>" in line] == ["(A => Z) = (2.0000, 3.0000);", "(OE => Z) = (4.0000, 5.0000);"]
+    assert "bufif0 (Z, A, !OE);" in lines
+    assert [line for line in lines if "=>" in line] == ["(A => Z) = (2000, 3000);", "(OE => Z) = (4000, 5000);"]
 
 
 # disable time and released capacitance

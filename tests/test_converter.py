@@ -280,10 +280,12 @@ def fake_runs(folder, out_shape):
     """Waves of every grid point of the arc PD when !IN, falling: OUT_N rises and OUT is held low."""
     arc = characterise.find_arc("dcl2cmos.PD_notIN")
     vdd = characterise.CORNERS["tt"]["vdd"]
-    time = np.linspace(0, 30e-9, 601)
-    columns = {"time": time}
     for slew_index, (slew, load) in enumerate(characterise.grid(arc.cell)):
         edges, middle = characterise.pair_edges(arc, False, slew, vdd)
+
+        # sample the top of a pulse on OUT, which a ramp of 16 ns puts between the 50 ps steps
+        time = np.union1d(np.linspace(0, 30e-9, 601), [middle + 0.5e-9])
+        columns = {"time": time}
         columns["v(in)"] = np.zeros_like(time)
         columns["v(in_n)"] = np.full_like(time, 0.45)
         columns["v(pd)"] = np.interp(time, edges["PD"][0::2], edges["PD"][1::2])

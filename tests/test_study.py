@@ -14,6 +14,8 @@ swing_delay = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(swing_delay)
 StudyError = swing_delay.StudyError
 
+STUDY = swing_delay.STUDY_SLEW
+
 LIBERTY = """library (test) {
   cell (dcl_buf) {
     pin (OUT) {
@@ -52,6 +54,10 @@ BENCH_LINES = ["dcl_buf_dc tt iref=2u vlow=0.0: itail_ua=2.003, itail_err_pct=0.
                "dcl_mux2_dc tt iref=2u vlow=0.0: itail_ua=1.9958..1.9961, swing_v=0.49854"]
 
 
+# Each worker that runs a test of results runs the whole study again, so those tests share one worker.
+ON_STUDY_WORKER = pytest.mark.xdist_group("swing_delay_study")
+
+
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     # Run on the schematics without the crossing, because the layouts and so the characterisation lag the schematics.
@@ -71,6 +77,7 @@ def test_resistance_of_a_straight_curve():
     assert resistance == pytest.approx(100e3, rel=1e-3)
 
 
+@ON_STUDY_WORKER
 def test_resistance_against_two_points(results):
     rows, _, _ = results
     assert {(row["cell"], row["corner"], row["current"]) for row in rows} == {
@@ -85,6 +92,7 @@ def test_resistance_against_two_points(results):
         assert row["resistance"] == pytest.approx(by_hand, rel=0.05)
 
 
+@ON_STUDY_WORKER
 def test_load_point_carries_i0(results):
     rows, _, _ = results
     for row in rows:
@@ -111,6 +119,7 @@ def test_gate_with_other_loads_fails(tmp_path):
 
 # delay
 
+@ON_STUDY_WORKER
 def test_delay_formula_and_slope(results):
     rows, delays, _ = results
     row = next(row for row in rows if row["cell"] == "dcl_buf" and row["corner"] == "tt" and row["current"] == 2e-6)
@@ -160,17 +169,17 @@ def test_gate_without_liberty_fails_before_any_run(tmp_path):
 @pytest.mark.parametrize("slow", [0, 1])
 def test_crossing_at_the_study_point(tmp_path, slow):
     crossings = lambda slew, load: [{"crossing": slew + load * 1e5}, {"crossing": slew + load * 2e5}][::1 if slow else -1]
-    points = [{"slew": slew, "load": load, "states": crossings(slew, load)} for slew in (0.02e-9, 0.05e-9)
+    points = [{"slew": slew, "load": load, "states": crossings(slew, load)} for slew in (STUDY, 0.5e-9)
               for load in (2e-15, 4e-15)]
     (tmp_path / "dcl_buf.A_rise.json").write_text(json.dumps({"points": points}))
     found = swing_delay.read_char(tmp_path / "dcl_buf.A_rise.json")
-    assert swing_delay.crossing(found, 4e-15) == pytest.approx(0.05e-9 + 8e-10)
+    assert swing_delay.crossing(found, 4e-15) == pytest.approx(STUDY + 8e-10)
     with pytest.raises(StudyError):
         swing_delay.crossing(found, 8e-15)
 
 
 @pytest.mark.parametrize("text", [None, "{", '{"points": [{"slew": 1e-10}]}', '{"runs": []}',
-                                  '{"points": [{"slew": 5e-11, "load": 2e-15, "states": []}]}'])
+                                  '{"points": [{"slew": 2e-11, "load": 2e-15, "states": []}]}'])
 def test_missing_or_garbled_characterisation_fails(tmp_path, text):
     if text is not None:
         (tmp_path / "dcl_buf.A_rise.json").write_text(text)
@@ -187,6 +196,7 @@ def test_study_needs_the_characterisation_unless_told(tmp_path):
 
 # delays at other currents
 
+@ON_STUDY_WORKER
 def test_delays_at_every_current(results):
     rows, delays, checks = results
     assert set(delays) == {"dcl_buf"} and list(delays["dcl_buf"]) == ["1u", "2u", "3u"]
@@ -203,6 +213,7 @@ def test_delays_at_every_current(results):
 
 # The swing grows with I0, so the slope scales as swing / I0 rather than as 1 / I0; a deck left at 2u would give a
 # ratio of 1 against the expected 1.66 at 1 uA, and a factor of 2 anywhere would land far outside 10%.
+@ON_STUDY_WORKER
 @pytest.mark.parametrize("current", ["1u", "3u"])
 def test_delay_slope_scales_with_swing_over_current(results, current):
     rows, delays, _ = results
@@ -217,6 +228,7 @@ def test_delay_slope_scales_with_swing_over_current(results, current):
     assert found == pytest.approx(by_hand, rel=0.10)
 
 
+@ON_STUDY_WORKER
 def test_own_run_agrees_with_the_liberty(results):
     _, _, checks = results
     for key, found in checks["dcl_buf"].items():
@@ -253,7 +265,7 @@ def test_fixture_without_one_source_at_2u_fails(text, current):
         swing_delay.fixture_at(text, current)
 
 
-def run_points(values, slew=0.05e-9, load=2e-15):
+def run_points(values, slew=STUDY, load=2e-15):
     return [{"slew": slew, "load": load,
              "states": [{"outputs": {"OUT": {"delay": value}}, "crossing": value and value + 1e-10}
                         for value in values]}]
@@ -266,8 +278,8 @@ def test_slowest_side_state(values):
     assert swing_delay.slowest(points, 2e-15, lambda state: state["crossing"]) == pytest.approx(1.6e-9)
 
 
-@pytest.mark.parametrize("slew, load, found", [(0.05e-9, 2e-15 * 1.0009, True), (0.05e-9, 2e-15 * 1.0011, False),
-                                               (0.05e-9 * 0.9991, 2e-15, True), (0.05e-9 * 0.9989, 2e-15, False)])
+@pytest.mark.parametrize("slew, load, found", [(STUDY, 2e-15 * 1.0009, True), (STUDY, 2e-15 * 1.0011, False),
+                                               (STUDY * 0.9991, 2e-15, True), (STUDY * 0.9989, 2e-15, False)])
 def test_study_point_tolerance(slew, load, found):
     points = run_points([1e-9], slew, load)
     delay = lambda state: state["outputs"]["OUT"]["delay"]
@@ -282,8 +294,8 @@ def test_study_point_tolerance(slew, load, found):
     [],
     run_points([]),
     run_points([1e-9]) * 2,
-    [{"slew": 0.05e-9, "load": 2e-15}],
-    [{"slew": 0.05e-9, "load": 2e-15, "states": [{"outputs": {"OUT_N": {"delay": 1e-9}}}]}],
+    [{"slew": STUDY, "load": 2e-15}],
+    [{"slew": STUDY, "load": 2e-15, "states": [{"outputs": {"OUT_N": {"delay": 1e-9}}}]}],
     run_points([None]),
     run_points([float("nan")]),
     [{"slew": "fast", "load": 2e-15, "states": []}],

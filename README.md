@@ -51,9 +51,9 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python m
 | `make block` | places and routes the demonstration block `blocks/mux2_bus` into `build/block` |
 | `make corners` | runs the benches at ff, sf and fs and at -40 C and 125 C besides tt and ss, on two cores unless you set `CORES`, and writes `doc/corners` (below) |
 | `make datasheets` | writes `doc/datasheets` from the committed views and corner figures |
-| `make test` | builds, places and routes the block, runs the tests with pytest, then runs `signoff run signoff/nibblemux.toml` |
+| `make test` | builds with one job per core, places and routes the block, runs the tests with pytest on one worker per core, then runs `signoff run signoff/nibblemux.toml`, and prints the wall time of each of these steps |
 
-`make test` is the test command, and CI runs it through `.ci/run`. A run is signed off only when the last line that `signoff` prints is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, each with its reason. That file holds every figure not yet met and every cell, view and fault of the requirements not built yet, so no release is cut while it has a row.
+`make test` is the test command, and CI runs it through `.ci/run`, which installs the packages first and prints the time that took. `make test` takes the number of cores from `nproc`, so it follows `taskset`, and `JOBS=N` sets it. The tests that share a fixed folder belong to one xdist group, so run pytest with `--dist loadgroup` when you run it with `-n` yourself. A run is signed off only when the last line that `signoff` prints is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, each with its reason. That file holds every figure not yet met and every cell, view and fault of the requirements not built yet, so no release is cut while it has a row.
 
 ## Datasheets
 
