@@ -8,7 +8,7 @@ import pytest
 from nibblemux import cells, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = {"dcl_buf_dc": "dcl_buf", "dcl_mux2_dc": "dcl_mux2"}
+BENCHES = {cell.benches["dc"]: cell.name for cell in cells.load().cells if "dc" in cell.benches}
 VLOW = 0.2
 
 

@@ -169,7 +169,6 @@ A new DCL gate touches the files below. You write the files of the first rows yo
 | `benches/CELL_standby.sp` | the standby bench: `idd_pa` 1 us after PD is asserted and `idd_settled_pa` |
 | `signoff/nibblemux.limits.toml` | the rows of the specification that bind the gate at tt and ss; they belong to the specification and come from its owner, not with the cell |
 | `tests/faults/CELL_*.patch` | the deliberate fault that the specification names for the cell, if any |
-| `tests/test_driven_benches.py` | the dc bench in `BENCHES`, so that its input drivers are checked |
 | `signoff/pending` | a row for every figure that the gate does not meet yet, and no longer the row that lists it as not built |
 | `README.md` | a row of the table of cells |
 | `views/cdl/CELL.cdl`, `views/lef/CELL.lef`, `views/lib/*.lib`, `views/verilog/CELL.v`, `benches/rated_load.inc` | written by `make views`; the rated load changes only when the new gate is the widest |
