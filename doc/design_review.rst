@@ -141,7 +141,7 @@ The third review read the requirements and the changed plan with the first built
    * - R17
      - A dcl_buf output has a slew of 2.0 to 2.8 ns, but the input-slew axis of the Liberty tables stopped at 1 ns, so OpenSTA extrapolated every DCL-to-DCL arc without a warning, and in a chain of three dcl_buf the extrapolated delay fell as the input slew rose.
      - serious
-     - The input-slew axis is 0.05, 0.5, 2, 5 and 9 ns, past the largest output slew of the library's gates at ss with 8 fF (6.6 ns for dcl_buf, 7.1 ns for dcl_mux2). The bends of delay and slew against input slew sit on grid points.
+     - The input-slew axis is 0.05, 0.5, 2, 5 and 9 ns, past the largest output slew of the library's gates at ss with 8 fF (6.6 ns for dcl_buf, 7.1 ns for dcl_mux2). The bends of delay and slew against input slew sit on grid points. Since R38 the axis is 0.02, 0.5, 2, 6 and 16 ns, for the 16 fF load axis.
      - ``tests/test_slew_axis.py``, which runs ``nibblemux/slew_axis.py`` on the committed Liberty files and on cases just under and just past the last index. The arcs check of ``signoff`` on every table.
    * - R18
      - OpenSTA dropped every VBP, VBN and VLOW connection of a Verilog netlist (STA-0201), OpenROAD warned ORD-2001 and ORD-2002 for every cell, and a path through A_N was unconstrained because no arc started there.
