@@ -53,7 +53,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, KLayout with its Python m
 | `make datasheets` | writes `doc/datasheets` from the committed views and corner figures |
 | `make test` | builds with one job per core, places and routes the block, runs the tests with pytest on one worker per core, then runs `signoff run signoff/nibblemux.toml`, and prints the wall time of each of these steps |
 
-`make test` is the test command, and CI runs it through `.ci/run`, which installs the packages first and prints the time that took. `make test` takes the number of cores from `nproc`, so it follows `taskset`, and `JOBS=N` sets it. The tests that share a fixed folder belong to one xdist group, so run pytest with `--dist loadgroup` when you run it with `-n` yourself. A run is signed off only when the last line that `signoff` prints is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, each with its reason. That file holds every figure not yet met and every cell, view and fault of the requirements not built yet, so no release is cut while it has a row.
+`make test` is the test command, and CI runs it through `.ci/run`, which installs the packages first and prints the time that took. `make test` takes the number of cores from `nproc`, so it follows `taskset`, and `JOBS=N` sets it. The tests that share a fixed folder belong to one xdist group, so run pytest with `--dist loadgroup` when you run it with `-n` yourself. A clean-clone CI pinned to two cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`) took 1167 s at commit ed3cc30 on 2026-12-21: installs 7 s, build 445 s, block 9 s, pytest 356 s and signoff 349 s. The same command took 1291 s at commit 42dcdbe earlier that day, with make and pytest run serially and the smaller Liberty tables, whose characterisation took about 190 s less on two cores. Other runs used the remaining cores of the machine during both. A run is signed off only when the last line that `signoff` prints is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, each with its reason. That file holds every figure not yet met and every cell, view and fault of the requirements not built yet, so no release is cut while it has a row.
 
 ## Datasheets
 
