@@ -208,24 +208,19 @@ def test_cmos_axis_must_start_at_the_least_cmos_input(tmp_path, first, fails):
         loads_check(tmp_path, conv_first=first)
 
 
-@pytest.mark.parametrize("last, fails", [(1.5, False), (1.499, True)])
-def test_three_state_axis_must_reach_the_bus(tmp_path, last, fails):
-    print(f"bus driver axis to {last:g} pF against the bus load of 1.5 pF")
-    if fails:
-        with pytest.raises(AxisError, match="probe_bus Z ends its load axis at 1.499, under the bus load of 1.5"):
-            loads_check(tmp_path, bus_last=last)
+@pytest.mark.parametrize("change, message", [
+    ({"bus_last": 1.5}, None),
+    ({"bus_last": 1.499}, "probe_bus Z ends its load axis at 1.499, under the bus load of 1.5"),
+    ({"dcl_last": 0.016}, None),
+    ({"dcl_last": 0.0159}, "probe_buf OUT ends its load axis at 0.0159, under the DCL load of 0.016"),
+])
+def test_axis_must_reach_the_bus_or_the_select_load(tmp_path, change, message):
+    print(f"axis end {change} against 1.5 pF for the bus driver and 0.016 pF for the DCL buffer")
+    if message:
+        with pytest.raises(AxisError, match=message):
+            loads_check(tmp_path, **change)
     else:
-        loads_check(tmp_path, bus_last=last)
-
-
-@pytest.mark.parametrize("last, fails", [(0.016, False), (0.0159, True)])
-def test_dcl_axis_must_reach_the_select_load(tmp_path, last, fails):
-    print(f"DCL buffer axis to {last:g} pF against the DCL load of 0.016 pF")
-    if fails:
-        with pytest.raises(AxisError, match="probe_buf OUT ends its load axis at 0.0159, under the DCL load of 0.016"):
-            loads_check(tmp_path, dcl_last=last)
-    else:
-        loads_check(tmp_path, dcl_last=last)
+        loads_check(tmp_path, **change)
 
 
 def test_missing_or_garbled_input_capacitance_fails(tmp_path):
