@@ -155,10 +155,11 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="views/lef")
     parser.add_argument("--rules", default=str(rule_table.DEFAULT))
+    parser.add_argument("--table", default=str(cells.DEFAULT))
     args = parser.parse_args(argv)
     try:
         rules = rule_table.load(args.rules)
-        table = cells.load()
+        table = cells.load(args.table)
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         (out / f"{rules.site_name}.lef").write_text("\n".join(site(rules)) + "\n")
