@@ -16,8 +16,9 @@ LIBRARY := cells/library.toml nibblemux/cells.py nibblemux/__init__.py nibblemux
 CORNERS := tt_1p20V_25C ss_1p08V_125C
 LIB := $(CORNERS:%=build/views/lib/nibblemux_%.lib)
 ARCS := $(shell $(PYTHON) -m nibblemux.cells arcs --table $(TABLE))
+CONSTRAINTS := $(shell $(PYTHON) -m nibblemux.cells constraints --table $(TABLE))
 BIAS_CELLS := $(shell $(PYTHON) -m nibblemux.cells bias --table $(TABLE))
-CHARACTERISER := nibblemux/characterise.py nibblemux/cells.py cells/library.toml signoff/nibblemux.toml build/extracted/stamp
+CHARACTERISER := nibblemux/characterise.py nibblemux/cells.py $(TABLE) signoff/nibblemux.toml build/extracted/stamp
 
 .PHONY: all gds cdl lef lib verilog rated-load views check-slices check-mirror block corners datasheets test clean
 .DELETE_ON_ERROR:
@@ -57,9 +58,17 @@ build/rated_load.inc: build/extracted/stamp nibblemux/rated_load.py $(LEF)
 define edge_rule
 build/char/$(1)/$(2)_$(3).json: $$(CHARACTERISER)
 	@mkdir -p $$(dir $$@)
-	$$(PYTHON) -m nibblemux.characterise $(2) $(1) $(3) --out $$@
+	$$(PYTHON) -m nibblemux.characterise $(2) $(1) $(3) --out $$@ --table $$(TABLE)
 endef
 $(foreach corner,tt ss,$(foreach arc,$(ARCS),$(foreach edge,rise fall,$(eval $(call edge_rule,$(corner),$(arc),$(edge))))))
+
+# search the setup and hold of each data edge and the least pulse of each latch at each corner
+define constraint_rule
+build/char/$(1)/$(2).json: nibblemux/constraints.py $$(CHARACTERISER)
+	@mkdir -p $$(dir $$@)
+	$$(PYTHON) -m nibblemux.constraints $(2) $(1) --out $$@ --table $$(TABLE)
+endef
+$(foreach corner,tt ss,$(foreach run,$(CONSTRAINTS),$(eval $(call constraint_rule,$(corner),$(run)))))
 
 # measure the pin capacitance of the bias cell at each corner
 build/char/%.pins.json: nibblemux/bias_pins.py $(CHARACTERISER)
@@ -67,16 +76,16 @@ build/char/%.pins.json: nibblemux/bias_pins.py $(CHARACTERISER)
 	$(PYTHON) -m nibblemux.bias_pins $(basename $(notdir $*)) $(notdir $(patsubst %/,%,$(dir $*))) --out $@
 
 lib: $(LIB)
-build/views/lib/nibblemux_%.lib: nibblemux/liberty.py nibblemux/cells.py cells/library.toml $(LEF) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sym)
-	$(PYTHON) -m nibblemux.liberty $(firstword $(subst _, ,$*)) --out $@
+build/views/lib/nibblemux_%.lib: nibblemux/liberty.py nibblemux/cells.py $(TABLE) $(LEF) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sym)
+	$(PYTHON) -m nibblemux.liberty $(firstword $(subst _, ,$*)) --out $@ --table $(TABLE)
 build/views/lib/nibblemux_tt_1p20V_25C.lib: $(foreach arc,$(ARCS),build/char/tt/$(arc)_rise.json build/char/tt/$(arc)_fall.json) \
-	$(BIAS_CELLS:%=build/char/tt/%.pins.json)
+	$(CONSTRAINTS:%=build/char/tt/%.json) $(BIAS_CELLS:%=build/char/tt/%.pins.json)
 build/views/lib/nibblemux_ss_1p08V_125C.lib: $(foreach arc,$(ARCS),build/char/ss/$(arc)_rise.json build/char/ss/$(arc)_fall.json) \
-	$(BIAS_CELLS:%=build/char/ss/%.pins.json)
+	$(CONSTRAINTS:%=build/char/ss/%.json) $(BIAS_CELLS:%=build/char/ss/%.pins.json)
 
 verilog: build/views/verilog/stamp
-build/views/verilog/stamp: build/views/lib/nibblemux_tt_1p20V_25C.lib nibblemux/verilog.py cells/library.toml
-	$(PYTHON) -m nibblemux.verilog $< --out build/views/verilog
+build/views/verilog/stamp: build/views/lib/nibblemux_tt_1p20V_25C.lib nibblemux/verilog.py $(TABLE)
+	$(PYTHON) -m nibblemux.verilog $< --out build/views/verilog --table $(TABLE)
 	touch $@
 
 # copy the built views over the committed ones
@@ -130,3 +139,11 @@ test:
 
 clean:
 	rm -rf build
+
+# highest PRBS7 rate of a chain of each gate, searched outside CI because it takes many runs;
+# name a gate without a layout in TOGGLE_SCHEMATIC to search it on its exported schematic
+TOGGLE_GATES ?= dcl_buf dcl_mux2 dcl_latch
+TOGGLE_SCHEMATIC ?=
+.PHONY: toggle
+toggle: build/extracted/stamp
+	$(PYTHON) -m nibblemux.toggle_table --cores $(CORES) --gates $(TOGGLE_GATES) $(if $(TOGGLE_SCHEMATIC),--schematic $(TOGGLE_SCHEMATIC))

@@ -13,7 +13,9 @@ NAME = re.compile(r"[A-Z][A-Z0-9]*")
 OUTPUT = re.compile(r"[A-Z][A-Z0-9]*(_N)?")
 DIRECTIONS = ("in", "out", "inout")
 SUPPLIES = ("VDD", "VSS")
-GATE_KEYS = ("pairs", "cmos_inputs", "cmos_outputs", "output", "function", "outputs", "three_state", "loads", "arcs")
+GATE_KEYS = ("pairs", "cmos_inputs", "cmos_outputs", "output", "function", "outputs", "three_state", "loads", "arcs",
+             "latch")
+EDGES = ("rise", "fall")
 
 # keys of the corner run and the datasheets, with the kinds that may carry each
 SHEET_KEYS = {"note": KINDS, "kit": KINDS, "benches": ("gate", "bias"), "standby_after": ("gate", "bias"),
@@ -123,6 +125,11 @@ class Arc:
     def paired(self):
         return self.pin in self.cell.pairs
 
+    @property
+    def clocked(self):
+        """Whether the arc starts at the enable of a latch, whose rising edge passes the stored value on."""
+        return bool(self.cell.latch) and self.pin == self.cell.latch.enable
+
     def side_states(self):
         """Every state of the other inputs that the when condition allows, as {pin: 0 or 1}."""
         others = [pin for pin in self.cell.logic_inputs if pin != self.pin]
@@ -137,13 +144,48 @@ class Arc:
 
     def sense(self, state, output=None):
         """+1 when an output (the true one unless named) follows the pin in this side state, -1 when it opposes it,
-        0 when it does not move or is not driven on both sides of the edge."""
+        0 when it does not move or is not driven on both sides of the edge.
+
+        The rising enable of a latch takes an output to its next value from the other one, so the sense of a
+        clocked arc is +1 where that value is 1 and -1 where it is 0.
+        """
         output = output or self.cell.output
+        if self.clocked:
+            return 1 if self.next_value(state, output) else -1
         low, high = dict(state, **{self.pin: 0}), dict(state, **{self.pin: 1})
         if not (self.cell.driven(output, low) and self.cell.driven(output, high)):
             return 0
         function = self.cell.functions[output]
         return evaluate(function, high) - evaluate(function, low)
+
+    def motion(self, state, output, rising):
+        """+1 when an output rises on this edge of the pin, -1 when it falls and 0 when it holds.
+
+        The falling enable of a latch stores the value that its outputs already have.
+        """
+        if self.clocked:
+            return self.sense(state, output) if rising else 0
+        return self.sense(state, output) * (1 if rising else -1)
+
+    def next_value(self, state, output):
+        """The level of an output once the cell has taken this side state in, with a latch enabled."""
+        values = dict(state, **{self.pin: 0})
+        if self.cell.latch:
+            values[self.cell.latch.enable] = 1
+        return evaluate(self.cell.functions[output], values)
+
+    def loading(self, state):
+        """The data of a clocked arc that stores the other value before the edge, as the side state with the fewest
+        data pins changed."""
+        wanted = 1 - self.next_value(state, self.cell.output)
+        data = self.cell.latch.data
+        for changed in range(1, len(data) + 1):
+            for pins in itertools.combinations(data, changed):
+                trial = dict(state, **{pin: 1 - state[pin] for pin in pins})
+                if self.next_value(trial, self.cell.output) == wanted:
+                    return trial
+        raise CellError(f"{self.cell.name}: no data stores the other value before the arc from {self.pin} "
+                        f"in the state {state}")
 
     def enabling(self, state, output):
         """+1 when a rise of the pin enables a three-state output in this side state, -1 when it disables it, else 0."""
@@ -154,13 +196,39 @@ class Arc:
         """The level that an output is driven to in this side state, where the pin does not matter."""
         return evaluate(self.cell.functions[output], dict(state, **{self.pin: 0}))
 
-    def moving(self):
-        """The outputs that switch, or are enabled or disabled, in some side state of the arc."""
+    def moving(self, edge=None):
+        """The outputs that switch, or are enabled or disabled, in some side state of the arc, on either edge or on
+        the one named."""
+        if self.clocked and edge == "fall":
+            return []
         return [pin for pin in self.cell.outputs
                 if any(self.sense(state, pin) or self.enabling(state, pin) for state in self.side_states())]
 
     def liberty_when(self):
         return pair_form(self.when, self.cell.pairs, self.cell.cmos_inputs) if self.when else ""
+
+
+class Latch:
+    """The enable of a latch and the data pins that it stores, each timed by setup and hold."""
+
+    def __init__(self, cell, entry):
+        if not (isinstance(entry, dict) and set(entry) == {"enable", "data"} and isinstance(entry["enable"], str)
+                and isinstance(entry["data"], list) and entry["data"]
+                and all(isinstance(pin, str) for pin in entry["data"])):
+            raise CellError(f"{cell.name}: latch is {{enable = PIN, data = [PIN, ...]}}, not {entry!r}")
+        self.enable = entry["enable"]
+        self.data = list(entry["data"])
+        if self.enable not in cell.logic_inputs or not set(self.data) <= set(cell.logic_inputs):
+            raise CellError(f"{cell.name}: the latch's enable and data must be inputs of the row")
+        if self.enable in self.data or len(set(self.data)) != len(self.data):
+            raise CellError(f"{cell.name}: the latch's enable is no data pin, and each data pin is named once")
+        if cell.three_state or cell.cmos_outputs:
+            raise CellError(f"{cell.name}: a latch has DCL outputs that are never released")
+
+    def runs(self):
+        """The constraint runs at one corner: setup and hold of each data pin for each of its edges, which one
+        search finds together, and the least pulse of the enable."""
+        return [f"setup_hold_{pin}_{edge}" for pin in self.data for edge in EDGES] + [f"pulse_{self.enable}"]
 
 
 class Cell:
@@ -186,11 +254,12 @@ class Cell:
         self.functions = {}
         self.three_state = dict(entry.get("three_state", {}))
         self.loads = entry.get("loads")
+        self.latch = None
         self.arcs = []
         self.sheet(entry)
         if self.kind != "gate":
             if (self.pairs or self.cmos_inputs or self.cmos_outputs or self.output or self.function or entry.get("outputs")
-                    or entry.get("arcs") or self.three_state or self.loads):
+                    or entry.get("arcs") or self.three_state or self.loads or "latch" in entry):
                 raise CellError(f"{self.name}: only a gate has inputs, outputs, a function and arcs")
             return
         if not (self.pairs or self.cmos_inputs) or not all(
@@ -211,6 +280,10 @@ class Cell:
         for values in itertools.product((0, 1), repeat=len(self.logic_inputs)):
             for function in [*self.functions.values(), *self.three_state.values()]:
                 evaluate(function, dict(zip(self.logic_inputs, values)))
+        if "latch" in entry:
+            if "outputs" in entry:
+                raise CellError(f"{self.name}: a latch gives its true output and the function that it stores")
+            self.latch = Latch(self, entry["latch"])
         for arc in entry.get("arcs", []):
             if not isinstance(arc, dict) or arc.get("pin") not in self.logic_inputs or set(arc) - {"pin", "when"}:
                 raise CellError(f"{self.name}: arc {arc!r} is not an input pin with an optional when")
@@ -224,9 +297,40 @@ class Cell:
             self.arcs.append(made)
         if not self.arcs:
             raise CellError(f"{self.name}: a gate needs arcs")
+        if self.latch:
+            self.check_latch()
         keys = [arc.key for arc in self.arcs]
         if len(set(keys)) != len(keys):
             raise CellError(f"{self.name}: two arcs have the same name")
+
+    def check_latch(self):
+        """The stored function must not depend on the enable, a data arc must run with the latch open, and a clocked
+        arc must take the output to one level; arcs from the enable must take it to both."""
+        enable = self.latch.enable
+        for values in itertools.product((0, 1), repeat=len(self.logic_inputs)):
+            state = dict(zip(self.logic_inputs, values))
+            if evaluate(self.function, dict(state, **{enable: 0})) != evaluate(self.function, dict(state, **{enable: 1})):
+                raise CellError(f"{self.name}: the function that the latch stores depends on its enable {enable}")
+        levels = set()
+        for arc in self.arcs:
+            states = arc.side_states()
+            if arc.clocked:
+                found = {arc.next_value(state, self.output) for state in states}
+                if len(found) != 1:
+                    raise CellError(f"{self.name}: the arc from {enable} when {arc.when or 'always'} takes {self.output} "
+                                    "to both levels; give a when that fixes the stored value")
+                levels |= found
+                for state in states:
+                    arc.loading(state)
+            elif arc.pin not in self.latch.data:
+                raise CellError(f"{self.name}: {arc.pin} is neither the latch's enable nor a data pin")
+            elif any(not state[enable] for state in states):
+                raise CellError(f"{self.name}: the arc from {arc.pin} needs a when that opens the latch ({enable})")
+        if levels != {0, 1}:
+            raise CellError(f"{self.name}: the arcs from {enable} must take {self.output} to both levels")
+        for pin in self.latch.data:
+            if not any(arc.pin == pin for arc in self.arcs):
+                raise CellError(f"{self.name}: the latch's data pin {pin} has no arc")
 
     def sheet(self, entry):
         """Read the keys of the corner run and the datasheets: benches, kit cell, loads and prose."""
@@ -398,7 +502,7 @@ def load(path=DEFAULT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="list the cells of the table, for make")
-    parser.add_argument("what", choices=("names", "gates", "bias", "arcs"))
+    parser.add_argument("what", choices=("names", "gates", "bias", "arcs", "constraints"))
     parser.add_argument("--table", default=str(DEFAULT))
     args = parser.parse_args(argv)
     try:
@@ -410,8 +514,10 @@ def main(argv=None):
         print(" ".join(library.names()))
     elif args.what in ("gates", "bias"):
         print(" ".join(library.names({"gates": "gate"}.get(args.what, args.what))))
-    else:
+    elif args.what == "arcs":
         print(" ".join(f"{cell.name}.{arc.key}" for cell in library.cells for arc in cell.arcs))
+    else:
+        print(" ".join(f"{cell.name}.{run}" for cell in library.cells if cell.latch for run in cell.latch.runs()))
     return 0
 
 

@@ -24,6 +24,12 @@ SETTLE = 60e-9
 START = 0.3e-9
 STEP = 10e-12
 
+# A latch is loaded with the other value through its open enable, closed and given its new data before the rising
+# enable. The outputs are left 20 ns to settle from the data edge, as long as a vector of signoff lasts, and are
+# saved from just before the edge.
+LOAD_CLOSE, LOAD_DATA, LOAD_EDGE = 0.2e-9, 1e-9, 0.1e-9
+CLOCKED_START = 21e-9
+
 CONFIG = ROOT / "signoff" / "nibblemux.toml"
 
 
@@ -106,12 +112,21 @@ def find_arc(name, table=None):
     raise CharacteriseError(f"{cell_name} has no arc {key!r}")
 
 
-def ramp(low, high, slew, rising):
+def ramp(low, high, slew, rising, start=START):
     """PWL points of a straight input edge whose 20-80% time is slew, and the time of its midpoint."""
     length = slew / (SLEW_HIGH - SLEW_LOW)
     first, last = (low, high) if rising else (high, low)
-    points = [0, first, START, first, START + length, last, START + length + SETTLE, last]
-    return points, START + length / 2
+    points = [0, first, start, first, start + length, last, start + length + SETTLE, last]
+    return points, start + length / 2
+
+
+def loaded(arc, rising):
+    """Whether the run must store the other value before the edge: the rising enable of a latch."""
+    return arc.clocked and rising
+
+
+def edge_start(arc, rising):
+    return CLOCKED_START if loaded(arc, rising) else START
 
 
 def edge_pins(arc):
@@ -122,10 +137,11 @@ def edge_pins(arc):
 def pair_edges(arc, rising, slew, vdd=None):
     """PWL points of the arc's input: the true pin of a pair takes the edge and its complement the other."""
     cell = arc.cell.name
-    points, middle = ramp(*input_levels(cell, arc.pin, vdd), slew, rising)
+    start = edge_start(arc, rising)
+    points, middle = ramp(*input_levels(cell, arc.pin, vdd), slew, rising, start)
     if not arc.paired:
         return {arc.pin: points}, middle
-    other, _ = ramp(*input_levels(cell, arc.pin + "_N", vdd), slew, not rising)
+    other, _ = ramp(*input_levels(cell, arc.pin + "_N", vdd), slew, not rising, start)
     return {arc.pin: points, arc.pin + "_N": other}, middle
 
 
@@ -226,11 +242,30 @@ def drive_lines(cell, waves):
             for pin in cell.inputs]
 
 
-def edge_lines(arc, rising, slew, vdd, levels):
+def preload(arc, state, vdd, end):
+    """PWL points of the data pins that store the other value through the open latch and then take the side state,
+    before the rising enable of a clocked arc."""
+    cell = arc.cell
+    before, after = {}, {}
+    for pin, value in arc.loading(state).items():
+        before.update(held(cell.name, pin, value, vdd, pin in cell.pairs))
+    for pin, value in state.items():
+        after.update(held(cell.name, pin, value, vdd, pin in cell.pairs))
+    return {pin: [0, before[pin], LOAD_DATA, before[pin], LOAD_DATA + LOAD_EDGE, after[pin], end, after[pin]]
+            for pin in after}
+
+
+def edge_lines(arc, rising, slew, vdd, levels, state=None):
     """The end of one input edge and the alter lines that drive it, the other inputs held at their levels."""
     edges, _ = pair_edges(arc, rising, slew, vdd)
     end = edges[arc.pin][-2]
-    return end, drive_lines(arc.cell, dict(edges, **{pin: [0, volts, end, volts] for pin, volts in levels.items()}))
+    waves = dict(edges, **{pin: [0, volts, end, volts] for pin, volts in levels.items()})
+    if loaded(arc, rising):
+        waves.update(preload(arc, state, vdd, end))
+        # open the enable at first and close it before the data changes
+        for pin, points in edges.items():
+            waves[pin] = [0, points[5], LOAD_CLOSE, points[5], LOAD_CLOSE + LOAD_EDGE, points[1], *points[2:]]
+    return end, drive_lines(arc.cell, waves)
 
 
 def deck(arc, corner, rising, netlists, fixture_text=None):
@@ -272,11 +307,11 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
         for pin, value in state.items():
             levels.update(held(cell.name, pin, value, settings["vdd"], pin in cell.pairs))
         for index, (slew, load) in enumerate(grid(cell)):
-            end, drive = edge_lines(arc, rising, slew, settings["vdd"], levels)
+            end, drive = edge_lines(arc, rising, slew, settings["vdd"], levels, state)
             lines += drive
             lines += [f"alter cload_{pin} = {load:.6g}" for pin in outputs]
             lines += [
-                f"tran {STEP:.3g} {end:.6g} 0 {STEP * 10:.3g}",
+                f"tran {STEP:.3g} {end:.6g} {saved_from(arc, rising):.6g} {STEP * 10:.3g}",
                 f"wrdata {point_name(state_index, index)} {saved}",
                 "destroy all",
             ]
@@ -312,7 +347,8 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
 
         # take the standing power of the whole input state before and after the edge at its operating point,
         # because a heavy load may still be charging at the end of a run and a released output floats
-        for side, whole in zip(SIDES, edge_states(arc, state, rising)):
+        # A latch takes it from the waveforms instead, because its operating point can be the balanced one.
+        for side, whole in zip(SIDES, [] if cell.latch else edge_states(arc, state, rising)):
             levels_whole = {}
             for pin, value in whole.items():
                 levels_whole.update(held(cell.name, pin, value, settings["vdd"], pin in cell.pairs))
@@ -322,6 +358,11 @@ def deck(arc, corner, rising, netlists, fixture_text=None):
                       f"print standing_{state_index}_{side}", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def saved_from(arc, rising):
+    """The time from which a run saves its waveforms: just before the edge after a latch is loaded, else from 0."""
+    return CLOCKED_START - START if loaded(arc, rising) else 0.0
 
 
 def read_wave(path):
@@ -408,9 +449,9 @@ def measure(arc, corner, rising, folder):
         for state_index, state in enumerate(arc.side_states()):
             wave = read_wave(Path(folder) / point_name(state_index, index))
             time = wave["time"]
-            senses = {pin: 0 if pin in release else arc.sense(state, pin) for pin in cell.outputs}
+            moves = {pin: 0 if pin in release else arc.motion(state, pin, rising) for pin in cell.outputs}
             capacitance_released = {}
-            outputs = {pin: edge(time, wave[f"v({pin.lower()})"], start) for pin in cell.outputs if senses[pin]}
+            outputs = {pin: edge(time, wave[f"v({pin.lower()})"], start) for pin in cell.outputs if moves[pin]}
             for pin, way in release.items():
                 if way > 0:
                     outputs[pin] = edge(time, wave[f"v({pin.lower()})"], start)
@@ -427,14 +468,13 @@ def measure(arc, corner, rising, folder):
                     capacitance_released[pin] = released_capacitance(
                         swept["time"], swept[f"i(vhold_{pin.lower()})"], vdd, edges[arc.pin][-4])
             glitches = {}
-            for pin, sense in senses.items():
+            for pin, move in moves.items():
                 if pin in release:
                     continue
-                follows = rising if sense > 0 else not rising
-                if sense and outputs[pin]["rising"] != follows:
+                if move and outputs[pin]["rising"] != (move > 0):
                     raise CharacteriseError(f"{cell.name} at {corner}: {pin} moves against its function "
                                             f"in {state_key(state)} at point {index}")
-                if not sense:
+                if not move:
                     # A held output may pulse while the cell resolves, but it must end where it started.
                     peak, end = excursion(wave[f"v({pin.lower()})"])
                     if end >= 0.1 * vdd:
@@ -453,14 +493,19 @@ def measure(arc, corner, rising, folder):
 
             # Record the standing power before and after the edge under the whole input state.
             ordered = lambda values: {pin: values[pin] for pin in cell.logic_inputs}
-            standing = {state_key(ordered(whole)): standing_power(folder, state_index, side)
-                        for side, whole in zip(SIDES, edge_states(arc, state, rising))}
+            if cell.latch:
+                drawn_at = (vdd * -wave["i(vvdd)"][0], vdd * -wave["i(vvdd)"][-1])
+                standing = {state_key(ordered(whole)): float(watts)
+                            for watts, whole in zip(drawn_at, edge_states(arc, state, rising))}
+            else:
+                standing = {state_key(ordered(whole)): standing_power(folder, state_index, side)
+                            for side, whole in zip(SIDES, edge_states(arc, state, rising))}
 
             # find where a complementary pair of outputs cross, for the datasheet and the delay study
             crossed = None
             true, complement = cell.output, cell.output + "_N"
-            if complement in outputs and senses[true] == -senses[complement] != 0:
-                follows = rising if senses[true] > 0 else not rising
+            if complement in outputs and moves[true] == -moves[complement] != 0:
+                follows = moves[true] > 0
                 crossed = crossing(time, wave[f"v({true.lower()})"] - wave[f"v({complement.lower()})"], 0.0, follows)
                 if crossed is None:
                     raise CharacteriseError(f"{cell.name} at {corner}: the outputs do not cross in {state_key(state)} "
@@ -510,12 +555,17 @@ def main(argv=None):
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("edge", choices=("rise", "fall"))
     parser.add_argument("--out", required=True, help="JSON file of the results; the run folder sits beside it")
+    parser.add_argument("--table", default=str(cells.DEFAULT))
+    parser.add_argument("--extracted", help="folder of the netlists to simulate, instead of build/extracted")
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
-        arc = find_arc(args.arc)
+        try:
+            arc = find_arc(args.arc, cells.load(args.table))
+        except cells.CellError as error:
+            raise CharacteriseError(str(error))
         print(f"characterise: {args.arc} {args.edge} at {args.corner}, {len(arc.side_states())} side states")
-        points = run(arc, args.corner, args.edge == "rise", out.with_suffix(""))
+        points = run(arc, args.corner, args.edge == "rise", out.with_suffix(""), extracted=args.extracted)
         out.write_text(json.dumps({"cell": arc.cell.name, "pin": arc.pin, "when": arc.when, "corner": args.corner,
                                    "edge": args.edge, "points": points}, indent=1))
         print(f"characterise: wrote {out} with {len(points)} points")

@@ -10,6 +10,7 @@ import numpy as np
 
 from . import cells
 from .characterise import CORNERS, LOADS, SLEWS, SLEW_HIGH, SLEW_LOW, THRESHOLD, edge_pins, grid, loads, state_key
+from .constraints import SLEW_POINTS
 
 ROOT = Path(__file__).resolve().parent.parent
 EDGES = ("rise", "fall")
@@ -53,10 +54,10 @@ def number(value, what):
     return float(value)
 
 
-def check_state(entry, arc, what):
+def check_state(entry, arc, what, edge=None):
     """A measured side state must hold every figure that the tables take from it."""
     try:
-        for pin in arc.moving():
+        for pin in arc.moving(edge):
             for key in ("delay", "slew"):
                 number(entry["outputs"][pin][key], f"{what}: {pin} {key}")
         number(entry["energy"], f"{what}: energy")
@@ -89,13 +90,95 @@ def load_arc(folder, arc, edge):
         if found != expected:
             raise LibertyError(f"{path} point {index} has side states {found}, not {expected}")
         for entry in point["states"]:
-            check_state(entry, arc, f"{path} point {index}")
+            check_state(entry, arc, f"{path} point {index}", edge)
     return points
 
 
 def load_results(folder, cell):
     """{(arc key, edge): points} of one gate at one corner."""
     return {(arc.key, edge): load_arc(folder, arc, edge) for arc in cell.arcs for edge in EDGES}
+
+
+def constraint_values(path, data, key, count):
+    """One table of a constraint run, checked for its points and numbers, in ns; the least pulse is the longer of
+    the pulses that store 0 and 1."""
+    points = data["points"]
+    if len(points) != count:
+        raise LibertyError(f"{path} holds {len(points)} points, not {count}")
+    if key == "pulse":
+        found = [max(number(point["storing"][value], f"{path}: pulse storing {value}") for value in ("0", "1"))
+                 for point in points]
+    else:
+        found = [number(point[key], f"{path}: {key}") for point in points]
+    return np.array(found) * 1e9
+
+
+def load_constraints(folder, cell):
+    """{(pin, edge): {'setup': table, 'hold': table}} of each data pin of a latch, rows by the data slew and
+    columns by the enable's, and the least pulse of the enable by its slew, from the runs of nibblemux/constraints.py."""
+    windows, pulse = {}, None
+    for run in cell.latch.runs():
+        path = Path(folder) / f"{cell.name}.{run}.json"
+        try:
+            data = json.loads(path.read_text())
+            if (data["cell"], data["run"]) != (cell.name, run):
+                raise LibertyError(f"{path} holds {data['cell']}.{data['run']}")
+            if [float(slew) for slew in data["slews"]] != SLEW_POINTS:
+                raise LibertyError(f"{path} is not on the slews {SLEW_POINTS}")
+            if run.startswith("pulse_"):
+                if [point["clock_slew"] for point in data["points"]] != SLEW_POINTS:
+                    raise LibertyError(f"{path} does not hold a pulse at each slew")
+                pulse = constraint_values(path, data, "pulse", len(SLEW_POINTS))
+            else:
+                found = [(point["data_slew"], point["clock_slew"]) for point in data["points"]]
+                if found != [(data_slew, clock_slew) for data_slew in SLEW_POINTS for clock_slew in SLEW_POINTS]:
+                    raise LibertyError(f"{path} does not hold the {len(SLEW_POINTS)} by {len(SLEW_POINTS)} grid")
+                pin, _, edge = run.removeprefix("setup_hold_").rpartition("_")
+                windows[(pin, edge)] = {key: constraint_values(path, data, key, len(found)).reshape(len(SLEW_POINTS), -1)
+                                        for key in ("setup", "hold")}
+        except OSError as error:
+            raise LibertyError(f"cannot read {path}: {error.strerror}")
+        except json.JSONDecodeError as error:
+            raise LibertyError(f"{path} is not JSON: {error}")
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise LibertyError(f"{path} lacks {error!r}")
+    return windows, pulse
+
+
+def constraint_text(name, template, values, indent):
+    """A constraint table; a row of values has one index, a table two."""
+    pad = " " * indent
+    rows = np.atleast_2d(values)
+    indices = [f'{pad}  index_1 ("{", ".join(f"{slew * 1e9:.6g}" for slew in SLEW_POINTS)}");']
+    if np.ndim(values) == 2:
+        indices.append(f'{pad}  index_2 ("{", ".join(f"{slew * 1e9:.6g}" for slew in SLEW_POINTS)}");')
+    body = ", \\\n".join(f'{pad}    "' + ", ".join(f"{value:.6g}" for value in row) + '"' for row in rows)
+    return [f"{pad}{name} ({template}) {{", *indices, f"{pad}  values ( \\", body + " \\", f"{pad}  );", f"{pad}}}"]
+
+
+def latch_input(cell, pin, constraints):
+    """Setup and hold of a data pin against the falling enable, and from the enable's complement against its rise;
+    the least pulse of the enable. The complement of a pair takes its true pin's tables with the edges exchanged."""
+    windows, pulse = constraints
+    enable = cell.latch.enable
+    true = pin.removesuffix("_N") if pin.endswith("_N") and pin.removesuffix("_N") in cell.pairs else pin
+    complement = true != pin
+    lines = []
+    if true in cell.latch.data:
+        related = [(enable, "falling")] + ([(enable + "_N", "rising")] if enable in cell.pairs else [])
+        for clock, edge in related:
+            for kind in ("setup", "hold"):
+                rise, fall = windows[(true, "rise")][kind], windows[(true, "fall")][kind]
+                if complement:
+                    rise, fall = fall, rise
+                lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind}_{edge};",
+                          *constraint_text("rise_constraint", "constraint_3x3", rise, 8),
+                          *constraint_text("fall_constraint", "constraint_3x3", fall, 8), "      }"]
+    elif true == enable:
+        lines += ["      clock : true;", "      timing () {", f'        related_pin : "{pin}";',
+                  "        timing_type : min_pulse_width;",
+                  *constraint_text("fall_constraint" if complement else "rise_constraint", "pulse_3", pulse, 8), "      }"]
+    return lines
 
 
 def worst(points, value):
@@ -234,7 +317,10 @@ def released_timing(cell, pin, results):
 
 
 def output_pin(cell, pin, results):
-    function = cells.pair_form(cell.functions[pin], cell.pairs, cell.cmos_inputs)
+    if cell.latch:
+        function = "IQ" if pin == cell.output else "IQN"
+    else:
+        function = cells.pair_form(cell.functions[pin], cell.pairs, cell.cmos_inputs)
     load_axis = loads(cell)
     lines = [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
              f"      max_capacitance : {load_axis[-1] * 1e12:.6g};"]
@@ -244,7 +330,7 @@ def output_pin(cell, pin, results):
     power = []
     for arc in cell.arcs:
         moving = arc.moving()
-        if pin not in moving or not any(arc.sense(state, pin) for state in arc.side_states()):
+        if arc.clocked or pin not in moving or not any(arc.sense(state, pin) for state in arc.side_states()):
             continue
         follows = sense(arc, pin) > 0
         makes_rise, makes_fall = ("rise", "fall") if follows else ("fall", "rise")
@@ -270,7 +356,44 @@ def output_pin(cell, pin, results):
             power += ["      internal_power () {", f'        related_pin : "{related}";', *when, *energy[0], *energy[1],
                       "      }"]
     released, released_power = released_timing(cell, pin, results)
-    return lines + released + power + released_power + ["    }"]
+    clocked, clocked_power = clocked_timing(cell, pin, results) if cell.latch else ([], [])
+    return lines + clocked + released + power + clocked_power + released_power + ["    }"]
+
+
+def clocked_timing(cell, pin, results):
+    """The arcs from the rising enable of a latch to one output, from both pins of the enable's pair.
+
+    The output rises in the arcs whose stored value takes it high and falls in the others; each table is the
+    slowest of those arcs at every point.
+    """
+    enable = cell.latch.enable
+    arcs = [arc for arc in cell.arcs if arc.clocked]
+    load_axis = loads(cell)
+    making = {kind: [arc for arc in arcs if sense(arc, pin) == way] for kind, way in (("rise", 1), ("fall", -1))}
+    if not all(making.values()):
+        raise LibertyError(f"{cell.name}: the arcs from {enable} do not take {pin} both up and down")
+
+    def table(kind, key):
+        found = [worst(results[(arc.key, "rise")], lambda entry: entry["outputs"][pin][key]) for arc in making[kind]]
+        return rising_with_load(np.maximum.reduce(found), f"{cell.name} {pin} {key} from the rising {enable}",
+                                key == "slew")
+
+    timing = (table_text("cell_rise", "delay_5x5", table("rise", "delay"), 1e9, 8, load_axis)
+              + table_text("rise_transition", "delay_5x5", table("rise", "slew"), 1e9, 8, load_axis)
+              + table_text("cell_fall", "delay_5x5", table("fall", "delay"), 1e9, 8, load_axis)
+              + table_text("fall_transition", "delay_5x5", table("fall", "slew"), 1e9, 8, load_axis))
+    moving = len(cell.outputs)
+    energy = {kind: np.maximum.reduce([worst(results[(arc.key, "rise")], lambda entry: entry["energy"] / moving)
+                                       for arc in making[kind]]) for kind in making}
+    lines, power = [], []
+    related = [(enable, "rising_edge"), (enable + "_N", "falling_edge")] if enable in cell.pairs else [(enable, "rising_edge")]
+    for name, kind in related:
+        lines += ["      timing () {", f'        related_pin : "{name}";', "        timing_sense : non_unate;",
+                  f"        timing_type : {kind};", *timing, "      }"]
+        power += ["      internal_power () {", f'        related_pin : "{name}";',
+                  *table_text("rise_power", "energy_5x5", energy["rise"], 1e12, 8, load_axis),
+                  *table_text("fall_power", "energy_5x5", energy["fall"], 1e12, 8, load_axis), "      }"]
+    return lines, power
 
 
 def report_glitches(cell, results):
@@ -286,7 +409,7 @@ def report_glitches(cell, results):
                   file=sys.stderr)
 
 
-def gate(cell, results, cell_area):
+def gate(cell, results, cell_area, constraints=None):
     report_glitches(cell, results)
     lines = [f"  cell ({cell.name}) {{", f"    area : {cell_area:.6g};"]
 
@@ -304,9 +427,16 @@ def gate(cell, results, cell_area):
             lines += output_pin(cell, pin, results)
         elif pin in cell.inputs:
             lines += [f"    pin ({pin}) {{", "      direction : input;",
-                      f"      capacitance : {capacitance(cell, results, pin) * 1e12:.6g};", "    }"]
+                      f"      capacitance : {capacitance(cell, results, pin) * 1e12:.6g};",
+                      *(latch_input(cell, pin, constraints) if cell.latch else []), "    }"]
         else:
             lines += [f"    pin ({pin}) {{", f"      direction : {DIRECTIONS[direction]};", "    }"]
+
+    # the latch in pair form: a pin X stands for X&!X_N
+    if cell.latch:
+        enable = cells.pair_form(cell.latch.enable, cell.pairs, cell.cmos_inputs)
+        data = cells.pair_form(cell.function, cell.pairs, cell.cmos_inputs)
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{enable}";', f'      data_in : "{data}";', "    }"]
     return lines + ["  }"]
 
 
@@ -366,6 +496,11 @@ def library(corner, results_folder, lef_folder, table=None):
         "  }",
         f"  default_operating_conditions : {corner};",
     ]
+    header += ["  lu_table_template (constraint_3x3) {", "    variable_1 : constrained_pin_transition;",
+               "    variable_2 : related_pin_transition;",
+               *(f'    index_{index} ("{", ".join(f"{slew * 1e9:.6g}" for slew in SLEW_POINTS)}");' for index in (1, 2)),
+               "  }", "  lu_table_template (pulse_3) {", "    variable_1 : constrained_pin_transition;",
+               f'    index_1 ("{", ".join(f"{slew * 1e9:.6g}" for slew in SLEW_POINTS)}");', "  }"]
     for template, kind in (("delay_5x5", "lu_table_template"), ("energy_5x5", "power_lut_template")):
         variables = ("input_net_transition", "total_output_net_capacitance") if kind == "lu_table_template" else \
             ("input_transition_time", "total_output_net_capacitance")
@@ -377,7 +512,9 @@ def library(corner, results_folder, lef_folder, table=None):
         for cell in table.cells:
             cell_area = area(cell.name, lef_folder)
             if cell.kind == "gate":
-                body += gate(cell, load_results(Path(results_folder) / corner, cell), cell_area)
+                folder = Path(results_folder) / corner
+                constraints = load_constraints(folder, cell) if cell.latch else None
+                body += gate(cell, load_results(folder, cell), cell_area, constraints)
             else:
                 body += plain_cell(cell, cell_area, Path(results_folder) / corner)
     except cells.CellError as error:
@@ -391,9 +528,10 @@ def main(argv=None):
     parser.add_argument("--results", default="build/char")
     parser.add_argument("--lef", default="build/views/lef")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--table", default=str(cells.DEFAULT))
     args = parser.parse_args(argv)
     try:
-        text = library(args.corner, args.results, args.lef)
+        text = library(args.corner, args.results, args.lef, cells.load(args.table))
     except (LibertyError, cells.CellError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1

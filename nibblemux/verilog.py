@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import cells
 
-MIDDLE = 2
+EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
 
 
 class VerilogError(Exception):
@@ -34,13 +34,14 @@ def attribute(body, name):
 
 
 def middle(body, table):
-    """The middle entry of a timing table, in ns."""
+    """The middle entry of a timing or constraint table, in ns."""
     found = [inner for name, inner in groups(body, table)]
     if len(found) != 1:
         raise VerilogError(f"expected one {table} table, found {len(found)}")
     rows = re.findall(r'"([^"]*)"', found[0].split("values", 1)[-1])
     try:
-        return float(rows[MIDDLE].split(",")[MIDDLE])
+        row = rows[len(rows) // 2].split(",")
+        return float(row[len(row) // 2])
     except (IndexError, ValueError):
         raise VerilogError(f"{table} has no middle entry")
 
@@ -101,6 +102,31 @@ def condition(expression):
     return " | ".join(products)
 
 
+def latch_lines(entry, latches):
+    """A level-sensitive latch: IQ follows data_in while enable holds, and is unknown while the enable's pairs are
+    not complementary, or while it is open on data whose pairs are not. It starts at 0, the value that the sign-off
+    configuration's start key gives the netlist."""
+    if len(latches) != 1 or latches[0][0].replace(" ", "") != "IQ,IQN":
+        raise VerilogError(f"{entry.name} needs one latch group of IQ and IQN")
+    body = latches[0][1]
+    enable, data = attribute(body, "enable"), attribute(body, "data_in")
+    if not enable or not data:
+        raise VerilogError(f"{entry.name}: the latch group needs enable and data_in")
+    legal = lambda expression: " & ".join(f"({pair} ^ {pair}_N)" for pair in entry.pairs
+                                          if re.search(rf"\b{pair}\b", expression))
+    bare = lambda expression: expression[1:-1] if re.fullmatch(r"\([^()]*\)", expression) else expression
+    enable_legal, data_legal = legal(enable), legal(data)
+    data = bare(verilog_expression(data))
+    stored = f"{data_legal} ? {data} : 1'bx" if data_legal else data
+    lines = ["  reg IQ;", "  initial IQ = 1'b0;", "  always @(*)"]
+    if enable_legal:
+        lines += [f"    if (!({bare(enable_legal)})) IQ = 1'bx;",
+                  f"    else if ({bare(verilog_expression(enable))}) IQ = {stored};"]
+    else:
+        lines.append(f"    if ({bare(verilog_expression(enable))}) IQ = {stored};")
+    return lines
+
+
 def picoseconds(value):
     return round(value * 1000)
 
@@ -123,6 +149,9 @@ def module(cell, body, table):
         raise VerilogError(str(error))
     legal = " & ".join(f"({pair} ^ {pair}_N)" for pair in entry.pairs)
     specify = []
+    latches = groups(body, "latch")
+    if latches:
+        lines += latch_lines(entry, latches)
     for name, direction, inner in pins:
         function = attribute(inner, "function")
         if direction != "output" or function is None:
@@ -130,6 +159,10 @@ def module(cell, body, table):
         settled = entry.settled(name) if name in entry.outputs else ""
         allowed = f"({legal}) | {verilog_expression(settled)}" if settled else legal
         guard = f"({allowed}) ? ({verilog_expression(function)}) : 1'bx" if entry.pairs else verilog_expression(function)
+        if latches:
+            guard = {"IQ": "IQ", "IQN": "!IQ"}.get(function)
+            if guard is None:
+                raise VerilogError(f"{cell} pin {name}: a latch output's function is IQ or IQN, not {function}")
         # Drive a three-state output through bufif0, because Yosys warns on an assign of 1'bz.
         released = attribute(inner, "three_state")
         if released:
@@ -138,14 +171,36 @@ def module(cell, body, table):
             lines.append(f"  assign {name} = {guard};")
         for _, timing in groups(inner, "timing"):
             # The path from an enable carries its enable delays; a release has no level to time in Verilog.
-            if attribute(timing, "timing_type") == "three_state_disable":
+            kind = attribute(timing, "timing_type")
+            if kind == "three_state_disable":
                 continue
             related = attribute(timing, "related_pin")
             when = attribute(timing, "when")
             guard = condition(when) if when else ""
             prefix = f"if ({guard}) " if guard else ""
             delays = f"({picoseconds(middle(timing, 'cell_rise'))}, {picoseconds(middle(timing, 'cell_fall'))})"
-            specify.append(f"    {prefix}({related} => {name}) = {delays};")
+            if kind in EDGES:
+                # Plain read_verilog takes "-:" for a part select, so the complement output names the complement
+                # data pin with "+:", or no polarity where there is none.
+                data = re.findall(r"[A-Za-z_]\w*", attribute(latches[0][1], "data_in"))[0]
+                source = f"+: {data}" if function == "IQ" else f"+: {data}_N" if data in entry.pairs else f": {data}"
+                specify.append(f"    ({EDGES[kind]} {related} => ({name} {source})) = {delays};")
+            else:
+                specify.append(f"    {prefix}({related} => {name}) = {delays};")
+
+    # setup and hold of each input; Yosys reads no $width, so the least pulse stays in the Liberty
+    for name, direction, inner in pins:
+        for _, timing in groups(inner, "timing"):
+            kind = attribute(timing, "timing_type") or ""
+            check, _, edge = kind.partition("_")
+            if check not in ("setup", "hold") or edge not in ("rising", "falling"):
+                continue
+            related = attribute(timing, "related_pin")
+            reference = f"{'posedge' if edge == 'rising' else 'negedge'} {related}"
+            for table, data in (("rise_constraint", f"posedge {name}"), ("fall_constraint", f"negedge {name}")):
+                limit = picoseconds(middle(timing, table))
+                specify.append(f"    $setup({data}, {reference}, {limit});" if check == "setup"
+                               else f"    $hold({reference}, {data}, {limit});")
     if specify:
         lines += ["", "  specify", *specify, "  endspecify"]
     return lines + ["endmodule", ""]

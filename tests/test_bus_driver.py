@@ -67,11 +67,11 @@ def test_bad_driver_entry_fails(change, message):
 def test_verilog_releases_the_output_and_times_the_enable_only():
     body = ('pin (Z) { direction : output; function : "A"; three_state : "!OE"; '
             'timing () { related_pin : "A"; timing_type : combinational; '
-            'cell_rise (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 2"); } cell_fall (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 3"); } } '
+            'cell_rise (t) { values ("1, 1, 1", "1, 2, 1", "1, 1, 1"); } cell_fall (t) { values ("1, 1, 1", "1, 3, 1", "1, 1, 1"); } } '
             'timing () { related_pin : "OE"; timing_type : three_state_enable; '
-            'cell_rise (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 4"); } cell_fall (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 5"); } } '
+            'cell_rise (t) { values ("1, 1, 1", "1, 4, 1", "1, 1, 1"); } cell_fall (t) { values ("1, 1, 1", "1, 5, 1", "1, 1, 1"); } } '
             'timing () { related_pin : "OE"; timing_type : three_state_disable; '
-            'cell_rise (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 6"); } cell_fall (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 7"); } } }\n'
+            'cell_rise (t) { values ("1, 1, 1", "1, 6, 1", "1, 1, 1"); } cell_fall (t) { values ("1, 1, 1", "1, 7, 1", "1, 1, 1"); } } }\n'
             'pin (A) { direction : input; }\npin (OE) { direction : input; }')
     lines = [line.strip() for line in verilog.module("probe_bus", body, table(DRIVER))]
     print("\n".join(lines))

@@ -95,7 +95,7 @@ def test_corner_jobs_take_the_probe(tmp_path):
     todo = corners.jobs(corners.corners(), library)
     probe = [job for job in todo if job.cell == "probe_and2"]
     print(f"{len(todo)} jobs, {len(probe)} of probe_and2")
-    assert len(todo) == 480 + 15 * (9 + 1) and len({job.folder for job in todo}) == len(todo)
+    assert len(todo) == 630 + 15 * (9 + 1) and len({job.folder for job in todo}) == len(todo)
     assert {(job.bench, job.kind) for job in probe} == {("probe_and2_dc", "dc"), ("probe_and2_standby", "standby")}
     assert "probe_and2" in corners.netlists(library) and corners.window_cells(library)[-1] == "probe_and2"
     assert "probe_and2_dc" in corners.judged_benches(library)
@@ -216,3 +216,69 @@ def test_no_library_cell_is_named_in(module):
     named = [name for name in cells.load().names() if name in text]
     print(f"{module}: {named or 'no cell of the table'}")
     assert not named
+
+
+# a latch
+PROBE_LATCH = '''
+[[cell]]
+name = "probe_latch"
+kind = "gate"
+pairs = ["D", "G"]
+output = "Q"
+function = "D"
+latch = {enable = "G", data = ["D"]}
+arcs = [{pin = "D", when = "G"}, {pin = "G", when = "D"}, {pin = "G", when = "!D"}]
+'''
+
+
+def test_latch_row_reads(tmp_path):
+    cell = cells.load(with_probe(tmp_path, PROBE_LATCH))["probe_latch"]
+    data, clocked_high, clocked_low = cell.arcs
+    print(f"latch {cell.latch.enable} storing {cell.latch.data}, runs {cell.latch.runs()}")
+    assert cell.latch.runs() == ["setup_hold_D_rise", "setup_hold_D_fall", "pulse_G"]
+    assert not data.clocked and clocked_high.clocked
+    state = clocked_high.side_states()[0]
+    assert state == {"D": 1} and clocked_high.loading(state) == {"D": 0}
+    assert [clocked_high.motion(state, "Q", rising) for rising in (True, False)] == [1, 0]
+    assert clocked_low.motion({"D": 0}, "Q_N", True) == 1 and clocked_low.moving("fall") == []
+    assert data.motion({"G": 1}, "Q", False) == -1
+
+
+def test_latch_runs_are_listed(tmp_path):
+    path = with_probe(tmp_path, PROBE_LATCH)
+    result = subprocess.run(["python3", "-m", "nibblemux.cells", "constraints", "--table", str(path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    assert result.stdout.split()[-3:] == ["probe_latch.setup_hold_D_rise", "probe_latch.setup_hold_D_fall",
+                                         "probe_latch.pulse_G"]
+    result = make(f"TABLE={path}", "-o", "build/extracted/stamp", "build/char/tt/probe_latch.pulse_G.json")
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    assert f"-m nibblemux.constraints probe_latch.pulse_G tt --out build/char/tt/probe_latch.pulse_G.json --table {path}" \
+        in result.stdout
+    result = make(f"TABLE={path}", "--eval=lists:\n\techo constraints: $(CONSTRAINTS)", "lists")
+    listed = re.search(r"^echo constraints: (.*)$", result.stdout, re.M).group(1).split()
+    assert {"probe_latch.setup_hold_D_rise", "probe_latch.setup_hold_D_fall", "probe_latch.pulse_G"} <= set(listed)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('latch = {enable = "G", data = ["D"]}', 'latch = {enable = "CLK", data = ["D"]}', "enable and data must be inputs"),
+    ('latch = {enable = "G", data = ["D"]}', 'latch = {enable = "G", data = ["D", "G"]}', "enable is no data pin"),
+    ('latch = {enable = "G", data = ["D"]}', 'latch = {enable = "G"}', "latch is {enable = PIN"),
+    ('latch = {enable = "G", data = ["D"]}', 'latch = "G"', "latch is {enable = PIN"),
+    ('{pin = "D", when = "G"}', '{pin = "D"}', "needs a when that opens the latch"),
+    ('{pin = "G", when = "D"}, {pin = "G", when = "!D"}', '{pin = "G"}', "takes Q to both levels"),
+    (', {pin = "G", when = "!D"}', "", "must take Q to both levels"),
+    ('function = "D"', 'function = "D&G"', "depends on its enable G"),
+    ('output = "Q"\nfunction = "D"', 'outputs = {Q = "D", Q_N = "!D"}', "gives its true output"),
+])
+def test_bad_latch_row_fails(old, new, message):
+    assert old in PROBE_LATCH
+    with pytest.raises(CellError, match=re.escape(message)):
+        library(TABLE.read_text() + PROBE_LATCH.replace(old, new))
+
+
+def test_latch_on_a_fill_fails():
+    with pytest.raises(CellError, match="only a gate"):
+        library('[[cell]]\nname = "probe_fill"\nkind = "fill"\nlatch = {enable = "G", data = ["D"]}\n')

@@ -112,15 +112,18 @@ CASES = [
     ("dcl_mux2", "A A_N B B_N S S_N OUT OUT_N", {"A": 1, "B": 0}, "S", "S_N", "OUT", "A&!A_N&!B&B_N", "rise"),
     ("dcl2cmos", "IN IN_N PD OUT OUT_N", {"PD": 0}, "IN", "IN_N", "OUT_N", "!PD", "fall"),
     ("ebuf_x2", "A OE Z", {"OE": 1}, "A", None, "Z", "OE", "rise"),
+    ("dcl_latch", "D D_N CLK CLK_N Q Q_N", {"CLK": 1}, "D", "D_N", "Q", "CLK&!CLK_N", "rise"),
+    ("dcl_latch", "D D_N CLK CLK_N Q Q_N", {"CLK": 1}, "D_N", "D", "Q_N", "CLK&!CLK_N", "rise"),
 ]
+OUTPUTS = ("OUT", "OUT_N", "Z", "Q", "Q_N")
 
 
 def bench(cell, ports, held, switched, complement, output):
     """An iverilog testbench that raises one input and prints the output every ps after the edge."""
     names = ports.split()
-    inputs = [name for name in names if name not in ("OUT", "OUT_N", "Z")]
+    inputs = [name for name in names if name not in OUTPUTS]
     levels = {name: held.get(name, 0) for name in inputs if not name.endswith("_N")}
-    levels[switched] = 0
+    levels[switched.removesuffix("_N")] = 1 if switched.endswith("_N") else 0
     levels.update({name: 1 - levels[name.removesuffix("_N")] for name in inputs if name.endswith("_N")})
     lines = ["`timescale 1ps / 1ps", "module bench;"]
     lines += [f"  reg {name} = {levels[name]};" for name in inputs]
@@ -159,3 +162,24 @@ def test_iverilog_releases_the_bus(tmp_path):
     result = subprocess.run([tool("vvp"), "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True, check=True)
     print(result.stdout)
     assert "on 1" in result.stdout and "off z" in result.stdout
+
+
+def test_iverilog_latch_holds_and_passes_on_the_rising_clock(tmp_path):
+    model = ROOT / "views" / "verilog" / "dcl_latch.v"
+    found = re.search(r"\(posedge CLK => \(Q \+: D\)\) = \((\d+), (\d+)\);", model.read_text())
+    assert found, "dcl_latch.v has no path from the rising CLK"
+    rise = int(found.group(1))
+    (tmp_path / "bench.v").write_text(
+        "`timescale 1ps / 1ps\nmodule bench;\n  reg D = 0, D_N = 1, CLK = 1, CLK_N = 0;\n  wire Q, Q_N;\n"
+        "  dcl_latch dut (.D(D), .D_N(D_N), .CLK(CLK), .CLK_N(CLK_N), .Q(Q), .Q_N(Q_N));\n"
+        "  initial begin\n    #10000 CLK = 0; CLK_N = 1;\n    #10000 D = 1; D_N = 0;\n"
+        "    #10000 $display(\"held %b %b\", Q, Q_N);\n    #10000 CLK = 1; CLK_N = 0;\n"
+        "    forever begin #1; $display(\"%0t %b\", $time - 40000, Q); end\n  end\n"
+        "  initial #50000 $finish;\nendmodule\n")
+    subprocess.run([tool("iverilog"), "-gspecify", "-o", "bench.vvp", "bench.v", str(model)], cwd=tmp_path, check=True)
+    result = subprocess.run([tool("vvp"), "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    trace = dict(line.split() for line in result.stdout.splitlines() if re.fullmatch(r"\d+ [01xz]", line))
+    print(f"{result.stdout.splitlines()[0]}; rising CLK to Q {rise} ps: before {trace.get(str(rise - 1))}, "
+          f"at {trace.get(str(rise))}")
+    assert "held 0 1" in result.stdout
+    assert trace[str(rise - 1)] == "0" and trace[str(rise)] == "1"
