@@ -20,10 +20,12 @@ def environment():
     return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
 
-def bench(name, corner, out, root, at=(), config="signoff/nibblemux.toml", cores=2, samples=None):
+def bench(name, corner, out, root, at=(), config="signoff/nibblemux.toml", cores=2, samples=None, schematic=False):
     """Run one bench through signoff sim; return its result and the first value printed under each figure."""
     # signoff sim takes every core unless told otherwise
     command = ["signoff", "sim", config, name, "--corner", corner, "--out", str(out), "-j", str(cores)]
+    if schematic:
+        command.append("--schematic")
     for setting in at:
         command += ["--at", setting]
     # a bench with a mismatch row runs its samples too unless told otherwise
