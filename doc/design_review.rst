@@ -338,7 +338,7 @@ The fourth review read the requirements and the plan for release 2, beside runs 
      - For a latched dcl_mux2 with 2 um pairs in hold at ss and -40 C, the DC operating point settled with OUT and OUT_N both at 0.383 V.
      - serious
      - Hold is judged by a transient that starts from each stored value.
-     - Pending: ``library:bench:latch_hold`` (release 2, steps 1 and 2).
+     - The ``dcl_latch_hold`` rows of ``signoff run`` (a transient from each stored value, 10 us), and ``tests/test_latch_benches.py``: ``test_hold_against_the_waveform`` and ``test_hold_fails_with_the_keep_pair_swapped`` (-13 mV with the keep pair swapped). The row misses at 1 uA and VLOW = 0.2 V, where the transparent swing is already under 0.30 V (``nibblemux:spec:dcl_latch_hold``). dcl_mux2_latched: ``library:bench:dcl_mux2_latched_hold``.
    * - R42
      - In a schematic chain of six dcl_mux4, the 1.5 um pairs that fix R37 lost every bit at ss, 125 C, 1 uA and 100 Mb/s, with an eye of -0.19 V. They also failed at ss, 2 uA and 200 Mb/s, where 0.3 um pairs kept a 0.42 V eye at 1 uA.
      - serious
@@ -348,22 +348,22 @@ The fourth review read the requirements and the plan for release 2, beside runs 
      - Finding one constraint point by bisection took about 16 runs in the probe, each about 2.7 core-seconds. At least sixteen 3 by 3 tables at two corners need about 4,600 runs, which is more than an hour and a half on two cores. The whole characterisation is allowed 15 minutes.
      - moderate
      - One deck holds many copies of the latch, each with its own data offset. The complement pin is taken together with its true pin, and the resolution is 10 ps. This brings the constraint characterisation of release 2 within 5 minutes on two cores.
-     - Pending: ``library:proof:latch_arcs``.
+     - ``nibblemux/constraints.py`` holds many copies of the latch in one deck, each with its own data offset, and narrows each point to 10 ps in three runs at most points (five for the pulse at 16 ns). The six constraint runs of dcl_latch took 226 s with ``make -j2`` on two cores, and the step times of CI print the whole build. ``tests/test_constraints.py`` (``test_search_narrows_to_the_resolution``, ``test_setup_against_bisection``). The budget for dcl_mux2_latched is still open: ``library:proof:latch_arcs``.
    * - R44
      - An ebuf_x4 with the output stacks of sg13g2_ebufn_4 drew 1041 pA at ss while disabled with the bus held low, over the 979 pA of sg13g2_mux2_1. Whenever a macro is idle another driver holds the bus low, so this is the state that matters.
      - moderate
      - Each cell of a later release is held to the kit cell that does the same job, with half of that cell's figure as the target. These are sg13g2_ebufn_4 for ebuf_x4, sg13g2_mux4_1 for dcl_mux4 and sg13g2_dlhq_1 for the latches.
-     - Pending: ``library:cell:ebuf_x4``, ``library:cell:dcl_mux4`` and ``library:cell:dcl_latch``. Their standby rows come with the cells.
+     - ``dcl_latch_standby`` rows of ``signoff run`` hold dcl_latch to sg13g2_dlhq_1 (53.8 pA at tt, 788.3 pA at ss, 1.3 pA over its target there: ``library:stretch:dcl_latch_standby_target``). Pending: ``library:cell:ebuf_x4`` and ``library:cell:dcl_mux4``. Their standby rows come with the cells.
    * - R45
      - In a latch that is open while CLK is high, a data edge 3 ns before the clock falls reaches Q about 1.9 ns ahead of the clock edge. The clock edge then causes no output edge, so no clock-to-output delay exists to push out. The hold times found by the probe were between -1.07 and -1.97 ns.
      - serious
      - Setup and hold are characterised by the criteria that ``signoff`` simulates, taken from its decks before the tables are built. R48 gives these criteria.
-     - Pending: ``library:proof:latch_arcs``.
+     - The ``arcs`` check of ``signoff run`` simulates every setup, hold and pulse group of dcl_latch at tt and ss, works at each and is disturbed 30% short of it (166 items of dcl_latch), and ``tests/test_constraints.py`` (``test_push_out_limit``, ``test_held_low_output_limit``, ``test_held_high_output_limit``, ``test_generous_setup_fails_the_short_check``).
    * - R46
      - At ff, 1.32 V, 125 C and 1 uA, a schematic chain of dcl_mux2 at 100 Mb/s kept every bit, but with an eye of only 0.28 V, and the DC swing of dcl_buf was 0.298 V. Every row binds at tt and ss only, so none of them sees this.
      - serious
      - ``make corners`` runs the toggle bench at every corner, and the operating window gives the I0 and VLOW that hold at each corner.
-     - Pending: ``library:bench:toggle_rate``, because ``make corners`` does not run a toggle bench yet. The operating window (``doc/corners/operating_window.rst``) gives the swing at every corner, but not the eye yet.
+     - The toggle rows of ``signoff run`` at tt and ss, with ``tests/test_toggle_rate.py``. Pending: ``library:proof:toggle_rate_corners``, because ``make corners`` does not run a toggle bench yet. The operating window (``doc/corners/operating_window.rst``) gives the swing at every corner, but not the eye yet.
    * - R47
      - To force the pair gates of cmos2dcl in power-down, a device must act on its input A, which the CMOS driver upstream also holds, so the two would fight.
      - moderate
@@ -373,4 +373,4 @@ The fourth review read the requirements and the plan for release 2, beside runs 
      - A hand-written Liberty for dcl_latch was judged by ``signoff run --only logic,liberty,arcs`` at tt. Setup must store the new value with under 1% push-out, so a setup of 2.0 ns failed as too generous, the cell working at 1.4 ns. Hold lets the stored output move by half its swing, so -1.1 ns failed and -0.4 ns passed. The min_pulse_width attribute is not simulated, and a missing pulse group or CLK_N constraint passes without a word. The power-up operating point sat at the balanced point (Q = Q_N = 0.197 V), so three of the four leakage states went uncompared.
      - serious
      - The constraints are characterised by the criteria of sign-off. The pulse width is a timing group, the constraints come from both pins of each pair, and ``start`` sets the state at power-up.
-     - Pending: ``library:proof:latch_arcs``.
+     - The criteria of ``nibblemux/constraints.py`` were read from the decks and verdicts of ``signoff``: setup stores the new value with no glitch and under 1% push-out, and hold keeps each stored output on its side of its stated levels (at or under 0.1 V low, at or over 0.3 V high), which is half the swing only for the low output. The pulse is a ``min_pulse_width`` timing group on CLK and CLK_N, constraints come from D and D_N against CLK and CLK_N, and ``start`` holds Q low at power-up. Covered by the ``arcs`` and ``liberty`` checks of ``signoff run`` and ``tests/test_constraints.py``. The leakage deck of ``signoff`` still loses states of the latch (``library:tool:latch_leakage_states``).

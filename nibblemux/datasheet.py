@@ -562,6 +562,66 @@ def timing_text(cell, sources):
     return lines
 
 
+def kit_constraint(cell, sources, corner, pin, timing_type):
+    """The kit latch's timing group of one type on the data pin of the same name, and the pin it is related to."""
+    kit = sources.kits[corner][cell.kit]
+    found = [timing for timing in kit.pins[pin].timing if timing.timing_type == timing_type] if pin in kit.pins else []
+    if len(found) != 1:
+        raise DatasheetError(f"{sources.kits[corner].path}: {cell.kit} has {len(found)} {timing_type} groups on {pin}")
+    return found[0]
+
+
+def constraint_rows(cell, sources, corner):
+    """Setup and hold of each data pin and the least enable pulse, ours and the kit's, at the datasheet's slew."""
+    ours = sources.ours[corner]
+    enable = cell.latch.enable
+    rows = []
+    try:
+        for pin in cell.latch.data:
+            for kind in ("setup", "hold"):
+                timing = ours[cell.name].arc(pin, enable, timing_type=f"{kind}_falling")
+                values = [timing[f"{edge}_constraint"].lookup(SLEW, SLEW) for edge in ("rise", "fall")]
+                rows.append([f"{kind} of {pin} to {enable} falling", *map(ns, values)])
+                if cell.kit:
+                    kit = kit_constraint(cell, sources, corner, pin, f"{kind}_falling")
+                    values = [kit[f"{edge}_constraint"].lookup(SLEW, SLEW) for edge in ("rise", "fall")]
+                    rows.append([f"{cell.kit} {kind} of {pin} to {kit.related_pin} falling", *map(ns, values)])
+        timing = ours[cell.name].arc(enable, enable, timing_type="min_pulse_width")
+        rows.append([f"least {enable} high pulse", ns(timing["rise_constraint"].lookup(SLEW, SLEW)), ""])
+        if cell.kit:
+            kit = sources.kits[corner][cell.kit]
+            related = kit_constraint(cell, sources, corner, cell.latch.data[0], "setup_falling").related_pin
+            timing = kit.arc(related, related, timing_type="min_pulse_width")
+            rows.append([f"{cell.kit} least {related} high pulse", ns(timing["rise_constraint"].lookup(SLEW, SLEW)), ""])
+    except (KeyError, libread.LibertyError) as error:
+        raise DatasheetError(f"{cell.name} at {corner}: {error}")
+    return rows
+
+
+def constraint_text(cell, sources):
+    if not cell.latch:
+        return []
+    enable = cell.latch.enable
+    lines = heading("Setup, hold and pulse width")
+    words = [f"The latch stores its data when {enable} falls. The table gives the setup and hold of each data pin "
+             f"against that edge and the least high pulse of {enable}, from the Liberty files at a data and clock "
+             f"slew of {SLEW:g} ns, interpolated between the points of their constraint tables. Rise and fall name "
+             "the edge of the data pin.",
+             "Setup is the least time from a data edge to the clock edge after which the new value is stored with no "
+             "glitch and under 1% push-out of the output. Hold is the time from the clock edge to a data edge, "
+             "negative where the data may change before the clock, after which each stored output still stays on "
+             "its side of the output levels that signoff/nibblemux.toml states.",
+             "The complement pins of the pairs have the same figures."]
+    if cell.kit:
+        words.append(f"The rows of {cell.kit} are interpolated in the kit's own tables at the same slews.")
+    lines += [" ".join(words), ""]
+    for corner in characterise.CORNERS:
+        settings = characterise.CORNERS[corner]
+        lines += heading(f"{corner} ({settings['vdd']:g} V, {settings['temp']:g} C)", "~")
+        lines += table(["Constraint", "Data rise (ns)", "Data fall (ns)"], constraint_rows(cell, sources, corner))
+    return lines
+
+
 def swing_text(cell, sources, folder):
     if "dc" not in cell.benches:
         return []
@@ -812,6 +872,7 @@ def page(cell, sources, folder):
 
     # add the figures, and the plots beside the page
     lines += timing_text(cell, sources)
+    lines += constraint_text(cell, sources)
     lines += swing_text(cell, sources, folder)
     lines += load_curve_text(cell, sources, folder)
     lines += supply_text(cell, sources)

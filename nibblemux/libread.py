@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time", "constrained_pin_transition", "related_pin_transition")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
 
 # unit strings to ns, pF, pW and V

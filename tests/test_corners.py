@@ -45,7 +45,7 @@ def test_corner_names():
 
 def test_every_job_has_its_own_folder():
     todo = corners.jobs(corners.corners())
-    assert len({job.folder for job in todo}) == len(todo) == 480
+    assert len({job.folder for job in todo}) == len(todo) == 630
 
 
 def test_jobs_follow_the_cell_table():
@@ -54,8 +54,8 @@ def test_jobs_follow_the_cell_table():
     print("jobs at tt:", sorted(kinds))
     assert [job.cell for job in todo if job.kind in ("standby", "bias_standby")][0] == "dcl_bias"
     assert ("dcl_bias", "bias_standby") in kinds and ("dcl_buf", "load_iv") in kinds
-    assert corners.window_cells() == ["dcl_buf", "dcl_mux2"] and corners.bench_cells("margin") == ["dcl2cmos"]
-    assert corners.netlists() == ["dcl_bias", "dcl_buf", "dcl_mux2", "dcl2cmos", "ebuf_x2"]
+    assert corners.window_cells() == ["dcl_buf", "dcl_mux2", "dcl_latch"] and corners.bench_cells("margin") == ["dcl2cmos"]
+    assert corners.netlists() == ["dcl_bias", "dcl_buf", "dcl_mux2", "dcl_latch", "dcl2cmos", "ebuf_x2"]
 
 
 # Deck parameters
@@ -217,7 +217,11 @@ def test_window_missing_point_fails():
 
 # Settings that hold at every corner
 
-def window_rows(swings, cells=("dcl_buf", "dcl_mux2"), corner_list=(TT, SS)):
+WINDOW_CELLS = tuple(corners.window_cells())
+WINDOW_NAMES = ", ".join(WINDOW_CELLS[:-1]) + " and " + WINDOW_CELLS[-1]
+
+
+def window_rows(swings, cells=WINDOW_CELLS, corner_list=(TT, SS)):
     """Swing rows of each cell at each corner, from {(iref, vlow): value}, with each cell's values as given."""
     found = []
     for cell in cells:
@@ -256,8 +260,9 @@ def test_setting_just_either_side_of_the_greatest_swing(high, held):
 @pytest.mark.parametrize("order", [0, 1])
 def test_setting_takes_the_worse_gate_in_either_order(order):
     values = [grid((0.5, 0.4, 0.29), other=0.25), grid((0.5, 0.4, 0.31), other=0.25)][::1 - 2 * order]
-    text = sentence(window_rows({"dcl_buf": values[0], "dcl_mux2": values[1]}))
-    assert "the least swing of dcl_buf and dcl_mux2" in text and text.endswith("VLOW from 0 to 0.1 V::")
+    passing = grid((0.5, 0.4, 0.31), other=0.25)
+    text = sentence(window_rows({"dcl_buf": values[0], "dcl_mux2": values[1], "dcl_latch": passing}))
+    assert f"the least swing of {WINDOW_NAMES}" in text and text.endswith("VLOW from 0 to 0.1 V::")
 
 
 def test_setting_that_does_not_fall_with_vlow_is_given_as_points():
@@ -274,7 +279,7 @@ def test_settings_of_several_currents_and_a_lone_point():
 
 def test_no_setting_holds():
     text = sentence(window_rows(grid((0.7, 0.29, 0.2), other=0.25)))
-    assert text.startswith("No I0 and VLOW of the corner run below keep the least swing of dcl_buf and dcl_mux2")
+    assert text.startswith(f"No I0 and VLOW of the corner run below keep the least swing of {WINDOW_NAMES}")
 
 
 def test_setting_without_a_point_fails():
@@ -302,7 +307,8 @@ def test_run_corners_keep_the_order_of_the_run():
 def test_benches_outside_the_corner_run_are_named():
     others = corners.other_benches()
     print("not run:", others)
-    assert set(others) == {"chain_wake", "dcl2cmos_dcd"}
+    assert set(others) == {"chain_wake", "dcl2cmos_dcd", "dcl_latch_hold", "toggle_rate_dcl_buf", "toggle_rate_dcl_mux2",
+                           "toggle_rate_dcl_latch"}
 
 
 def test_unreadable_bench_list_fails(tmp_path):

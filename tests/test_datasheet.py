@@ -374,7 +374,7 @@ def test_window_sentence_on_the_pages_of_the_dcl_gates(sources, tmp_path):
     assert sentence[0].startswith("At every one of the 4 corners of the corner run below")
     for cell in cells.load().cells:
         page = datasheet.page(cell, sources, tmp_path)
-        assert ("\n".join(sentence) in page) == (cell.name in ("dcl_buf", "dcl_mux2")), cell.name
+        assert ("\n".join(sentence) in page) == ("dc" in cell.benches), cell.name
 
 
 # second sources of the new figures
@@ -444,10 +444,12 @@ def test_readme_delay_labels_name_the_arc_and_edge_of_their_figure():
             every = [(round(timing[f"cell_{way}"].lookup(float(slew), load), 3), timing.related_pin, pin_name,
                       timing.timing_type, way)
                      for pin_name, liberty_pin in library[name].pins.items() for timing in liberty_pin.timing
-                     if timing.timing_type != "three_state_disable" and not timing.related_pin.endswith("_N")
+                     if timing.timing_type != "three_state_disable" and "cell_rise" in timing.tables
+                     and not timing.related_pin.endswith("_N")
                      for way in ("rise", "fall")]
-            kind = "three_state_enable" if enable else "combinational"
-            labelled = [entry[0] for entry in every if entry[1:] == (related, output, kind, edge)]
+            kinds = ("three_state_enable",) if enable else ("combinational", "rising_edge", "falling_edge")
+            labelled = [entry[0] for entry in every if entry[1:3] == (related, output) and entry[3] in kinds
+                        and entry[4] == edge]
             print(f"{name} at {corner}, {load * 1e3:g} fF: {value}; slowest of the Liberty {max(every)}")
             assert float(delay) == max(entry[0] for entry in every)
             assert float(delay) in labelled, f"{name} at {corner}: {value} names an arc or edge of another figure"

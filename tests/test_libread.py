@@ -29,7 +29,7 @@ def test_cell_attributes(small):
     assert (cell.pins["A"].direction, cell.pins["A"].capacitance) == ("input", 0.0015)
     timing = cell.arc("Y", "A")
     assert (timing.timing_sense, timing.timing_type, timing.when) == ("positive_unate", "combinational", "")
-    assert sorted(timing.tables) == sorted(libread.TABLES)
+    assert sorted(timing.tables) == sorted(name for name in libread.TABLES if not name.endswith("_constraint"))
 
 
 def test_grid_point_is_exact(small):

@@ -1,10 +1,12 @@
 // mux2_bus demonstration block
 
-module mux2_bus (A, A_N, B, B_N, S, S_N, PD, IREF, VLOW, OE, BUS, VDD, VSS);
+module mux2_bus (A, A_N, B, B_N, CLK, CLK_N, S, S_N, PD, IREF, VLOW, OE, BUS, VDD, VSS);
   input A;
   input A_N;
   input B;
   input B_N;
+  input CLK;
+  input CLK_N;
   input S;
   input S_N;
   input PD;
@@ -17,6 +19,8 @@ module mux2_bus (A, A_N, B, B_N, S, S_N, PD, IREF, VLOW, OE, BUS, VDD, VSS);
 
   wire VBP;
   wire VBN;
+  wire HELD;
+  wire HELD_N;
   wire MUX;
   wire MUX_N;
   wire BUF;
@@ -26,8 +30,9 @@ module mux2_bus (A, A_N, B, B_N, S, S_N, PD, IREF, VLOW, OE, BUS, VDD, VSS);
   // bias for every slice
   dcl_bias bias (.IREF(IREF), .PD(PD), .VBP(VBP), .VBN(VBN), .VLOW(VLOW));
 
-  // DCL path
-  dcl_mux2 mux (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .S(S), .S_N(S_N), .OUT(MUX), .OUT_N(MUX_N),
+  // DCL path, with the B input held by a latch while CLK is low
+  dcl_latch latch (.D(B), .D_N(B_N), .CLK(CLK), .CLK_N(CLK_N), .Q(HELD), .Q_N(HELD_N), .VBP(VBP), .VBN(VBN), .VLOW(VLOW));
+  dcl_mux2 mux (.A(A), .A_N(A_N), .B(HELD), .B_N(HELD_N), .S(S), .S_N(S_N), .OUT(MUX), .OUT_N(MUX_N),
                 .VBP(VBP), .VBN(VBN), .VLOW(VLOW));
   dcl_buf buffer (.A(MUX), .A_N(MUX_N), .OUT(BUF), .OUT_N(BUF_N), .VBP(VBP), .VBN(VBN), .VLOW(VLOW));
 

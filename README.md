@@ -8,6 +8,7 @@ nibblemux is a library of slices for IHP SG13G2 that serialise detector column d
 | --- | --- | --- |
 | dcl_buf | DCL buffer, OUT = A (an inverter by exchanging OUT and OUT_N) | 9 |
 | dcl_mux2 | DCL 2-to-1 multiplexer, OUT = A S + B !S, after the seminar's multiplexer (Differential Current Logic, section IV.B) | 10 |
+| dcl_latch | DCL D-latch, Q = D while CLK is high, held while CLK is low, after the seminar's D-latch (Differential Current Logic, section IV.B) | 10 |
 | dcl2cmos | converter to CMOS levels, OUT = IN and OUT_N = !IN, both low while PD is high | 12 |
 | ebuf_x2 | CMOS three-state bus driver, Z = A while OE is high, else high impedance | 8 |
 | dcl_bias | bias generator: turns the reference current sunk from IREF into VBP and VBN, and turns every tail and load source off while PD is high | 23 |
@@ -20,7 +21,9 @@ dcl2cmos takes its data from a DCL pair and drives CMOS logic. Its first stage i
 
 ebuf_x2 drives the shared bus with a stack of two 2.24 um PMOS and a stack of two 1.48 um NMOS, the output sizes of the kit's sg13g2_ebufn_2. A NAND and a NOR of A and OE drive the data devices of the stacks, so that while OE is low every device of both stacks is off, where the kit's cell keeps one device of a stack on. The bias rails pass through the slice unconnected. Its leakage while disabled is its figure of merit; `studies/bus_driver` compares its drive with sg13g2_ebufn_2.
 
-The cells of later releases are not built yet. `signoff/pending` lists them.
+dcl_latch is dcl_mux2 with its B pair turned into a keep pair. The clock pair under the tail steers I0 to the D pair while CLK is high, and to the keep pair, whose gates take Q_N and Q, while CLK is low, so the keep pair holds the value that Q had when CLK fell. It has the 0.6 um pair devices and the 10 sites of dcl_mux2. In its layout CS runs on Metal3, Q climbs a Metal2 track of its own to the upper keep gate, and Q_N reaches the lower keep gate on Metal3 under the VDD shield. Its hold is judged by a transient from each stored value, never by an operating point, because an operating point of a cross-coupled pair can land on its balanced point.
+
+The other cells of release 2 are not built yet. `signoff/pending` lists them.
 
 ## Pin levels
 
@@ -28,8 +31,8 @@ A DCL pair carries one bit as two complementary nets. The true net is high when 
 
 | Pins | Kind | Levels |
 | --- | --- | --- |
-| A, A_N, B, B_N, S, S_N of the gates, IN, IN_N of dcl2cmos | DCL input pair | driven by a gate output; characterised at 0 and 0.45 V |
-| OUT, OUT_N of dcl_buf and dcl_mux2 | DCL output pair | low at VLOW, high at VLOW plus the swing (0.50 V at tt, I0 = 2 uA, VLOW = 0) |
+| A, A_N, B, B_N, S, S_N, D, D_N, CLK, CLK_N of the gates, IN, IN_N of dcl2cmos | DCL input pair | driven by a gate output; characterised at 0 and 0.45 V |
+| OUT, OUT_N of dcl_buf and dcl_mux2, Q, Q_N of dcl_latch | DCL output pair | low at VLOW, high at VLOW plus the swing (0.50 V at tt, I0 = 2 uA, VLOW = 0) |
 | PD of dcl2cmos and dcl_bias, A and OE of ebuf_x2 | CMOS input | VSS to VDD |
 | OUT, OUT_N of dcl2cmos, Z of ebuf_x2 | CMOS output | VSS to VDD; Z is released while OE is low |
 | IREF of dcl_bias | current input | sink I0 (1 to 3 uA, 2 uA nominal) from the pin; the pin sits near VDD less a PMOS threshold |
@@ -71,19 +74,24 @@ The table gives the main figures of release 1 at the sign-off corners. The datas
 | dcl_buf tail current at I0 = 2 uA | 2.003 uA | 1.979 uA | corner run |
 | dcl_mux2 swing at I0 = 2 uA, VLOW = 0 | 0.499 V | 0.572 V | corner run |
 | dcl_mux2 tail current at I0 = 2 uA | 1.998 uA | 1.974 uA | corner run |
+| dcl_latch swing at I0 = 2 uA, VLOW = 0 | 0.499 V | 0.572 V | corner run |
+| dcl_latch tail current at I0 = 2 uA | 1.998 uA | 1.974 uA | corner run |
 | dcl2cmos switching margin, least at I0 = 1 and 3 uA | 416 mV | 410 mV | corner run |
 | dcl_buf slowest delay at 0.5 ns and 2 fF | 1.550 ns (A to OUT, rise) | 1.946 ns (A to OUT, rise) | characterisation |
 | dcl_mux2 slowest delay at 0.5 ns and 2 fF | 2.081 ns (S to OUT, rise) | 2.509 ns (S to OUT, rise) | characterisation |
+| dcl_latch slowest delay at 0.5 ns and 2 fF | 2.524 ns (CLK to Q, rise) | 3.106 ns (CLK to Q, rise) | characterisation |
 | dcl2cmos slowest delay at 0.5 ns and 4 fF | 2.171 ns (IN to OUT_N, rise) | 2.400 ns (IN to OUT, rise) | characterisation |
 | ebuf_x2 slowest delay at 0.5 ns and 23 fF | 0.420 ns (OE to Z enable, fall) | 0.682 ns (OE to Z enable, fall) | characterisation |
 | ebuf_x2 slowest delay at 0.5 ns and 1 pF | 3.100 ns (A to Z, rise) | 4.863 ns (A to Z, rise) | characterisation |
 | dcl_buf standby 1 us after PD is asserted | 21.7 pA | 331.0 pA | corner run |
 | dcl_mux2 standby 1 us after PD is asserted | 57.6 pA | 780.7 pA | corner run |
+| dcl_latch standby 1 us after PD is asserted | 53.8 pA | 788.3 pA | corner run |
 | dcl2cmos standby 1 us after PD is asserted | 38.6 pA | 476.4 pA | corner run |
 | ebuf_x2 standby 1 us after OE falls | 99.3 pA | 531.6 pA | corner run |
 | dcl_bias standby 1 us after PD is asserted | 16.0 pA | 419.0 pA | corner run |
 | dcl_buf area | 32.66 um2 | 32.66 um2 | layout |
 | dcl_mux2 area | 36.29 um2 | 36.29 um2 | layout |
+| dcl_latch area | 36.29 um2 | 36.29 um2 | layout |
 | dcl2cmos area | 43.55 um2 | 43.55 um2 | layout |
 | ebuf_x2 area | 29.03 um2 | 29.03 um2 | layout |
 | dcl_bias area | 83.46 um2 | 83.46 um2 | layout |
@@ -92,7 +100,7 @@ The table gives the main figures of release 1 at the sign-off corners. The datas
 | dcl_fill_2 area | 7.26 um2 | 7.26 um2 | layout |
 | dcl_fill_4 area | 14.52 um2 | 14.52 um2 | layout |
 
-Corner run: Made by `make corners` with ngspice 45 on 4 cores: 480 runs in 121 s, and 122 s for the whole target with what it had to build first, on 2026-12-21. The characterisation is the one that wrote the Liberty files in `views/lib` (Timing views), and `signoff run` simulates its grid points again in CI. Each slowest delay names its arc and the edge of the output at its own corner. The areas are the LEF sizes of the layouts.
+Corner run: Made by `make corners` with ngspice 45 on 3 cores: 630 runs in 153 s, and 154 s for the whole target with what it had to build first, on 2026-12-21. The characterisation is the one that wrote the Liberty files in `views/lib` (Timing views), and `signoff run` simulates its grid points again in CI. Each slowest delay names its arc and the edge of the output at its own corner. The areas are the LEF sizes of the layouts.
 
 <!-- end of the generated part -->
 
@@ -186,9 +194,11 @@ The benches in `benches/` are ngspice decks that `signoff` runs on the extracted
 | Bench | Figures |
 | --- | --- |
 | load_iv | plateau_mv and level_err_pct of one load of dcl_buf, from `nibblemux/load_iv.py` |
-| dcl_buf_dc, dcl_mux2_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, itail_err_pct, the largest error of the tail current against the measured IREF, high_v and low_v, the lower high level and the higher low level of the two outputs, and in_high_v and in_low_v, the same for the input pairs. Each input pair is driven by a dcl_buf on the same dcl_bias, as in a chain, so the input levels follow VLOW, I0 and the corner |
-| dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby, dcl2cmos_standby | idd_pa, the cell's own supply current 1 us after PD is asserted (dcl2cmos: the greater of IN high and IN low, each driven by a dcl_buf), and idd_settled_pa, the same current at an operating point with PD asserted throughout. dcl_bias_standby also gives idd_biased_ua, the supply current of dcl_bias just before PD is asserted, which its datasheet reports |
+| dcl_buf_dc, dcl_mux2_dc, dcl_latch_dc | swing_v, the least single-ended swing over every input state, itail_ua in each state, itail_err_pct, the largest error of the tail current against the measured IREF, high_v and low_v, the lower high level and the higher low level of the two outputs, and in_high_v and in_low_v, the same for the input pairs. Each input pair is driven by a dcl_buf on the same dcl_bias, as in a chain, so the input levels follow VLOW, I0 and the corner. dcl_latch_dc holds the latch transparent, with CLK high from a dcl_buf |
+| dcl_bias_standby, dcl_buf_standby, dcl_mux2_standby, dcl_latch_standby, dcl2cmos_standby | idd_pa, the cell's own supply current 1 us after PD is asserted (dcl2cmos: the greater of IN high and IN low, each driven by a dcl_buf), and idd_settled_pa, the same current at an operating point with PD asserted throughout. dcl_bias_standby also gives idd_biased_ua, the supply current of dcl_bias just before PD is asserted, which its datasheet reports |
 | ebuf_x2_standby | idd_pa, the greatest supply current of ebuf_x2 1 us after OE falls, over A low and high and the bus held low and high, and idd_settled_pa, the greatest at an operating point with OE low |
+| dcl_latch_hold | hold_mv, the least differential level of Q and Q_N over 10 us with CLK low and D opposite, from each stored value, by a transient |
+| toggle_rate_dcl_buf, toggle_rate_dcl_mux2, toggle_rate_dcl_latch | eye_v, the least differential eye at mid-bit on the outputs of a chain of four gates of one kind (the latches transparent) carrying PRBS7 (`benches/prbs7.inc`) at the rate `rate`, by default the stated rate for `iref`, and wrong_bits at the last output, through `nibblemux/toggle_rate.py`. `make toggle` searches the highest rate in steps of 25 Mb/s with `nibblemux/toggle_table.py` and writes `doc/toggle/table.rst`; it runs outside CI |
 | dcl2cmos_margin | margin_mv, the least distance of the second stage's switching point from the high and low level of X, with dcl_buf driving the input |
 | chain_wake | t_ns, the time from the release of PD to the point after which every bit at the dcl2cmos output is right and both DCL nets hold at least 0.30 V at mid-bit, with dcl_bias, dcl_mux2, dcl_buf and dcl2cmos carrying PRBS7 (`benches/prbs7_long.inc`) at the stated rate, through `nibblemux/chain_wake.py`; bits_ns, mux_ns and buf_ns give each criterion alone |
 | dcl2cmos_dcd | rise_ps, fall_ps and dcd_ps of OUT on PRBS7 (`benches/prbs7.inc`, written by `nibblemux/prbs.py`) at the stated rate, through `nibblemux/duty_cycle.py`; no row uses it, so `signoff run` leaves it to `signoff sim` and the study |

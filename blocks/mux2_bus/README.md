@@ -1,11 +1,12 @@
 # mux2_bus
 
-mux2_bus is the demonstration block of nibblemux. It carries data from two DCL input pairs to one three-state bus pin through every row cell of the library, so that a placed and routed block shows the slices working together with OpenROAD. A dcl_mux2 selects one of the pairs, a dcl_buf passes it on, dcl2cmos turns it into a CMOS level and ebuf_x2 drives it onto BUS. One dcl_bias drives the VBP and VBN rails of every slice, and VLOW comes from outside.
+mux2_bus is the demonstration block of nibblemux. It carries data from two DCL input pairs to one three-state bus pin through every row cell of the library, so that a placed and routed block shows the slices working together with OpenROAD. A dcl_latch holds the B pair while CLK is low, a dcl_mux2 selects the A pair or the held B pair, a dcl_buf passes it on, dcl2cmos turns it into a CMOS level and ebuf_x2 drives it onto BUS. One dcl_bias drives the VBP and VBN rails of every slice, and VLOW comes from outside.
 
 | Instance | Cell | Connections |
 | --- | --- | --- |
 | bias | dcl_bias | IREF and PD from the pins, VBP and VBN onto the rails of every slice |
-| mux | dcl_mux2 | A, A_N, B, B_N, S, S_N from the pins, OUT and OUT_N to buffer |
+| latch | dcl_latch | B, B_N, CLK, CLK_N from the pins, Q and Q_N to mux B and B_N |
+| mux | dcl_mux2 | A, A_N, S, S_N from the pins, B and B_N from latch, OUT and OUT_N to buffer |
 | buffer | dcl_buf | OUT to converter IN, OUT_N to converter IN_N |
 | converter | dcl2cmos | PD from the pin, OUT to driver A, OUT_N left open |
 | driver | ebuf_x2 | OE from the pin, Z onto BUS |
@@ -17,7 +18,8 @@ The netlist is `mux2_bus.v`. The flow adds tap_end at both ends of every row and
 | Pin | Direction | Layer | Function |
 | --- | --- | --- | --- |
 | A, A_N | input | Metal3 | data pair passed while S is high |
-| B, B_N | input | Metal3 | data pair passed while S is low |
+| B, B_N | input | Metal3 | data pair passed while S is low, through the latch |
+| CLK, CLK_N | input | Metal3 | clock pair of the latch, transparent while CLK is high |
 | S, S_N | input | Metal3 | select pair |
 | PD | input | Metal3 | power-down of dcl_bias and dcl2cmos, CMOS level, asserted high |
 | IREF | inout | Metal3 | reference current I0, sunk out of the pin |
@@ -62,10 +64,10 @@ Run by `python3 blocks/mux2_bus/sta_report.py` with OpenSTA on the Liberty files
 
 | Stage | tt arrival (ns) | tt slew (ns) | ss arrival (ns) | ss slew (ns) |
 | --- | --- | --- | --- | --- |
-| A to mux/OUT (^) | 1.435 | 2.961 | 1.778 | 3.788 |
-| A to buffer/OUT (^) | 2.850 | 2.485 | 3.632 | 3.216 |
-| A to converter/OUT (^) | 4.877 | 0.198 | 6.127 | 0.379 |
-| A to driver/Z (^) | 7.907 | 4.041 | 10.962 | 6.269 |
+| A to mux/OUT (^) | 1.435 | 2.961 | 1.778 | 3.819 |
+| A to buffer/OUT (^) | 2.850 | 2.485 | 3.636 | 3.219 |
+| A to converter/OUT (^) | 4.877 | 0.198 | 6.132 | 0.379 |
+| A to driver/Z (^) | 7.907 | 4.041 | 10.967 | 6.269 |
 | OE to driver/Z (^) | 3.108 | 4.041 | 4.876 | 6.269 |
 
 <!-- end of the generated part -->
@@ -81,12 +83,12 @@ These figures are from the last run of `make block` and `signoff run signoff/nib
 | rows | 3 |
 | die | 37.44 um by 37.80 um (1415 um2) |
 | core | 27.84 um by 22.68 um (631 um2) |
-| slices | 5 logic, 6 tap_end, 26 fill |
-| utilisation of the core | 35.6% by the logic slices, 49.4% with tap_end |
-| wire length | 306 um (126 um on Metal2, 179 um on Metal3) |
+| slices | 6 logic, 6 tap_end, 22 fill |
+| utilisation of the core | 41.4% by the logic slices, 55.2% with tap_end |
+| wire length | 364 um (115 um on Metal2, 248 um on Metal3) |
 | detailed routing violations | 0 |
 | antenna violations | 0 |
-| run time of `make block` | 11 s with OpenROAD on two threads and the views built (2026-12-21, beside a study on two other cores) |
+| run time of `make block` | 10 s with OpenROAD on two threads and the views built (2026-12-21) |
 | routed check | PASS, 11 of 11 items: every row cell as drawn, KLayout DRC with no violation, LVS with 60 devices matching |
 
 The routed check runs the kit's DRC deck without its density rules and does not judge timing or antennas. The block has no fill, and the kit's density deck run on its own reports the global minimum densities (AFil.g, GFil.g, M1.j to M5.j, TM1.c and TM2.c). The kit's KLayout fill macros fill only inside a seal ring, so they add nothing to a block. `signoff/pending` lists this.
