@@ -133,6 +133,8 @@ No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl`,
 
 The DCL load axis reaches 16 fF, because a select net of a multiplexer tree drives several select pairs and their wiring (13.5 fF for one select of an 8:1 tree of dcl_mux2 routed by OpenROAD). The bus axis reaches 1.5 pF, the bus of the column macro with the off capacitance of every other driver on it. The input-slew axis must reach beyond the largest output slew that the library's own gates produce at ss with 16 fF, because a static timing tool extrapolates past the last index without a warning. That slew is 10.7 ns for dcl_buf and 11.0 ns for dcl_mux2. At the other end it starts under the fastest output slew of the library, 27 ps of ebuf_x2 at tt. The delay falls with the input slew up to about 0.5 ns and then rises, and the output slew has its least value near 2 ns, so both bends sit on grid points. Each run lets the outputs settle for 60 ns after the input edge, because a DCL output at 16 fF and ss settles with a time constant of about 8 ns, and the levels after the edge are read at the end of the run. In two runs of `python3 -m nibblemux.characterise dcl_mux2.S_A_notB ss rise` on 2026-12-21, one with the 20 ns of release 1 and one with 60 ns, the rising OUT at 16 fF ended 5.6% short of its level with 20 ns, and its slew read 11% fast (9.26 against 10.40 ns at 0.05 ns input slew). At 8 fF the slew read 2% fast. `python3 -m nibblemux.slew_axis views/lib/*.lib` fails when a transition table of a file exceeds its last input slew or falls under its first. It also fails when the load axis of an output starts over the least input capacitance that the output can drive (pins of pairs for a DCL output, CMOS inputs for a CMOS one), when a DCL output's axis ends under 16 fF, or when a three-state output's axis ends under the 1.5 pF bus load. Delays must rise with the load along every row of a table, and so must slews wherever they exceed the input slew. A slew under the input slew may fall with the load, because the output then follows the input ramp. The disable delay of a three-state output does not depend on the load.
 
+A latch is timed on the same grid for its D to Q arc and for its rising CLK to Q arc, which starts from the other value stored. Its setup and hold of D against the falling CLK and its least CLK high pulse are searched by `nibblemux/constraints.py` over data and clock slews of 0.02, 2 and 16 ns at a load of 0.5 fF. Each search step is one ngspice deck that holds many copies of the latch, each with its own data offset and bias rails that follow one dcl_bias fixture, and three steps narrow most points to 10 ps. A final deck checks that the latch is disturbed 30% short of every table value. Setup stores the new value with no glitch and under 1% push-out of the output, and hold keeps each stored output on its side of the stated output levels, which is how `signoff` simulates them. `python3 -m nibblemux.cells constraints` lists these runs, and the six of dcl_latch took 226 s with `make -j2` on two cores (2026-12-21).
+
 `nibblemux/liberty.py` writes the Liberty files from these runs. Each table entry is the slowest side state at that point. Both pins of a pair carry arcs, so that a timing tool finds a path through A_N as well as through A. Functions and `when` conditions are written in pair form, in which X stands for X&!X_N, and the arc from X_N has the tables of the arc from X with the opposite sense. The pins of each cell follow its symbol, besides VDD and VSS.
 
 | Pins | Liberty | Verilog |
