@@ -21,7 +21,7 @@ dcl2cmos takes its data from a DCL pair and drives CMOS logic. Its first stage i
 
 ebuf_x2 drives the shared bus with a stack of two 2.24 um PMOS and a stack of two 1.48 um NMOS, the output sizes of the kit's sg13g2_ebufn_2. A NAND and a NOR of A and OE drive the data devices of the stacks, so that while OE is low every device of both stacks is off, where the kit's cell keeps one device of a stack on. The bias rails pass through the slice unconnected. Its leakage while disabled is its figure of merit; `studies/bus_driver` compares its drive with sg13g2_ebufn_2.
 
-dcl_latch is dcl_mux2 with its B pair turned into a keep pair. The clock pair under the tail steers I0 to the D pair while CLK is high, and to the keep pair, whose gates take Q_N and Q, while CLK is low, so the keep pair holds the value that Q had when CLK fell. It has the 0.6 um pair devices and the 10 sites of dcl_mux2. In its layout CS runs on Metal3, Q climbs a Metal2 track of its own to the upper keep gate, and Q_N reaches the lower keep gate on Metal3 under the VDD shield. Its hold is judged by a transient from each stored value, never by an operating point, because an operating point of a cross-coupled pair can land on its balanced point.
+dcl_latch is dcl_mux2 with its B pair turned into a keep pair. The clock pair under the tail steers I0 to the D pair while CLK is high, and to the keep pair, whose gates take Q_N and Q, while CLK is low, so the keep pair holds the value that Q had when CLK fell. It has the 0.6 um pair devices and the 10 sites of dcl_mux2. Its layout shares the steering core of dcl_mux2 (`nibblemux/steering.py`). CS runs on Metal3, Q climbs a Metal2 track of its own to the upper keep gate, and Q_N reaches the lower keep gate on Metal3 under the VDD shield. Its hold is judged by a transient from each stored value, never by an operating point, because an operating point of a cross-coupled pair can land on its balanced point.
 
 The other cells of release 2 are not built yet. `signoff/pending` lists them.
 
@@ -116,7 +116,7 @@ Add `-nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt` to load the kit
 
 ## Layout
 
-Each cell has a folder under `cells/` with its xschem schematic and symbol, which are the source of every netlist, and a KLayout Python script `layout.py` that draws the layout with the kit's SG13_dev PCells. The template (rails, tap strips, wells, bias rails and boundary) is drawn by `nibblemux/layout.py` from `rules/slice.toml`, the one table of the template's numbers. The LEF writer `nibblemux/lef.py` reads the built layout, the symbol and the same table. Metal3 tracks 3, 5, 14 and 16, beside VBN and VBP, are blocked in every LEF so that the router cannot run a full-swing net next to a bias line.
+Each cell has a folder under `cells/` with its xschem schematic and symbol, which are the source of every netlist, and a KLayout Python script `layout.py` that draws the layout with the kit's SG13_dev PCells. The template (rails, tap strips, wells, bias rails and boundary) is drawn by `nibblemux/layout.py` from `rules/slice.toml`, the one table of the template's numbers. dcl_mux2 and dcl_latch share their loads, their two rows of steering devices and their tail, which `nibblemux/steering.py` draws. Each script then joins CS to the tail drain, adds its own wiring and draws its pins. The LEF writer `nibblemux/lef.py` reads the built layout, the symbol and the same table. Metal3 tracks 3, 5, 14 and 16, beside VBN and VBP, are blocked in every LEF so that the router cannot run a full-swing net next to a bias line.
 
 No GDS, extracted netlist or waveform is committed. The netlists in `views/cdl`, the LEF in `views/lef`, the Liberty files in `views/lib` and the Verilog models in `views/verilog` are committed, and `signoff` checks that they equal the ones just built.
 
