@@ -19,7 +19,7 @@ dcl_mux2 takes 36.3 um2, twice the 18.14 um2 of the kit's sg13g2_mux2_1. Its sel
 
 dcl2cmos takes its data from a DCL pair and drives CMOS logic. Its first stage is a PMOS pair whose 1u/1u tail is biased from VBP, so it draws I0 like a gate, with an NMOS mirror load. That stage's output X swings from near VSS to the common source node of the pair, 0.65 to 1.07 V over the corners. The second stage is an NMOS switch against a 0.5u/0.4u PMOS source on VBP, so it switches where the switch carries about I0, inside the swing of X at every corner (`studies/converter`). Two NOR gates with PD give OUT and OUT_N at minimum size. While PD is high, X and the second stage's output are pulled to VSS and both outputs are low, so no CMOS gate input floats once the bias is off. Note that when PD falls with IN low, OUT pulses high until the second stage has settled, for about 1.7 ns with the bias running and until VBP settles when the bias wakes with it. Keep the bus driver disabled through wake-up.
 
-ebuf_x2 drives the shared bus with a stack of two 2.24 um PMOS and a stack of two 1.48 um NMOS, the output sizes of the kit's sg13g2_ebufn_2. A NAND and a NOR of A and OE drive the data devices of the stacks, so that while OE is low every device of both stacks is off, where the kit's cell keeps one device of a stack on. The bias rails pass through the slice unconnected. Its leakage while disabled is its figure of merit; `studies/bus_driver` compares its drive with sg13g2_ebufn_2.
+ebuf_x2 drives the shared bus with a stack of two 2.24 um PMOS and a stack of two 1.48 um NMOS, the output sizes of the kit's sg13g2_ebufn_2. A NAND and a NOR of A and OE drive the data devices of the stacks, so that while OE is low every device of both stacks is off, where the kit's cell keeps one device of a stack on. The bias rails pass through the slice unconnected. Its leakage while disabled is its figure of merit; `studies/bus_driver` compares its drive with sg13g2_ebufn_2. At ss, 2 uA and 200 Mb/s ebuf_x2 does not carry PRBS7 onto a 1 pF bus (8 to 10 wrong bits of 127, design review R35). The bus load that it carries at the stated rate is not measured yet.
 
 dcl_latch is dcl_mux2 with its B pair turned into a keep pair. The clock pair under the tail steers I0 to the D pair while CLK is high, and to the keep pair, whose gates take Q_N and Q, while CLK is low, so the keep pair holds the value that Q had when CLK fell. It has the 0.6 um pair devices and the 10 sites of dcl_mux2. Its layout shares the steering core of dcl_mux2 (`nibblemux/steering.py`). CS runs on Metal3, Q climbs a Metal2 track of its own to the upper keep gate, and Q_N reaches the lower keep gate on Metal3 under the VDD shield. Its hold is judged by a transient from each stored value, never by an operating point, because an operating point of a cross-coupled pair can land on its balanced point.
 
@@ -37,7 +37,7 @@ A DCL pair carries one bit as two complementary nets. The true net is high when 
 | OUT, OUT_N of dcl2cmos, Z of ebuf_x2 | CMOS output | VSS to VDD; Z is released while OE is low |
 | IREF of dcl_bias | current input | sink I0 (1 to 3 uA, 2 uA nominal) from the pin; the pin sits near VDD less a PMOS threshold |
 | VBP, VBN | bias rails | written by dcl_bias only; connect nothing else to them |
-| VLOW | bias rail | 0 to 0.2 V from outside; it raises the low level of every gate and trims the swing |
+| VLOW | bias rail | 0 to 0.2 V from a low-impedance source outside, which sinks about I0/2 for each DCL gate and 2 I0 for each dcl_bias; it raises the low level of every gate and trims the swing |
 | VDD, VSS | supplies | 1.2 V nominal, 1.08 to 1.32 V over the corners |
 
 Set I0 and VLOW from the operating window in `doc/corners/operating_window.rst`. It gives the least swing of dcl_buf and dcl_mux2 at every corner for I0 of 1, 2 and 3 uA and VLOW of 0, 0.1 and 0.2 V, with the points outside 0.30 to 0.60 V marked, and the highest VLOW that keeps every I0 inside that range at each corner.
