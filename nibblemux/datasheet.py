@@ -366,7 +366,7 @@ def pin_rows(cell, sources):
                 level = "written here, for I0 in every tail" if pin == "VBP" else "written here, for I0/2 in every load source"
         elif pin == "VLOW":
             kind = "bias rail"
-            level = f"{VLOW_RANGE[0]:g} to {VLOW_RANGE[1]:g} V, supplied from outside"
+            level = f"{VLOW_RANGE[0]:g} to {VLOW_RANGE[1]:g} V from a low-impedance source outside"
         elif pin == "IREF":
             kind = "current input"
             level = f"sinks I0, {IREF_RANGE[0] * 1e6:g} to {IREF_RANGE[1] * 1e6:g} uA ({IREF * 1e6:g} uA nominal)"

@@ -37,7 +37,7 @@ A DCL pair carries one bit as two complementary nets. The true net is high when 
 | OUT, OUT_N of dcl2cmos, Z of ebuf_x2 | CMOS output | VSS to VDD; Z is released while OE is low |
 | IREF of dcl_bias | current input | sink I0 (1 to 3 uA, 2 uA nominal) from the pin; the pin sits near VDD less a PMOS threshold |
 | VBP, VBN | bias rails | written by dcl_bias only; connect nothing else to them |
-| VLOW | bias rail | 0 to 0.2 V from a low-impedance source outside, which sinks about I0/2 for each DCL gate and 2 I0 for each dcl_bias; it raises the low level of every gate and trims the swing |
+| VLOW | bias rail | 0 to 0.2 V from a low-impedance source outside, which sinks about 0.6 I0 for each DCL gate at VLOW = 0 (less as VLOW rises) and 2 I0 for each dcl_bias; it raises the low level of every gate and trims the swing |
 | VDD, VSS | supplies | 1.2 V nominal, 1.08 to 1.32 V over the corners |
 
 Set I0 and VLOW from the operating window in `doc/corners/operating_window.rst`. It gives the least swing of dcl_buf and dcl_mux2 at every corner for I0 of 1, 2 and 3 uA and VLOW of 0, 0.1 and 0.2 V, with the points outside 0.30 to 0.60 V marked, and the highest VLOW that keeps every I0 inside that range at each corner.
